@@ -1,0 +1,21 @@
+* ==============================================================================
+* ibas_pz.spice  Pole-zero cancelled coupling network
+* ==============================================================================
+* a: charge amplifier follower output, b: shaper virtual ground
+
+.subckt ibas_pz a b vss
+
+* coupling capacitor, 4 x 3.0 pF
+XCc1 a mid sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58   $ Cc = 12 pF sets charge gain near 24
+XCc2 a mid sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
+XCc3 a mid sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
+XCc4 a mid sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
+
+* pole-zero resistor
+XRpz1 a rpz vss sky130_fd_pr__res_high_po w=0.35 l=184.98   $ Rpz*Cc equals the segmented Rf slow pole
+XRpz2 rpz mid vss sky130_fd_pr__res_high_po w=0.35 l=184.98
+
+* series resistor
+XRx mid b vss sky130_fd_pr__res_high_po w=1.41 l=16.17   $ 4 kOhm keeps the follower out of slew, small in noise
+
+.ends ibas_pz
