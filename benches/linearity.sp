@@ -1,0 +1,37 @@
+* ==============================================================================
+* linearity.sp  Output peak at eight charges from 2 to 80 fC
+* ==============================================================================
+.include cells/ibas_shaper.spice
+.include cells/ibas.spice
+
+.param charge_current = 0.1u
+
+* ------------------------------------------------------------------------------
+* Channel, detector and load
+* ------------------------------------------------------------------------------
+Vdd   vdd 0 {vdd}
+Xdut  in out vdd 0 ibas
+Cdet  in 0 5p
+Cload out 0 2p
+
+* 20 ns current pulse, 0.05 uA per fC
+Idet in 0 dc 0 pulse(0 {charge_current} 2u 1n 1n 19n 1)
+
+.control
+save v(out)
+let step = 0.05u
+foreach charge 2 5 10 20 30 40 60 80
+  let current = $charge * step
+  alterparam charge_current = $&current
+  reset
+  op
+  tran 2n 5u
+  if $charge < 10
+    wrdata lin_0$charge.dat v(out)
+  else
+    wrdata lin_$charge.dat v(out)
+  end
+end
+.endc
+
+.end
