@@ -1,0 +1,43 @@
+# ==============================================================================
+# Makefile  IBAS build, benches and sign-off
+# ==============================================================================
+CONFIG  := signoff/ibas.toml
+CORNERS := tt ss_cold ff_hot
+PYTHON  ?= python3
+
+.PHONY: pulse test unit signoff levels bench clean
+
+# ------------------------------------------------------------------------------
+# Main job: one pulse through the channel at typical
+# ------------------------------------------------------------------------------
+pulse:
+	signoff sim $(CONFIG) pulse --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests: measurement code, then the whole sign-off
+# ------------------------------------------------------------------------------
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	mkdir -p build
+	signoff run $(CONFIG) | tee build/signoff.log
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Design aids
+# ------------------------------------------------------------------------------
+levels:
+	for corner in $(CORNERS); do signoff sim $(CONFIG) levels --corner $$corner || exit 1; \
+	  cp build/signoff/ibas.sim.levels/spec/levels/$$corner/run.log build/levels.$$corner.log; done
+	$(PYTHON) scripts/levels_table.py $(foreach c,$(CORNERS),build/levels.$(c).log) > doc/levels.rst
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+clean:
+	rm -rf build
