@@ -33,11 +33,11 @@ meas tran nominal_vref avg v(xdut.xchannel.vref) from=10u to=20u
 meas tran nominal_drift pp v(out) from=10u to=20u
 
 * A baseline that still moves is not a baseline
-if ( $sample_drift_value > 1m )
+if ( $sample_drift_value > 1e-3 )
   echo "baseline.sp: sample output moves by $sample_drift_value V"
   quit 1
 end
-if ( nominal_drift > 1m )
+if ( nominal_drift > 1e-3 )
   echo "baseline.sp: mismatch-free output still moves"
   quit 1
 end

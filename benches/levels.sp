@@ -62,7 +62,7 @@ echo "follower_to_vref_mv = $&follower_to_vref_mv"
 tran 20n 20u
 meas tran settled_out avg v(out) from=15u to=20u
 let op_error = abs(settled_out - $op_out)
-if ( op_error > 2m )
+if ( op_error > 2e-3 )
   echo "levels.sp: operating point differs from the settled output"
   quit 1
 end
