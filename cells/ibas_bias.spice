@@ -1,0 +1,60 @@
+* ==============================================================================
+* ibas_bias.spice  Beta-multiplier bias, cascode lines and vref replica
+* ==============================================================================
+
+.subckt ibas_bias vbn vcn vbp vcp vref vdd vss
+
+* ------------------------------------------------------------------------------
+* Beta multiplier
+* ------------------------------------------------------------------------------
+XMn1 vbn  vbn vss  vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ vbn reference, 10 uA at 2 uA/um
+XMn2 vbp  vbn rs   vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ four times Mn1
+XMp1 vbn  vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ mirror into the vbn diode
+XMp2 vbp  vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ vbp reference, 10 uA at 0.5 uA/um
+XRs  rs   vss vss      sky130_fd_pr__res_high_po w=0.69 l=22                                 $ sets 10 uA at tt
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+* The pull-up is on whenever vbn is low, so start-up never depends on the ramp
+* rate. Once vbn is up, Msd holds kick near vss and the pull-up is nearly off.
+XMsu  kick vbn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ weak pull-up, nearly off once vbn is up
+XMsd  kick vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ outruns the pull-up once vbn is up
+XMsi  vbp  kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ pulls vbp down from the zero state
+
+* ------------------------------------------------------------------------------
+* NMOS cascode gate
+* ------------------------------------------------------------------------------
+* vcn sits one cascode Vgs (same density as the charge amplifier cascode)
+* above the drop that the folding sink should see.
+XMpcn vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58     $ 2.5 uA
+XMncn vcn vcn xcn vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58  $ cascode replica at 1 uA/um
+XRcn  xcn vss vss     sky130_fd_pr__res_high_po w=0.69 l=210                                  $ 0.25 V at 2.5 uA
+
+* ------------------------------------------------------------------------------
+* PMOS cascode gate
+* ------------------------------------------------------------------------------
+XMncp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08   $ 2.5 uA
+XMpcp vcp vcp xcp vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58  $ cascode replica at 1 uA/um
+XRcp  vdd xcp vss     sky130_fd_pr__res_high_po w=0.69 l=336                                  $ 0.4 V across the PMOS load
+
+* ------------------------------------------------------------------------------
+* vref replica
+* ------------------------------------------------------------------------------
+* A scaled copy of the charge amplifier core, every device at its own current
+* density and drain voltage, with its gain node tied to its input. The cascode
+* branch runs at 5 uA rather than 1 uA to keep the cascodes clear of narrow-width
+* effects. The follower runs at twice the current of the charge amplifier's
+* follower, at the same density, to halve its output impedance.
+XMr1   rfold rgain vdd   vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ M1 at 0.5 uA/um
+XMrsk  rfold vbn   vss   vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.18 as=2.18 pd=15.58 ps=15.58   $ folding sink at 2 uA/um, 15 uA
+XMrcn  rgain vcn   rfold vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ NMOS cascode at 1 uA/um, 5 uA
+XMrld  rpl   vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ PMOS load at 0.5 uA/um
+XMrcp  rgain vcp   rpl   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ PMOS cascode at 1 uA/um
+XCr    rgain vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                               $ 1 pF, dominant pole of the replica loop
+
+XMrsf  vss  rgain vref vref sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58     $ follower at 1.5 uA/um, 60 uA
+XMrsfi vref vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58     $ 60 uA, 1/gm near 1.7 kOhm
+XCref  vref vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                                                  $ 2 pF decoupling
+
+.ends ibas_bias

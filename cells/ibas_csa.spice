@@ -1,0 +1,54 @@
+* ==============================================================================
+* ibas_csa.spice  Charge amplifier with source follower
+* ==============================================================================
+
+.subckt ibas_csa in out gain fb vbn vcn vbp vcp vdd vss
+
+* ------------------------------------------------------------------------------
+* Input and folded cascode
+* ------------------------------------------------------------------------------
+* Finger widths equal those of the vref replica in ibas_bias, so that both
+* see the same width-dependent threshold.
+XM1    fold  in    vdd   vdd sky130_fd_pr__pfet_01v8 w=820 l=0.5 nf=41 ad=237.8 as=237.8 pd=1640.58 ps=1640.58 $ 410 uA at 0.5 uA/um, gm near 6 mS for the white noise
+XMsink fold  vbnf  vss   vss sky130_fd_pr__nfet_01v8 w=225 l=4 nf=30 ad=65.25 as=65.25 pd=450.58 ps=450.58 $ 450 uA at 2 uA/um, long for its flicker noise
+XMcn   gain  vcn   fold  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58        $ 40 uA at 1 uA/um, low Vdsat above the fold node
+XMload pload vbpf  vdd   vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58       $ 40 uA at 0.5 uA/um
+XMcp   gain  vcp   pload vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58        $ 40 uA at 1 uA/um, output resistance of the gain node
+
+* ------------------------------------------------------------------------------
+* Bias line filters
+* ------------------------------------------------------------------------------
+* The sink mirrors its reference 44 times, so the reference noise is filtered
+* hard before it reaches the sink gate.
+XRbn  vbn  vbnf vss sky130_fd_pr__res_high_po w=0.35 l=1004.1   $ 1 MOhm
+XCbn1 vbnf vss sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5          $ 4 x 12.4 pF
+XCbn2 vbnf vss sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5
+XCbn3 vbnf vss sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5
+XCbn4 vbnf vss sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5
+XRbp  vbp  vbpf vss sky130_fd_pr__res_high_po w=0.35 l=1004.1   $ 1 MOhm
+XCbp1 vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58        $ 3 pF to vdd, the load's source
+
+* ------------------------------------------------------------------------------
+* Feedback
+* ------------------------------------------------------------------------------
+XCf fb in sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66   $ 0.5 pF, 160 mV at 80 fC
+
+* Rf is drawn as ten segments so that its body capacitance is distributed.
+XRf1  fb   rf1  vss sky130_fd_pr__res_high_po w=0.35 l=1004.1   $ 10 x 1 MOhm
+XRf2  rf1  rf2  vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
+XRf3  rf2  rf3  vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
+XRf4  rf3  rf4  vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
+XRf5  rf4  rf5  vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
+XRf6  rf5  rf6  vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
+XRf7  rf6  rf7  vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
+XRf8  rf7  rf8  vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
+XRf9  rf8  rf9  vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
+XRf10 rf9  in   vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
+
+* ------------------------------------------------------------------------------
+* Output follower
+* ------------------------------------------------------------------------------
+XMsf  vss  gain out  out  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 30 uA at 1.5 uA/um, low Vt lifts the output
+XMsfi out  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58    $ 30 uA at 0.5 uA/um
+
+.ends ibas_csa
