@@ -7,19 +7,25 @@
 * ------------------------------------------------------------------------------
 * Beta multiplier
 * ------------------------------------------------------------------------------
-XMn1 vbn  vbn vss  vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ vbn reference, 10 uA at 2 uA/um
-XMn2 vbp  vbn rs   vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ four times Mn1
-XMp1 vbn  vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ mirror into the vbn diode
-XMp2 vbp  vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ vbp reference, 10 uA at 0.5 uA/um
-XRs  rs   vss vss      sky130_fd_pr__res_high_po w=0.69 l=22                                 $ sets 10 uA at tt
+XMn1 core core vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ 10 uA at 2 uA/um
+XMn2 vbp  core rs  vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ four times Mn1
+XMp1 core vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ mirror into Mn1
+XMp2 vbp  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ vbp reference, 10 uA at 0.5 uA/um
+XRs  rs   vss  vss     sky130_fd_pr__res_high_po w=0.69 l=22                                 $ sets 10 uA at tt
+
+* vbn comes from a diode of its own, so that the charging current of the
+* filters on vbn never reaches the core and slows its start-up.
+XMp3 vbn  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ 10 uA into the vbn diode
+XMn3 vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ vbn reference, 10 uA at 2 uA/um
 
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* The pull-up is on whenever vbn is low, so start-up never depends on the ramp
-* rate. Once vbn is up, Msd holds kick near vss and the pull-up is nearly off.
-XMsu  kick vbn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ weak pull-up, nearly off once vbn is up
-XMsd  kick vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ outruns the pull-up once vbn is up
+* The pull-up is on whenever the core is off, so start-up never depends on the
+* ramp rate. Once the core runs, Msd holds kick near vss and the pull-up is
+* nearly off.
+XMsu  kick core vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ weak pull-up, nearly off once the core runs
+XMsd  kick core vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ outruns the pull-up once the core runs
 XMsi  vbp  kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ pulls vbp down from the zero state
 
 * ------------------------------------------------------------------------------
@@ -34,7 +40,7 @@ XRcn  xcn vss vss     sky130_fd_pr__res_high_po w=0.69 l=210                    
 * ------------------------------------------------------------------------------
 * PMOS cascode gate
 * ------------------------------------------------------------------------------
-XMncp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08   $ 2.5 uA
+XMncp vcp core vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08   $ 2.5 uA
 XMpcp vcp vcp xcp vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58  $ cascode replica at 1 uA/um
 XRcp  vdd xcp vss     sky130_fd_pr__res_high_po w=0.69 l=336                                  $ 0.4 V across the PMOS load
 

@@ -14,19 +14,25 @@ XMsink fold  vbnf  vss   vss sky130_fd_pr__nfet_01v8 w=225 l=4 nf=30 ad=65.25 as
 XMcn   gain  vcn   fold  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58        $ 40 uA at 1 uA/um, low Vdsat above the fold node
 XMload pload vbpf  vdd   vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58       $ 40 uA at 0.5 uA/um
 XMcp   gain  vcp   pload vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58        $ 40 uA at 1 uA/um, output resistance of the gain node
+XCc    gain  vss   sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2                                                 $ 1.5 pF, keeps the fold-node pole out of the loop crossing
 
 * ------------------------------------------------------------------------------
 * Bias line filters
 * ------------------------------------------------------------------------------
-* The sink mirrors its reference 44 times, so the reference noise is filtered
-* hard before it reaches the sink gate.
-XRbn  vbn  vbnf vss sky130_fd_pr__res_high_po w=0.35 l=1004.1   $ 1 MOhm
-XCbn1 vbnf vss sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5          $ 4 x 12.4 pF
-XCbn2 vbnf vss sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5
-XCbn3 vbnf vss sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5
-XCbn4 vbnf vss sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5
-XRbp  vbp  vbpf vss sky130_fd_pr__res_high_po w=0.35 l=1004.1   $ 1 MOhm
-XCbp1 vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58        $ 3 pF to vdd, the load's source
+* The sink mirrors its reference 45 times and the load 4 times, so both gates
+* are filtered. The sink gate also needs a large capacitance of its own,
+* because the induced gate noise of the 900 um2 sink turns into drain current
+* through whatever impedance the gate sees. The long resistors keep the
+* charging current of the capacitors to a few percent of the bias branch at
+* power-up.
+XRbn  vbn  vbnf vss sky130_fd_pr__res_high_po w=0.35 l=4019.4    $ 4 MOhm
+XCbn1 vbnf vss  sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5          $ 4 x 12.4 pF, 200 us
+XCbn2 vbnf vss  sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5
+XCbn3 vbnf vss  sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5
+XCbn4 vbnf vss  sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5
+XRbp  vbp  vbpf vss sky130_fd_pr__res_high_po w=0.35 l=10049.7   $ 10 MOhm
+XCbp1 vbpf vdd  sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58        $ 2 x 3 pF to vdd, the load's source
+XCbp2 vbpf vdd  sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 
 * ------------------------------------------------------------------------------
 * Feedback
