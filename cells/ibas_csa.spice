@@ -20,11 +20,10 @@ XCc    gain  vss   sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2                     
 * Bias line filters
 * ------------------------------------------------------------------------------
 * The sink mirrors its reference 45 times and the load 4 times, so both gates
-* are filtered. The sink gate also needs a large capacitance of its own,
-* because the induced gate noise of the 900 um2 sink turns into drain current
-* through whatever impedance the gate sees. The long resistors keep the
-* charging current of the capacitors to a few percent of the bias branch at
-* power-up.
+* are filtered. In .noise the gate noise of the 900 um2 sink grows with the
+* impedance that its gate sees, so the sink gate carries 50 pF. The long
+* resistors keep the charging current of the capacitors to a few percent of
+* the bias branch at power-up.
 XRbn  vbn  vbnf vss sky130_fd_pr__res_high_po w=0.35 l=4019.4    $ 4 MOhm
 XCbn1 vbnf vss  sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5          $ 4 x 12.4 pF, 200 us
 XCbn2 vbnf vss  sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5
