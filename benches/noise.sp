@@ -1,0 +1,37 @@
+* ==============================================================================
+* noise.sp  Channel output noise and 40 fC response
+* ==============================================================================
+.include cells/ibas_shaper.spice
+.include cells/ibas.spice
+
+* KLU gives wrong .noise results, so the sparse solver is asked for by name.
+.option sparse
+
+* ------------------------------------------------------------------------------
+* Channel, detector and load
+* ------------------------------------------------------------------------------
+Vdd   vdd 0 {vdd}
+Xdut  in out vdd 0 ibas
+Cdet  in 0 5p
+Cload out 0 2p
+
+* Electrons leave the input: 2 uA for 20 ns (1 ns edges) is 40 fC
+Idet in 0 dc 0 ac 1 pulse(0 2u 2u 1n 1n 19n 1)
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* Output noise, with every device's contribution at every point
+noise v(out) Idet dec 50 1 100meg 1
+setplot noise1
+wrdata noise.dat all
+
+* 40 fC response
+save v(out)
+op
+tran 2n 8u
+wrdata pulse40.dat v(out)
+.endc
+
+.end

@@ -1,0 +1,152 @@
+# ==============================================================================
+# noise.py  ENC, dynamic range and noise shares by block
+# ==============================================================================
+import math
+import sys
+
+import numpy as np
+
+from measure import ELECTRON_CHARGE, FEMTO, main_guard, parser, run_folder, MeasureError
+from measure import waveform, wrdata
+
+BAND = (1.0, 100e6)
+POINTS_PER_DECADE = 10
+FULL_SCALE = 80 * FEMTO
+SUM_TOLERANCE = 0.1
+
+# ------------------------------------------------------------------------------
+# Instance names of the channel
+# ------------------------------------------------------------------------------
+BLOCKS = {"xcsa": "csa", "xpz": "pz", "xshaper": "shaper", "xbias": "bias"}
+
+# Shaper elements by instance-name prefix, longest prefix first
+SHAPER_ELEMENTS = [
+    ("xstage1", "stage1"),
+    ("xrref", "vref_filter"),
+    ("xrfb", "rfb_rg"),
+    ("xrg", "rfb_rg"),
+    ("xav2", "av2"),
+    ("xr1", "r1"),
+    ("xr2", "r2"),
+    ("xr3", "r3"),
+]
+
+
+def integrate(frequency, density):
+    """Noise power over the sweep, trapezoid rule on the squared density."""
+    return float(np.trapezoid(np.asarray(density) ** 2, frequency))
+
+
+def device_totals(names):
+    """The per-device vector names, without each device's own generators.
+
+    ngspice writes onoise_<device> (onoise.<device> for BSIM4) and then one
+    vector per generator, <device>_thermal or <device>.id, so a name whose
+    stem up to its last '_' or '.' is another name is a generator.
+    """
+    devices = {}
+    for name in names:
+        if name in ("onoise_spectrum", "inoise_spectrum") or not name.startswith(("onoise_", "onoise.")):
+            continue
+        devices[name[len("onoise_"):]] = name
+    totals = {}
+    for device, name in devices.items():
+        stems = [device[:cut] for cut, letter in enumerate(device) if letter in "._" and cut > 0]
+        if not any(stem in devices for stem in stems):
+            totals[device] = name
+    if not totals:
+        raise MeasureError("the noise file holds no per-device contributions (was .noise run with pts_per_summary?)")
+    return totals
+
+
+def group(device):
+    """(block, shaper element or None) of one device from its instance path."""
+    path = device.split(".")
+    for index, part in enumerate(path[:-1]):
+        if part in BLOCKS:
+            block = BLOCKS[part]
+            if block != "shaper":
+                return block, None
+            element = path[index + 1]
+            for prefix, label in SHAPER_ELEMENTS:
+                if element.startswith(prefix):
+                    return block, label
+            raise MeasureError(f"shaper device {device} matches no element group")
+    raise MeasureError(f"device {device} lies in no block of the channel")
+
+
+def shares(frequency, spectrum, contributions):
+    """Shares in % of the output noise power: ({block: %}, {shaper element: %})."""
+    total = integrate(frequency, spectrum)
+    if not total > 0:
+        raise MeasureError("the output noise integrates to zero")
+    blocks = {label: 0.0 for label in BLOCKS.values()}
+    elements = {label: 0.0 for _, label in SHAPER_ELEMENTS}
+    counted = {label: 0 for label in blocks}
+    for device, density in contributions.items():
+        block, element = group(device)
+        power = integrate(frequency, density) / total * 100
+        blocks[block] += power
+        counted[block] += 1
+        if element:
+            elements[element] += power
+    empty = [label for label, count in counted.items() if count == 0]
+    if empty:
+        raise MeasureError(f"no noisy device found in block(s) {', '.join(empty)}")
+    if abs(sum(blocks.values()) - 100) > SUM_TOLERANCE:
+        raise MeasureError(f"the block shares add up to {sum(blocks.values()):.3f}%, not 100%")
+    return blocks, elements
+
+
+def check_band(frequency):
+    low, high = BAND
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise MeasureError(f"the spectrum runs from {frequency[0]:.4g} Hz to {frequency[-1]:.4g} Hz, "
+                           f"not over {low:g} Hz to {high:g} Hz")
+    decades = math.log10(frequency[-1] / frequency[0])
+    if len(frequency) - 1 < POINTS_PER_DECADE * decades:
+        raise MeasureError(f"{len(frequency)} points over {decades:.2g} decades, fewer than {POINTS_PER_DECADE} a decade")
+
+
+def measure(argv=None):
+    options = parser("ENC, dynamic range and noise shares of the channel.")
+    options.add_argument("--noise", default="noise.dat", help="noise1 plot written with wr_vecnames and wr_singlescale")
+    options.add_argument("--pulse", default="pulse40.dat", help="transient of the charge pulse, time and v(out)")
+    options.add_argument("--charge-fc", type=float, default=40.0, help="charge of that pulse (fC)")
+    options.add_argument("--t0-us", type=float, default=2.0, help="charge arrival (us)")
+    options.add_argument("--drift-mv", type=float, default=waveform.DRIFT_LIMIT * 1e3,
+                         help="largest baseline movement before t0 (mV)")
+    arguments = options.parse_args(argv)
+    folder = run_folder(arguments)
+
+    # output noise
+    table = wrdata.read(folder / arguments.noise)
+    frequency = table.scale
+    check_band(frequency)
+    spectrum = table.vector("onoise_spectrum")
+    contributions = {device: table.vector(name) for device, name in device_totals(table.names).items()}
+    noise = math.sqrt(integrate(frequency, spectrum))
+
+    # response per electron
+    pulse_table = wrdata.read(folder / arguments.pulse, vectors=1)
+    pulse = waveform.analyse(pulse_table.scale, pulse_table.vectors[0], arguments.t0_us * 1e-6,
+                             arguments.drift_mv * 1e-3)
+    if arguments.charge_fc <= 0:
+        raise MeasureError("the charge must be positive")
+    electrons = arguments.charge_fc * FEMTO / ELECTRON_CHARGE
+    enc = noise / (pulse.amplitude / electrons)
+
+    blocks, elements = shares(frequency, spectrum, contributions)
+    figures = [
+        ("enc_e", enc),
+        ("dr", FULL_SCALE / (enc * ELECTRON_CHARGE)),
+        ("noise_uv", noise * 1e6),
+        ("shaper_share_pct", blocks["shaper"]),
+    ]
+    figures += [(f"share_{label}_pct", value) for label, value in blocks.items()]
+    figures += [(f"share_{label}_pct", value) for label, value in elements.items()]
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(main_guard("measure.noise", measure))
