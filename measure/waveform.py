@@ -61,7 +61,9 @@ def analyse(time, value, t0, drift_limit=DRIFT_LIMIT):
     if time[0] > t0 - BASELINE_WINDOW:
         raise MeasureError(f"the waveform starts at {time[0]:.4g} s, after the baseline window before t0 = {t0:.4g} s")
     window_time, window_value = _window(time, value, t0 - BASELINE_WINDOW, t0)
-    baseline = float(np.trapezoid(window_value, window_time) / BASELINE_WINDOW)
+    # mean about the first sample, so that a flat record gives exactly its own level
+    level = window_value[0]
+    baseline = float(level + np.trapezoid(window_value - level, window_time) / BASELINE_WINDOW)
     drift = float(np.ptp(window_value))
     if drift > drift_limit:
         raise MeasureError(f"the baseline moves by {drift * 1e3:.3f} mV in the {BASELINE_WINDOW * 1e6:g} us before t0, "

@@ -12,6 +12,7 @@ which a complex vector's name appears twice.
 import dataclasses
 import math
 import pathlib
+import re
 
 import numpy as np
 
@@ -30,6 +31,11 @@ class Table:
         if name not in self.names:
             raise MeasureError(f"no vector {name} in the file")
         return self.vectors[self.names.index(name)]
+
+
+# ngspice writes every number as d.ddd...e+dd with one mantissa length, so a
+# number cut short by a truncated write still parses and is caught only here.
+NUMBER = re.compile(r"-?\d\.(\d+)e[-+]\d+")
 
 
 def _number(word):
@@ -55,7 +61,7 @@ def _rows(path):
     if first and all(_number(word) is None for word in first):
         header, lines = first, lines[1:]
 
-    rows = []
+    rows, digits = [], None
     for number, line in enumerate(lines, start=2 if header else 1):
         words = line.split()
         if not words:
@@ -63,6 +69,10 @@ def _rows(path):
         values = [_number(word) for word in words]
         if None in values:
             raise MeasureError(f"{path}:{number}: not a finite number in '{line.strip()[:80]}'")
+        shapes = {len(match[1]) if match else None for match in map(NUMBER.fullmatch, words)}
+        digits = digits or next(iter(shapes))
+        if shapes != {digits}:
+            raise MeasureError(f"{path}:{number}: a number not in the file's own format in '{line.strip()[:80]}'")
         if rows and len(values) != len(rows[0]):
             raise MeasureError(f"{path}:{number}: {len(values)} columns, the first row has {len(rows[0])}")
         rows.append(values)

@@ -1,0 +1,46 @@
+# ==============================================================================
+# conftest.py  Shared helpers for the measurement tests
+# ==============================================================================
+import pathlib
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def ngspice(tmp_path):
+    """Run a deck from tests/cases in a fresh folder and return (folder, log)."""
+
+    def run(deck):
+        if shutil.which("ngspice") is None:
+            pytest.fail("ngspice is not installed")
+        (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\nset ngbehavior=hsa\n")
+        done = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=tmp_path, capture_output=True, text=True,
+                              env={"SPICE_USERINIT_DIR": str(tmp_path), "PATH": "/usr/local/bin:/usr/bin:/bin"},
+                              timeout=120)
+        assert done.returncode == 0, done.stdout + done.stderr
+        assert "error" not in done.stdout.lower(), done.stdout
+        return tmp_path, done.stdout
+
+    return run
+
+
+def write_pairs(path, time, *vectors, header=None):
+    """A wrdata file in x, y pairs, as ngspice writes it by default."""
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    lines = [] if header is None else [" ".join(header)]
+    lines += [" ".join(f"{value: .10e}" for value in row) for row in np.column_stack(columns)]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def shaped_pulse(time, t0, amplitude, tau, order=4, baseline=1.3):
+    """Ideal CR-RC^order pulse, negative-going, peak amplitude at t0 + order*tau."""
+    x = np.clip((time - t0) / tau, 0, None)
+    shape = x ** order * np.exp(-x) / (order ** order * np.exp(-order))
+    return baseline - amplitude * shape
