@@ -1,13 +1,7 @@
 # ==============================================================================
 # __init__.py  Waveform measurements behind the channel benches
 # ==============================================================================
-"""Figures from the data files that the benches write with ngspice wrdata.
-
-Each module runs as ``python3 -m measure.NAME`` from the project root after its
-deck, reads the run folder given by SIGNOFF_DIR and prints ``name = number``
-lines. Any doubt about the data ends the run with a message and exit code 1,
-before a figure is printed.
-"""
+"""Figures from the data files that the benches write with ngspice wrdata."""
 
 import argparse
 import math

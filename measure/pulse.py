@@ -3,7 +3,7 @@
 # ==============================================================================
 import sys
 
-from measure import FEMTO, main_guard, parser, run_folder, MeasureError
+from measure import main_guard, parser, run_folder, MeasureError
 from measure import waveform, wrdata
 
 TAIL_DELAY = 5e-6

@@ -1,13 +1,9 @@
 # ==============================================================================
 # wrdata.py  Reader for ngspice wrdata files
 # ==============================================================================
-"""Tables written by ngspice ``wrdata``.
-
-ngspice writes one x column per vector (x, y pairs) unless ``wr_singlescale``
-is set, and then one scale column in front. A complex vector takes two
-columns (real, imaginary). ``wr_vecnames`` adds a header line of names, in
-which a complex vector's name appears twice.
-"""
+# Without wr_singlescale ngspice writes an x column in front of every vector,
+# and with it one scale column for all. A complex vector takes two columns
+# (real, imaginary), and wr_vecnames adds a header in which it is named twice.
 
 import dataclasses
 import math

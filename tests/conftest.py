@@ -1,6 +1,7 @@
 # ==============================================================================
 # conftest.py  Shared helpers for the measurement tests
 # ==============================================================================
+import os
 import pathlib
 import shutil
 import subprocess
@@ -11,22 +12,22 @@ import pytest
 CASES = pathlib.Path(__file__).parent / "cases"
 
 
+def run_deck(deck, folder):
+    """Run a deck from tests/cases in folder, one thread, and return its output."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\nset ngbehavior=hsa\n")
+    done = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "error" not in done.stdout.lower(), done.stdout
+    return done.stdout
+
+
 @pytest.fixture
 def ngspice(tmp_path):
-    """Run a deck from tests/cases in a fresh folder and return (folder, log)."""
-
-    def run(deck):
-        if shutil.which("ngspice") is None:
-            pytest.fail("ngspice is not installed")
-        (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\nset ngbehavior=hsa\n")
-        done = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=tmp_path, capture_output=True, text=True,
-                              env={"SPICE_USERINIT_DIR": str(tmp_path), "PATH": "/usr/local/bin:/usr/bin:/bin"},
-                              timeout=120)
-        assert done.returncode == 0, done.stdout + done.stderr
-        assert "error" not in done.stdout.lower(), done.stdout
-        return tmp_path, done.stdout
-
-    return run
+    """Run a deck from tests/cases in a fresh folder and return (folder, output)."""
+    return lambda deck: (tmp_path, run_deck(deck, tmp_path))
 
 
 def write_pairs(path, time, *vectors, header=None):

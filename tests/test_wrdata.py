@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+from conftest import run_deck
 from measure import MeasureError, wrdata
 
 # ------------------------------------------------------------------------------
@@ -13,17 +14,8 @@ from measure import MeasureError, wrdata
 
 @pytest.fixture(scope="module")
 def formats(tmp_path_factory):
-    import shutil
-    import subprocess
-
-    from conftest import CASES
-
     folder = tmp_path_factory.mktemp("formats")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
-    subprocess.run(["ngspice", "-b", str(CASES / "wrdata_formats.sp")], cwd=folder, check=True, capture_output=True,
-                   env={"SPICE_USERINIT_DIR": str(folder), "PATH": "/usr/local/bin:/usr/bin:/bin"}, timeout=60)
+    run_deck("wrdata_formats.sp", folder)
     return folder
 
 
