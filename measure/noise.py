@@ -82,17 +82,18 @@ def shares(frequency, spectrum, contributions):
         raise MeasureError("the output noise integrates to zero")
     blocks = {label: 0.0 for label in BLOCKS.values()}
     elements = {label: 0.0 for _, label in SHAPER_ELEMENTS}
-    counted = {label: 0 for label in blocks}
     for device, density in contributions.items():
         block, element = group(device)
         power = integrate(frequency, density) / total * 100
         blocks[block] += power
-        counted[block] += 1
         if element:
             elements[element] += power
-    empty = [label for label, count in counted.items() if count == 0]
-    if empty:
-        raise MeasureError(f"no noisy device found in block(s) {', '.join(empty)}")
+
+    # The coupling network holds only poly resistors, so a silent block also
+    # shows a model that makes no resistor noise.
+    silent = [label for label, share in blocks.items() if not share > 0]
+    if silent:
+        raise MeasureError(f"no noise from block(s) {', '.join(silent)}")
     if abs(sum(blocks.values()) - 100) > SUM_TOLERANCE:
         raise MeasureError(f"the block shares add up to {sum(blocks.values()):.3f}%, not 100%")
     return blocks, elements

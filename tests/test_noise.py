@@ -126,10 +126,13 @@ def test_missing_contribution_fails():
         noise.shares(FREQUENCY, total_of(DEVICES), contributions(partial))
 
 
-def test_empty_block_fails():
-    without_bias = {device: power for device, power in DEVICES.items() if "xbias" not in device}
-    with pytest.raises(MeasureError, match="bias"):
-        noise.shares(FREQUENCY, total_of(without_bias), contributions(without_bias))
+@pytest.mark.parametrize("bias_power", [None, 0.0])
+def test_silent_block_fails(bias_power):
+    powers = {device: power for device, power in DEVICES.items() if "xbias" not in device}
+    if bias_power is not None:
+        powers["r.xdut.xchannel.xbias.xr1.rbody"] = bias_power
+    with pytest.raises(MeasureError, match="no noise from block.*bias"):
+        noise.shares(FREQUENCY, total_of(powers), contributions(powers))
 
 
 @pytest.mark.parametrize("frequency, message", [

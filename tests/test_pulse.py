@@ -97,6 +97,12 @@ def test_positive_pulse_fails():
         waveform.analyse(time, shaped_pulse(time, T0, -0.24, 125e-9), T0)
 
 
+def test_positive_pulse_with_undershoot_fails():
+    time, value = pwl(corners((500e-9, 0.24), (1.5e-6, -0.0024), (3e-6, 0.0)))
+    with pytest.raises(MeasureError, match="negative-going"):
+        waveform.analyse(time, value, T0)
+
+
 def test_drifting_baseline_fails():
     time = np.arange(0, 9e-6, 2e-9)
     value = shaped_pulse(time, T0, 0.24, 125e-9) + 2e-3 * time / 1e-6
