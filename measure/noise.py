@@ -19,7 +19,7 @@ SUM_TOLERANCE = 0.1
 # ------------------------------------------------------------------------------
 BLOCKS = {"xcsa": "csa", "xpz": "pz", "xshaper": "shaper", "xbias": "bias"}
 
-# Shaper elements by instance-name prefix, longest prefix first
+# Shaper elements by instance-name prefix
 SHAPER_ELEMENTS = [
     ("xstage1", "stage1"),
     ("xrref", "vref_filter"),
@@ -41,8 +41,8 @@ def device_totals(names):
     """The per-device vector names, without each device's own generators.
 
     ngspice writes onoise_<device> (onoise.<device> for BSIM4) and then one
-    vector per generator, <device>_thermal or <device>.id, so a name whose
-    stem up to its last '_' or '.' is another name is a generator.
+    vector per generator, <device>_thermal or <device>.id, so a name that is
+    another device's name followed by '_' or '.' and more is a generator.
     """
     devices = {}
     for name in names:
@@ -106,7 +106,8 @@ def check_band(frequency):
                            f"not over {low:g} Hz to {high:g} Hz")
     decades = math.log10(frequency[-1] / frequency[0])
     if len(frequency) - 1 < POINTS_PER_DECADE * decades:
-        raise MeasureError(f"{len(frequency)} points over {decades:.2g} decades, fewer than {POINTS_PER_DECADE} a decade")
+        raise MeasureError(f"{len(frequency)} points over {decades:.2g} decades, "
+                           f"fewer than {POINTS_PER_DECADE} a decade")
 
 
 def measure(argv=None):

@@ -8,7 +8,7 @@ import numpy as np
 from measure import MeasureError
 
 BASELINE_WINDOW = 0.5e-6
-DRIFT_LIMIT = 0.5e-3
+DRIFT_LIMIT = 0.5e-3          # 0.1% of the 480 mV full-scale peak
 START_FRACTION = 0.01
 
 

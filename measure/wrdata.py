@@ -137,5 +137,6 @@ def read(path, vectors=None, complex_values=False):
     steps = np.diff(scale)
     if np.any(steps <= 0):
         where = int(np.argmax(steps <= 0))
-        raise MeasureError(f"{path}: the scale does not rise at row {where + 2} ({scale[where]:g} then {scale[where + 1]:g})")
+        raise MeasureError(f"{path}: the scale does not rise at row {where + 2} "
+                           f"({scale[where]:g} then {scale[where + 1]:g})")
     return Table(scale, vectors_read, names)

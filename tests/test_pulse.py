@@ -21,7 +21,8 @@ def pwl(points, step=3.7e-9, stop=9e-6):
 
 def corners(*points, baseline=1.3):
     """Corner list relative to t0 (s) and the baseline (V)."""
-    return [(0, baseline), (T0, baseline)] + [(T0 + t, baseline + v) for t, v in points] + [(20e-6, baseline + points[-1][1])]
+    inner = [(T0 + t, baseline + v) for t, v in points]
+    return [(0, baseline), (T0, baseline)] + inner + [(20e-6, baseline + points[-1][1])]
 
 
 # ------------------------------------------------------------------------------
