@@ -27,9 +27,9 @@ foreach charge 2 5 10 20 30 40 60 80
   op
   tran 2n 5u
   if $charge < 10
-    wrdata lin_0$charge.dat v(out)
+    wrdata lin_0{$charge}.dat v(out)
   else
-    wrdata lin_$charge.dat v(out)
+    wrdata lin_{$charge}.dat v(out)
   end
 end
 .endc
