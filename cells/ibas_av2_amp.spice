@@ -2,7 +2,7 @@
 * ibas_av2_amp.spice  Class-AB rail-to-rail amplifier for the Av2 stage
 * ==============================================================================
 * Same topology as ibas_stage1_amp at 60 uA. Cbat and Rbat make the output
-* PMOS gate quasi-floating, so the output pushes and pulls above about 130 kHz.
+* PMOS gate quasi-floating, so the output pushes and pulls above about 60 kHz.
 
 .subckt ibas_av2_amp inp inn out vbn vbp vdd vss
 
@@ -18,7 +18,7 @@ XMinp fold2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 
 * ------------------------------------------------------------------------------
 XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58   $ 14 uA at 0.5 uA/um, 4 uA folds
 XMsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XMcas1 mirror vcas fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 3 uA, same density as Mcasb
+XMcas1 mirror vcas fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ carries the 4 uA fold, near the Mcasb density
 XMcas2 gaten vcas fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMmir1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ long, low gm and flicker noise
 XMmir2 gaten mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58

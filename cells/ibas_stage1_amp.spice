@@ -3,7 +3,7 @@
 * ==============================================================================
 * The output PMOS gate is a quasi-floating gate. Cbat couples it to the NMOS
 * gate, so both output devices move in push-pull, and Rbat holds its DC level
-* at the Mref mirror. Its class-AB action starts above about 130 kHz.
+* at the Mref mirror. Its class-AB action starts above about 60 kHz.
 
 .subckt ibas_stage1_amp inp inn out vbn vbp vdd vss
 
@@ -19,7 +19,7 @@ XMinp fold2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 
 * ------------------------------------------------------------------------------
 XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ 30 uA at 0.5 uA/um, 5 uA folds
 XMsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMcas1 mirror vcas fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 4 uA, same density as Mcasb
+XMcas1 mirror vcas fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ carries the 5 uA fold, near the Mcasb density
 XMcas2 gaten vcas fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMmir1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ long, low gm and flicker noise
 XMmir2 gaten mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
