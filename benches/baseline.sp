@@ -15,22 +15,24 @@ Cload out 0 2p
 .control
 save v(out) v(xdut.xchannel.vref)
 
-* This sample
+* This sample, averaged over the last 10 us
 op
-tran 20n 20u
-meas tran sample_out avg v(out) from=10u to=20u
-meas tran sample_drift pp v(out) from=10u to=20u
-set sample_value = $&sample_out
-set sample_drift_value = $&sample_drift
+tran 20n 20u 10u
+let last = length(time) - 1
+let sample_out = integ(v(out))[last] / (time[last] - time[0])
+let sample_drift = vecmax(v(out)) - vecmin(v(out))
+set sample_value = "$&sample_out"
+set sample_drift_value = "$&sample_drift"
 
 * Mismatch-free reference
 alterparam MC_MM_SWITCH = 0
 reset
 op
-tran 20n 20u
-meas tran nominal_out avg v(out) from=10u to=20u
-meas tran nominal_vref avg v(xdut.xchannel.vref) from=10u to=20u
-meas tran nominal_drift pp v(out) from=10u to=20u
+tran 20n 20u 10u
+let last = length(time) - 1
+let nominal_out = integ(v(out))[last] / (time[last] - time[0])
+let nominal_vref = integ(v(xdut.xchannel.vref))[last] / (time[last] - time[0])
+let nominal_drift = vecmax(v(out)) - vecmin(v(out))
 
 * A baseline that still moves is not a baseline
 if ( $sample_drift_value > 1e-3 )

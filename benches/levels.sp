@@ -4,7 +4,6 @@
 .include cells/ibas_shaper.spice
 .include cells/ibas.spice
 
-.param step_80fc = 0.16
 
 Vdd   vdd 0 {vdd}
 Xdut  in out gain gain s1 s1 av av vdd 0 ibas_open
@@ -32,9 +31,10 @@ let vcp_v      = v(xdut.vcp)
 set op_out = $&out_v
 
 * Headroom at the 80 fC step (Q/Cf = 0.16 V)
+let step = 0.16
 let margin_below_gain_v     = gain_v
-let margin_above_gain_v     = v(vdd) - gain_v - {step_80fc}
-let margin_above_follower_v = v(vdd) - follower_v - {step_80fc}
+let margin_above_gain_v     = v(vdd) - gain_v - step
+let margin_above_follower_v = v(vdd) - follower_v - step
 let margin_vref_v           = vref_v - 0.15 - 0.65
 let follower_to_vref_mv     = (follower_v - vref_v) * 1000
 
@@ -59,8 +59,9 @@ echo "margin_vref_v = $&margin_vref_v"
 echo "follower_to_vref_mv = $&follower_to_vref_mv"
 
 * The operating point must be a settled one
-tran 20n 20u
-meas tran settled_out avg v(out) from=15u to=20u
+tran 20n 20u 15u
+let last = length(time) - 1
+let settled_out = integ(v(out))[last] / (time[last] - time[0])
 let op_error = abs(settled_out - $op_out)
 if ( op_error > 2e-3 )
   echo "levels.sp: operating point differs from the settled output"

@@ -10,17 +10,19 @@ Cdet  in 0 5p
 Cload out 0 2p
 
 .control
-save i(vdd)
+save i(vdd) v(vdd)
 op
 
 * Idle current from a transient, because a failed .op quietly turns into one
-tran 10n 10u
-meas tran idle avg i(vdd) from=5u to=10u
+tran 10n 10u 5u
+let last = length(time) - 1
+let charge = integ(i(vdd))
+let idle = charge[last] / (time[last] - time[0])
 if ( idle > 0 )
   echo "power.sp: supply current has the wrong sign"
   quit 1
 end
-let mw = -idle * {vdd} * 1000
+let mw = -idle * v(vdd)[last] * 1000
 echo "mw = $&mw"
 .endc
 

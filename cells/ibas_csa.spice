@@ -53,7 +53,7 @@ XRf10 rf9  in   vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
 * ------------------------------------------------------------------------------
 * Output follower
 * ------------------------------------------------------------------------------
-XMsf  vss  gain out  out  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 30 uA at 1.5 uA/um, low Vt lifts the output
-XMsfi out  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58    $ 30 uA at 0.5 uA/um
+XMsf  vss  gain out  out  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ 60 uA at 0.6 uA/um, 1/gm near 1.3 kOhm against Rx and Cc
+XMsfi out  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 60 uA at 0.5 uA/um, carries the 80 fC edge into Cc
 
 .ends ibas_csa

@@ -16,6 +16,6 @@ XRpz1 a rpz vss sky130_fd_pr__res_high_po w=0.35 l=184.98   $ Rpz*Cc equals the 
 XRpz2 rpz mid vss sky130_fd_pr__res_high_po w=0.35 l=184.98
 
 * series resistor
-XRx mid b vss sky130_fd_pr__res_high_po w=1.41 l=16.17   $ 4 kOhm keeps the follower out of slew, small in noise
+XRx mid b vss sky130_fd_pr__res_high_po w=1.41 l=7.49    $ 2 kOhm keeps the follower out of slew, small pole with Cc
 
 .ends ibas_pz
