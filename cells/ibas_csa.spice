@@ -11,19 +11,19 @@
 * see the same width-dependent threshold.
 XM1    fold  in    vdd   vdd sky130_fd_pr__pfet_01v8 w=820 l=0.5 nf=41 ad=237.8 as=237.8 pd=1640.58 ps=1640.58 $ 410 uA at 0.5 uA/um, gm near 6 mS for the white noise
 XMsink fold  vbnf  vss   vss sky130_fd_pr__nfet_01v8 w=225 l=4 nf=30 ad=65.25 as=65.25 pd=450.58 ps=450.58 $ 450 uA at 2 uA/um, long for its flicker noise
-XMcn   gain  vcn   fold  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58        $ 40 uA at 1 uA/um, low Vdsat above the fold node
+XMcn   gain  vcnf  fold  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58        $ 40 uA at 1 uA/um, low Vdsat above the fold node
 XMload pload vbpf  vdd   vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58       $ 40 uA at 0.5 uA/um
-XMcp   gain  vcp   pload vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58        $ 40 uA at 1 uA/um, output resistance of the gain node
+XMcp   gain  vcpf  pload vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58        $ 40 uA at 1 uA/um, output resistance of the gain node
 XCc    gain  vss   sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2                                                 $ 1.5 pF, keeps the fold-node pole out of the loop crossing
 
 * ------------------------------------------------------------------------------
 * Bias line filters
 * ------------------------------------------------------------------------------
-* The sink mirrors its reference 45 times and the load 4 times, so both gates
-* are filtered. In .noise the gate noise of the 900 um2 sink grows with the
-* impedance that its gate sees, so the sink gate carries 50 pF. The long
-* resistors keep the charging current of the capacitors to a few percent of
-* the bias branch at power-up.
+* The sink mirrors its reference 45 times, and the load and the follower
+* source 4 and 6 times, so their gates are filtered. The gate noise of the
+* 900 um2 sink grows with the impedance that its gate sees, so that gate
+* carries 50 pF. The long resistors keep the charging current of the
+* capacitors to a few percent of the bias branch at power-up.
 XRbn  vbn  vbnf vss sky130_fd_pr__res_high_po w=0.35 l=4019.4    $ 4 MOhm
 XCbn1 vbnf vss  sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5          $ 4 x 12.4 pF, 200 us
 XCbn2 vbnf vss  sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5
@@ -32,6 +32,13 @@ XCbn4 vbnf vss  sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5
 XRbp  vbp  vbpf vss sky130_fd_pr__res_high_po w=0.35 l=10049.7   $ 10 MOhm
 XCbp1 vbpf vdd  sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58        $ 2 x 3 pF to vdd, the load's source
 XCbp2 vbpf vdd  sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
+
+* The fold node follows vcn and M1 turns its movement into current, so the
+* cascode gates are filtered as well.
+XRcn  vcn  vcnf vss sky130_fd_pr__res_high_po w=0.35 l=4019.4    $ 4 MOhm
+XCcn  vcnf vss  sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58        $ 3 pF, 12 us
+XRcp  vcp  vcpf vss sky130_fd_pr__res_high_po w=0.35 l=4019.4    $ 4 MOhm
+XCcp  vcpf vdd  sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58        $ 3 pF to vdd, 12 us
 
 * ------------------------------------------------------------------------------
 * Feedback
@@ -54,6 +61,6 @@ XRf10 rf9  in   vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
 * Output follower
 * ------------------------------------------------------------------------------
 XMsf  vss  gain out  out  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ 60 uA at 0.6 uA/um, 1/gm near 1.3 kOhm against Rx and Cc
-XMsfi out  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 60 uA at 0.5 uA/um, carries the 80 fC edge into Cc
+XMsfi out  vbpf vdd  vdd  sky130_fd_pr__pfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 60 uA at 0.5 uA/um, carries the 80 fC edge into Cc
 
 .ends ibas_csa
