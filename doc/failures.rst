@@ -2,13 +2,174 @@
 IBAS design failures
 =====================
 
-Each design failure met while building the channel is kept here with its cause
-and its fix. Figures name the run that made them. All come from the schematic
-(no layout has been drawn yet).
+Each design failure met while building the channel is kept here with its
+cause and its fix. All figures come from the schematic (no layout has been
+drawn yet). Channel figures come from `signoff sim signoff/ibas.toml BENCH
+--corner C` unless a note names another run. Block figures marked "block
+deck" come from plain ngspice decks of one block with the kit's combined
+models, which were run while designing and are not kept in the project.
 
 1. Peaking time over the RC corners
 ===================================
 
-The peaking-time row (425 to 575 ns at every corner) follows the product of the
-res_high_po and cap_mim_m3_1 values, which the kit moves by a factor of 1.22 at
-ss_cold and 0.78 at ff_hot. The attempts are recorded below.
+The peaking-time row (425 to 575 ns at every corner) follows the product of
+the res_high_po and cap_mim_m3_1 values. The kit moves that product by a
+factor of about 1.22 at ss_cold and 0.78 at ff_hot, and the measured peaking
+times spread by 1.60:1 between those corners in every attempt below, against
+the 1.35:1 of the window. No untrimmed RC time constant can meet the row at
+both corners, and the specification allows no trim. The DDF conditions fix
+tau at 250 ns, so only the output pole R3*C3, which sits outside the DDF loop,
+was moved. Each attempt was run with the pulse bench at the three corners.
+
+The three attempts are listed in the table below.
+
+=========  ================================  ========  =========  ========  ==============================
+Attempt    Change                            tt (ns)   ss_cold    ff_hot    Result
+=========  ================================  ========  =========  ========  ==============================
+1          R3*C3 = 250 ns, the design        547       692        432       misses at ss_cold
+2          R3*C3 = 200 ns                    514       649        404       misses at ss_cold and ff_hot
+3          R3*C3 = 225 ns                    530       672        419       misses at ss_cold and ff_hot
+=========  ================================  ========  =========  ========  ==============================
+
+The design keeps attempt 1, the best figure (692 ns at ss_cold), and the row
+stays on signoff/pending. The typical corner is held to the same window by
+the project row peaking_time_tt. The attempts were run on the channel before
+the stage-1 slew fix of Section 3.
+
+2. Charge amplifier and bias
+============================
+
+2.1 Start-up device without a model bin
+----------------------------------------
+
+The .op at ss_cold stopped with "Pclm not positive" on a W = 0.42 um,
+L = 20 um pfet_01v8 start-up pull-up. The size falls in a bin of the ss model
+that is broken for it. The pull-up is now W = 1 um, L = 8 um (block deck).
+
+2.2 vref 9 mV above the follower output
+---------------------------------------
+
+vref came out 9 mV above the follower output at every corner (block deck),
+which puts 6 mV on the baseline. The replica cascodes were 1 um wide, and
+the replica of M1 ran at another current density from a single 800 um device
+against fingers of 20 um. The replica cascodes now carry 5 uA, M1 is drawn
+as fingers of the replica's width, and both run at 0.5 uA/um. The difference
+is under 1 mV at every corner (levels bench).
+
+2.3 Phase margin of the charge amplifier
+----------------------------------------
+
+The CSA loop had 58 degrees at tt (block deck), because the fold-node pole
+sat near the crossing. A 1.5 pF capacitor from the gain node to vss moves the
+crossing down. The margin is 79 to 82 degrees (stab_csa bench).
+
+2.4 Noise of the folding-sink mirror
+------------------------------------
+
+The folding sink mirrors its 10 uA reference 45 times. Unfiltered, its gate
+noise gave an ENC of about 2,750 e- (block deck, ideal CR-RC^2 weighting). An
+RC filter on the sink gate removes it. The filter capacitor matters and the
+resistor does not: 1 MOhm with 50 pF gave 379 e-, 10 MOhm with 30 pF gave
+399 e-. The gate now has 4 MOhm and 50 pF.
+
+2.5 Bias start-up slowed by the filters
+---------------------------------------
+
+settle_us was 57 us at tt and 44 us at ss_cold, against 20 us, because the
+filter capacitors charged from the vbn diode of the beta-multiplier core. vbn
+now comes from a diode branch of its own, and the PMOS load filter has
+10 MOhm. settle_us is under 1 us at every corner (startup bench).
+
+2.6 Slow follower
+-----------------
+
+The first follower (pfet_01v8_lvt W = 20 um at 30 uA) had about 8.5 kOhm of
+output resistance, because the low-threshold device reaches a gm/Id of only
+about 10. With Cc it made a 150 ns pole, and the peaking time was 593 ns at
+tt (pulse bench). The follower now runs at 60 uA with W = 100 um (1.3 kOhm),
+its vref copy in ibas_bias is exact, and Rx was cut from 4 to 2 kOhm. The
+peaking time is 547 ns at tt.
+
+2.7 Bias noise at the output
+----------------------------
+
+The first channel gave an ENC of 401 e- at tt, with the bias block carrying
+55% of the output noise power (noise bench). Most of it came from the vcn
+line (30%) and from vbp (20%). The fold node follows vcn, and M1's output
+conductance turns that movement into current at the gain node. vbp reached
+the follower's current source unfiltered. Both cascode gates now have a
+4 MOhm, 3 pF filter inside the CSA, and the follower source takes the
+filtered vbp. The ENC is 275 e- at tt, and the bias share is 2.8%.
+
+3. Shaper amplifiers
+====================
+
+3.1 Output current of the class-AB stage
+----------------------------------------
+
+The output PMOS (W = 20 um, L = 0.5 um) mirrored its W = 2 um reference by 7
+instead of 10 at tt, a narrow-width effect that fingers did not remove (block
+deck). The reference is now W = 5 um, L = 1 um with the output device at
+L = 1 um, and the ratio holds within 3% over the corners.
+
+3.2 Mirror flicker noise
+------------------------
+
+The NMOS mirror of the folded cascode at W/L = 2/1 gave 44 nV/sqrt(Hz) at
+10 kHz per device, input-referred (block deck). A 3/6 mirror gives
+5.5 nV/sqrt(Hz).
+
+3.3 Flicker noise of a standard-threshold input pair
+----------------------------------------------------
+
+A standard-threshold nfet_01v8 input pair had 3.7 times the flicker noise of
+the low-threshold pair (block deck), so the low-threshold pair was kept.
+
+3.4 Av2 phase margin
+--------------------
+
+Raising the Av2 tail current from 12 to 20 uA cut its margin to 53.5 degrees
+at ff_hot (block deck). The zero resistor in series with the Miller capacitor
+went from about 4 to about 10 kOhm, which gives 72.5 degrees.
+
+3.5 Stage-1 slew at ss_cold
+---------------------------
+
+The linearity bench gave 1.03% at ss_cold. At 80 fC the coupling network
+drives up to about 45 uA into the virtual ground, and the stage-1 output must
+fall at up to 15 V/us to carry it through C1. The folded-cascode branch of
+the first cut carried only 5 uA at tt and 3.4 uA at ss_cold, so the node
+that drives the output NMOS slewed at about 2 V/us, and the virtual ground
+rose by 60 mV for 150 ns (channel transient at ss_cold, 80 fC).
+
+4. Benches and measurement code
+===============================
+
+4.1 Loop bench read positive feedback as margin
+-----------------------------------------------
+
+The first double-injection code read a positive-feedback test loop as 214
+degrees of margin. The stability benches now print nothing unless the real
+part of the loop gain at 10 Hz is above one, and a test case covers it.
+
+4.2 Cut-off number accepted
+---------------------------
+
+The wrdata reader accepted a number cut to "1", which still parsed, and a
+linearity run then printed an INL of 31%. The reader now requires ngspice's
+own number format, and a test covers it.
+
+4.3 Rounding in a flat baseline
+-------------------------------
+
+On a flat record the baseline mean came out one rounding step below the
+samples, so a pulse that never crosses the baseline gave 5e-16% of
+undershoot. The mean is now taken about the first sample of the window.
+
+4.4 Deck variables
+------------------
+
+Three decks failed on their first run. ngspice read `lin_$charge.dat` as the
+variable `charge.dat`, and expanded no `{parameter}` inside `.control`. The
+linearity deck now writes `lin_{$charge}.dat`, and the power and levels
+decks take the supply and the step from vectors.
