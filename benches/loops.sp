@@ -1,0 +1,52 @@
+* ==============================================================================
+* loops.sp  Double-injection runs of the three feedback loops
+* ==============================================================================
+* Every loop pair of ibas_open is joined through a zero-volt probe, so the
+* channel is whole. Each loop in turn gets a series voltage, then a shunt
+* current, with the real source and load on both sides of its probe.
+.include cells/ibas_shaper.spice
+.include cells/ibas.spice
+
+Vdd   vdd 0 {vdd}
+Xdut  in out csa_drive csa_load s1_drive s1_load av_drive av_load vdd 0 ibas_open
+Cdet  in 0 5p
+Cload out 0 2p
+
+* ------------------------------------------------------------------------------
+* Probes
+* ------------------------------------------------------------------------------
+Vcsa csa_load csa_drive dc 0 ac 0
+Icsa 0        csa_drive dc 0 ac 0
+Vs1  s1_load  s1_drive  dc 0 ac 0
+Is1  0        s1_drive  dc 0 ac 0
+Vav  av_load  av_drive  dc 0 ac 0
+Iav  0        av_drive  dc 0 ac 0
+
+.control
+save v(csa_drive) v(csa_load) v(s1_drive) v(s1_load) v(av_drive) v(av_load) i(vcsa) i(vs1) i(vav) v(xdut.vref)
+set wr_singlescale
+set wr_vecnames
+
+* An operating point that failed would go on as a transient one, so the run
+* stops unless both shaper amplifiers rest within 50 mV of vref.
+op
+let offset = vecmax(abs(v(s1_drive) - v(xdut.vref)) + abs(v(av_drive) - v(xdut.vref)))
+if offset > 0.05
+  echo "loops.sp: shaper amplifier output $&offset V from vref"
+  quit 1
+end
+
+foreach loop csa s1 av
+  alter @v{$loop}[acmag] = 1
+  ac dec 40 10 1e9
+  wrdata {$loop}_v.dat v({$loop}_drive) v({$loop}_load)
+  alter @v{$loop}[acmag] = 0
+
+  alter @i{$loop}[acmag] = 1
+  ac dec 40 10 1e9
+  wrdata {$loop}_i.dat i(v{$loop})
+  alter @i{$loop}[acmag] = 0
+end
+.endc
+
+.end
