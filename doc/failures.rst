@@ -169,7 +169,10 @@ undershoot. The mean is now taken about the first sample of the window.
 4.4 Deck variables
 ------------------
 
-Three decks failed on their first run. ngspice read `lin_$charge.dat` as the
+Four decks failed on their first run. ngspice read `lin_$charge.dat` as the
 variable `charge.dat`, and expanded no `{parameter}` inside `.control`. The
 linearity deck now writes `lin_{$charge}.dat`, and the power and levels
-decks take the supply and the step from vectors.
+decks take the supply and the step from vectors. In the startup deck a
+`save` given inside `.control` did not outlive the `reset` between the two
+ramps, so the second run wrote the last operating-point current as a
+constant and its start-up time read 0. The deck now saves from the netlist.

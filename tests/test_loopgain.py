@@ -4,11 +4,11 @@
 import cmath
 import math
 import pathlib
-import subprocess
 
 import numpy as np
 import pytest
 
+from conftest import run_deck
 from measure import MeasureError, loopgain
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -109,7 +109,7 @@ def test_sweep_that_ends_above_unity_fails():
 def run_case(tmp_path, gm="1m", ro="5k"):
     deck = CASE.read_text().replace(".param gm=1m ro=5k", f".param gm={gm} ro={ro}")
     (tmp_path / "case.sp").write_text(deck)
-    subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, capture_output=True, timeout=120, check=True)
+    run_deck(tmp_path / "case.sp", tmp_path)
     return loopgain.measure(["--loop", "csa", "--dir", str(tmp_path)])
 
 
