@@ -19,17 +19,30 @@ SUM_TOLERANCE = 0.1
 # ------------------------------------------------------------------------------
 BLOCKS = {"xcsa": "csa", "xpz": "pz", "xshaper": "shaper", "xbias": "bias"}
 
-# Shaper elements by instance-name prefix
-SHAPER_ELEMENTS = [
-    ("xstage1", "stage1"),
-    ("xrref", "vref_filter"),
-    ("xrfb", "rfb_rg"),
-    ("xrg", "rfb_rg"),
-    ("xav2", "av2"),
-    ("xr1", "r1"),
-    ("xr2", "r2"),
-    ("xr3", "r3"),
-]
+# Elements of the charge amplifier and of the shaper by instance-name prefix
+ELEMENTS = {
+    "csa": [
+        ("xm1", "m1"),
+        ("xmsink", "sink"),
+        ("xmcn", "load_cascodes"),
+        ("xmcp", "load_cascodes"),
+        ("xmload", "load_cascodes"),
+        ("xrf", "rf"),
+        ("xmsf", "follower"),
+        ("xrb", "csa_filters"),
+        ("xrc", "csa_filters"),
+    ],
+    "shaper": [
+        ("xstage1", "stage1"),
+        ("xrref", "vref_filter"),
+        ("xrfb", "rfb_rg"),
+        ("xrg", "rfb_rg"),
+        ("xav2", "av2"),
+        ("xr1", "r1"),
+        ("xr2", "r2"),
+        ("xr3", "r3"),
+    ],
+}
 
 
 def integrate(frequency, density):
@@ -60,28 +73,28 @@ def device_totals(names):
 
 
 def group(device):
-    """(block, shaper element or None) of one device from its instance path."""
+    """(block, element group or None) of one device from its instance path."""
     path = device.split(".")
     for index, part in enumerate(path[:-1]):
         if part in BLOCKS:
             block = BLOCKS[part]
-            if block != "shaper":
+            if block not in ELEMENTS:
                 return block, None
             element = path[index + 1]
-            for prefix, label in SHAPER_ELEMENTS:
+            for prefix, label in ELEMENTS[block]:
                 if element.startswith(prefix):
                     return block, label
-            raise MeasureError(f"shaper device {device} matches no element group")
+            raise MeasureError(f"{block} device {device} matches no element group")
     raise MeasureError(f"device {device} lies in no block of the channel")
 
 
 def shares(frequency, spectrum, contributions):
-    """Shares in % of the output noise power: ({block: %}, {shaper element: %})."""
+    """Shares in % of the output noise power: ({block: %}, {element group: %})."""
     total = integrate(frequency, spectrum)
     if not total > 0:
         raise MeasureError("the output noise integrates to zero")
     blocks = {label: 0.0 for label in BLOCKS.values()}
-    elements = {label: 0.0 for _, label in SHAPER_ELEMENTS}
+    elements = {label: 0.0 for groups in ELEMENTS.values() for _, label in groups}
     for device, density in contributions.items():
         block, element = group(device)
         power = integrate(frequency, density) / total * 100

@@ -14,7 +14,7 @@ KELVIN = 300.15
 
 # Conductance share of each resistor in tests/cases/noise_rc.sp, in %
 RC_BLOCKS = {"csa": 60, "pz": 10, "shaper": 25, "bias": 5}
-RC_ELEMENTS = {"stage1": 5, "av2": 2, "r1": 6, "r2": 4, "rfb_rg": 3, "r3": 2, "vref_filter": 3}
+RC_ELEMENTS = {"m1": 10, "rf": 30, "sink": 20, "stage1": 5, "av2": 2, "r1": 6, "r2": 4, "rfb_rg": 3, "r3": 2, "vref_filter": 3}
 
 
 def one_pole_power(resistance, capacitance, low, high):
@@ -63,7 +63,11 @@ def test_no_device_vectors_fails():
 
 
 @pytest.mark.parametrize("device, expected", [
-    ("m.xdut.xchannel.xcsa.xm1.msky130_fd_pr__pfet_01v8", ("csa", None)),
+    ("m.xdut.xchannel.xcsa.xm1.msky130_fd_pr__pfet_01v8", ("csa", "m1")),
+    ("m.xdut.xchannel.xcsa.xmsink.msky130_fd_pr__nfet_01v8", ("csa", "sink")),
+    ("r.xdut.xchannel.xcsa.xrf10.rbody", ("csa", "rf")),
+    ("m.xdut.xchannel.xcsa.xmsfi.msky130_fd_pr__pfet_01v8", ("csa", "follower")),
+    ("r.xdut.xchannel.xcsa.xrcn.rbody", ("csa", "csa_filters")),
     ("r.xdut.xchannel.xpz.xrpz1.rbody", ("pz", None)),
     ("m.xdut.xchannel.xbias.xm3.msky130_fd_pr__nfet_01v8", ("bias", None)),
     ("m.xdut.xchannel.xshaper.xstage1.xm1.msky130_fd_pr__nfet_01v8", ("shaper", "stage1")),
@@ -81,6 +85,7 @@ def test_groups(device, expected):
 
 @pytest.mark.parametrize("device, message", [
     ("r.xdut.xchannel.xshaper.xrextra.rbody", "no element group"),
+    ("m.xdut.xchannel.xcsa.xmextra.msky130_fd_pr__nfet_01v8", "no element group"),
     ("r.xdut.rseries", "no block"),
     ("rdet", "no block"),
 ])
@@ -115,6 +120,7 @@ def test_known_shares():
     blocks, elements = noise.shares(FREQUENCY, total_of(DEVICES), contributions(DEVICES))
     assert blocks == pytest.approx({"csa": 60, "pz": 10, "shaper": 25, "bias": 5}, abs=1e-9)
     assert elements["r1"] == pytest.approx(20, abs=1e-9)
+    assert elements["rf"] == pytest.approx(60, abs=1e-9)
     assert elements["stage1"] == pytest.approx(5, abs=1e-9)
     assert elements["r2"] == 0
 

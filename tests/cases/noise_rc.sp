@@ -9,7 +9,9 @@ R1 a vss {value}
 .ends resistor
 
 .subckt csa_part a vss
-Rfeedback a vss 16.6667k
+Xm1     a vss resistor value=100k
+Xrf1    a vss resistor value=33.3333k
+Xmsink  a vss resistor value=50k
 .ends csa_part
 
 .subckt pz_part a vss
