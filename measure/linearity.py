@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from measure import main_guard, parser, run_folder, MeasureError
-from measure import waveform, wrdata
+from measure import waveform
 
 CHARGES_FC = (2, 5, 10, 20, 30, 40, 60, 80)
 
@@ -43,19 +43,15 @@ def find_files(folder):
 
 
 def measure(argv=None):
-    options = parser("Peak nonlinearity of the channel from 2 fC to 80 fC.")
-    options.add_argument("--t0-us", type=float, default=2.0, help="charge arrival (us)")
-    options.add_argument("--drift-mv", type=float, default=waveform.DRIFT_LIMIT * 1e3,
-                         help="largest baseline movement before t0 (mV)")
+    options = waveform.add_pulse_options(parser("Peak nonlinearity of the channel from 2 fC to 80 fC."))
     arguments = options.parse_args(argv)
     folder = run_folder(arguments)
     t0, drift = arguments.t0_us * 1e-6, arguments.drift_mv * 1e-3
 
     charges, peaks = [], []
     for charge, path in sorted(find_files(folder).items()):
-        table = wrdata.read(path, vectors=1)
         charges.append(charge)
-        peaks.append(waveform.analyse(table.scale, table.vectors[0], t0, drift).amplitude)
+        peaks.append(waveform.load(path, t0, drift).amplitude)
 
     fraction, _ = inl(charges, peaks)
     return [("inl_pct", fraction * 100)]

@@ -128,9 +128,7 @@ def measure(argv=None):
     options.add_argument("--noise", default="noise.dat", help="noise1 plot written with wr_vecnames and wr_singlescale")
     options.add_argument("--pulse", default="pulse40.dat", help="transient of the charge pulse, time and v(out)")
     options.add_argument("--charge-fc", type=float, default=40.0, help="charge of that pulse (fC)")
-    options.add_argument("--t0-us", type=float, default=2.0, help="charge arrival (us)")
-    options.add_argument("--drift-mv", type=float, default=waveform.DRIFT_LIMIT * 1e3,
-                         help="largest baseline movement before t0 (mV)")
+    waveform.add_pulse_options(options)
     arguments = options.parse_args(argv)
     folder = run_folder(arguments)
 
@@ -143,9 +141,7 @@ def measure(argv=None):
     noise = math.sqrt(integrate(frequency, spectrum))
 
     # response per electron
-    pulse_table = wrdata.read(folder / arguments.pulse, vectors=1)
-    pulse = waveform.analyse(pulse_table.scale, pulse_table.vectors[0], arguments.t0_us * 1e-6,
-                             arguments.drift_mv * 1e-3)
+    pulse = waveform.load(folder / arguments.pulse, arguments.t0_us * 1e-6, arguments.drift_mv * 1e-3)
     if arguments.charge_fc <= 0:
         raise MeasureError("the charge must be positive")
     electrons = arguments.charge_fc * FEMTO / ELECTRON_CHARGE

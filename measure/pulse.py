@@ -4,28 +4,20 @@
 import sys
 
 from measure import main_guard, parser, run_folder, MeasureError
-from measure import waveform, wrdata
+from measure import waveform
 
 TAIL_DELAY = 5e-6
 
 
-def load(path, t0, drift_limit):
-    table = wrdata.read(path, vectors=1)
-    return waveform.analyse(table.scale, table.vectors[0], t0, drift_limit)
-
-
 def measure(argv=None):
-    options = parser("Pulse figures of the channel at 40 fC and 80 fC.")
-    options.add_argument("--t0-us", type=float, default=2.0, help="charge arrival (us)")
-    options.add_argument("--drift-mv", type=float, default=waveform.DRIFT_LIMIT * 1e3,
-                         help="largest baseline movement before t0 (mV)")
+    options = waveform.add_pulse_options(parser("Pulse figures of the channel at 40 fC and 80 fC."))
     arguments = options.parse_args(argv)
     folder = run_folder(arguments)
     t0, drift = arguments.t0_us * 1e-6, arguments.drift_mv * 1e-3
 
     pulses = {}
     for charge in (40, 80):
-        pulse = load(folder / f"pulse{charge}.dat", t0, drift)
+        pulse = waveform.load(folder / f"pulse{charge}.dat", t0, drift)
         if pulse.time[-1] < t0 + TAIL_DELAY:
             raise MeasureError(f"pulse{charge}.dat ends at {pulse.time[-1] * 1e6:.4g} us, "
                                f"before t0 + {TAIL_DELAY * 1e6:g} us")

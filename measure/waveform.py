@@ -6,6 +6,7 @@ import dataclasses
 import numpy as np
 
 from measure import MeasureError
+from measure import wrdata
 
 BASELINE_WINDOW = 0.5e-6
 DRIFT_LIMIT = 0.5e-3          # 0.1% of the 480 mV full-scale peak
@@ -26,6 +27,20 @@ class Pulse:
     @property
     def peaking_time(self):
         return self.peak_time - self.start_time
+
+
+def add_pulse_options(options):
+    """Charge arrival and settling options shared by every pulse measurement."""
+    options.add_argument("--t0-us", type=float, default=2.0, help="charge arrival (us)")
+    options.add_argument("--drift-mv", type=float, default=DRIFT_LIMIT * 1e3,
+                         help="largest baseline movement before t0 (mV)")
+    return options
+
+
+def load(path, t0, drift_limit=DRIFT_LIMIT):
+    """Read a one-vector wrdata file of v(out) and analyse its pulse."""
+    table = wrdata.read(path, vectors=1)
+    return analyse(table.scale, table.vectors[0], t0, drift_limit)
 
 
 def interpolate(time, value, at):
