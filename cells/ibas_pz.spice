@@ -12,7 +12,7 @@ XCc3 a mid sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 XCc4 a mid sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 
 * pole-zero resistor
-XRpz1 a rpz vss sky130_fd_pr__res_high_po w=0.35 l=184.98   $ Rpz*Cc equals the segmented Rf slow pole
+XRpz1 a rpz vss sky130_fd_pr__res_high_po w=0.35 l=184.98   $ 2 x 185 kOhm, Rpz*Cc = 4.44 us, the slow pole of the segmented Rf in the channel
 XRpz2 rpz mid vss sky130_fd_pr__res_high_po w=0.35 l=184.98
 
 * series resistor
