@@ -101,6 +101,17 @@ the follower's current source unfiltered. Both cascode gates now have a
 4 MOhm, 3 pF filter inside the CSA, and the follower source takes the
 filtered vbp. The ENC is 275 e- at tt, and the bias share is 2.8%.
 
+2.8 Rpz from the charge amplifier alone
+---------------------------------------
+
+The slow pole of the segmented Rf, read as the decay of the charge amplifier
+output after a charge step (block deck), was 4.36 us at tt, which gives
+Rpz = 363 kOhm. In the channel that value left a tail of 0.17% at tt
+(pulse bench), against 0.005% with 370 kOhm (4.44 us). The coupling network
+and the follower load the pole, so Rpz is set from the channel's own tail.
+A sweep of Rpz from 363 to 380 kOhm (pulse bench, three corners) put the
+least tail and undershoot at 370 kOhm.
+
 3. Shaper amplifiers
 ====================
 
@@ -176,14 +187,3 @@ decks take the supply and the step from vectors. In the startup deck a
 `save` given inside `.control` did not outlive the `reset` between the two
 ramps, so the second run wrote the last operating-point current as a
 constant and its start-up time read 0. The deck now saves from the netlist.
-
-4.5 Rpz from the charge amplifier alone
----------------------------------------
-
-The slow pole of the segmented Rf, read as the decay of the charge amplifier
-output after a charge step (block deck), was 4.36 us at tt, which gives
-Rpz = 363 kOhm. In the channel that value left a tail of 0.17% at tt
-(pulse bench), against 0.005% with 370 kOhm (4.44 us). The coupling network
-and the follower load the pole, so Rpz is set from the channel's own tail.
-A sweep of Rpz from 363 to 380 kOhm (pulse bench, three corners) put the
-least tail and undershoot at 370 kOhm.
