@@ -10,19 +10,19 @@
 * ------------------------------------------------------------------------------
 * Input pair and tail
 * ------------------------------------------------------------------------------
-XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58   $ 50 uA at 2 uA/um
-XMinn fold1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ low Vt fits the high input level, wide and long for noise
-XMinp fold2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58   $ 50 uA at 2 uA/um
+XMinn fold1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ low Vt fits the high input level, wide and long for noise
+XMinp fold2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * ------------------------------------------------------------------------------
 * Folded cascode
 * ------------------------------------------------------------------------------
-XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ 30 uA at 0.5 uA/um, 5 uA folds
-XMsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMcas1 mirror vcas fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ carries the 5 uA fold, near the Mcasb density
-XMcas2 gaten vcas fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMmir1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ long, low gm and flicker noise
-XMmir2 gaten mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ 30 uA at 0.5 uA/um, 5 uA folds
+XMsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMcas1 mirror vcas fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ carries the 5 uA fold, near the Mcasb density
+XMcas2 gaten vcas fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMmir1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ long, low gm and flicker noise
+XMmir2 gaten mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * Cascode bias
@@ -30,7 +30,7 @@ XMmir2 gaten mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6
 * Rcasb sets the drop across the current sources Msrc1 and Msrc2.
 XRcasb vdd casb vss sky130_fd_pr__res_high_po w=0.35 l=60   $ 60 kOhm x 4 uA = 0.24 V
 XMcasb vcas vcas casb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ replica of Mcas1
-XMcasi vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 4 uA
+XMcasi vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ 4 uA
 
 * ------------------------------------------------------------------------------
 * Output PMOS bias
