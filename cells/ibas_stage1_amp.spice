@@ -11,8 +11,8 @@
 * Input pair and tail
 * ------------------------------------------------------------------------------
 XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58   $ 50 uA at 2 uA/um
-XMinn fold1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ low Vt fits the high input level, wide and long for noise
-XMinp fold2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMinn fold1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1.5 ad=46.4 as=46.4 pd=320.58 ps=320.58   $ low Vt fits the high input level, wide and long for noise
+XMinp fold2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * ------------------------------------------------------------------------------
 * Folded cascode
@@ -21,8 +21,8 @@ XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=24
 XMsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XMcas1 mirror vcas fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ carries the 5 uA fold, near the Mcasb density
 XMcas2 gaten vcas fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMmir1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ long, low gm and flicker noise
-XMmir2 gaten mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMmir1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ long, low gm and flicker noise
+XMmir2 gaten mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ------------------------------------------------------------------------------
 * Cascode bias
