@@ -27,7 +27,7 @@ XMmir2 gaten mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=1
 * Cascode bias
 * ------------------------------------------------------------------------------
 * Rcasb sets the drop across the current sources Msrc1 and Msrc2.
-XRcasb vdd casb vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 80 kOhm x 3 uA = 0.24 V
+XRcasb vdd casb vss sky130_fd_pr__res_high_po w=0.35 l=120   $ 80 kOhm x 3 uA = 0.24 V
 XMcasb vcas vcas casb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ replica of Mcas1
 XMcasi vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ 3 uA
 
