@@ -11,8 +11,8 @@
 * Input pair and tail
 * ------------------------------------------------------------------------------
 XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58   $ 50 uA at 2 uA/um
-XMinn fold1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1.5 ad=69.6 as=69.6 pd=480.58 ps=480.58   $ low Vt fits the high input level, wide and long for noise
-XMinp fold2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
+XMinn fold1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58   $ low Vt fits the high input level, wide and long for noise
+XMinp fold2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
 * ------------------------------------------------------------------------------
 * Folded cascode
