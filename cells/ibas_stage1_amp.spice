@@ -10,27 +10,29 @@
 * ------------------------------------------------------------------------------
 * Input pair and tail
 * ------------------------------------------------------------------------------
-XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58   $ 50 uA at 2 uA/um
-XMinn fold1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58   $ low Vt fits the high input level, wide and long for noise
+XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58   $ 60 uA at 2 uA/um
+XMinn fold1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58   $ low Vt fits the high input level, wide for gm and noise
 XMinp fold2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
 * ------------------------------------------------------------------------------
 * Folded cascode
 * ------------------------------------------------------------------------------
-XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ 30 uA at 0.5 uA/um, 5 uA folds
+* Each source carries the whole half tail plus the fold. The output can then
+* sink the C1 current of a full-scale pulse without starving one cascode.
+XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ 60 uA at 0.5 uA/um, 30 uA folds
 XMsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XMcas1 mirror vcas fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ carries the 5 uA fold, near the Mcasb density
+XMcas1 mirror vcas fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ carries the 30 uA fold at the Mcasb density
 XMcas2 gaten vcas fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMmir1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ long, low gm and flicker noise
+XMmir1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ long for low gm and flicker noise, saturated at ff_hot
 XMmir2 gaten mirror vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * ------------------------------------------------------------------------------
 * Cascode bias
 * ------------------------------------------------------------------------------
 * Rcasb sets the drop across the current sources Msrc1 and Msrc2.
-XRcasb vdd casb vss sky130_fd_pr__res_high_po w=0.35 l=70   $ 60 kOhm x 4 uA = 0.24 V
+XRcasb vdd casb vss sky130_fd_pr__res_high_po w=0.35 l=70   $ 70 kOhm x 5 uA = 0.35 V
 XMcasb vcas vcas casb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ replica of Mcas1
-XMcasi vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ 4 uA
+XMcasi vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ 5 uA
 
 * ------------------------------------------------------------------------------
 * Output PMOS bias
