@@ -15,7 +15,7 @@ models, which were run while designing and are not kept in the project.
 The peaking-time row (425 to 575 ns at every corner) follows the product of
 the res_high_po and cap_mim_m3_1 values. The kit moves that product by a
 factor of about 1.22 at ss_cold and 0.78 at ff_hot, and the measured peaking
-times spread by 1.60:1 between those corners in every attempt below, against
+times spread by 1.55:1 between those corners in every attempt below, against
 the 1.35:1 of the window. No untrimmed RC time constant can meet the row at
 both corners, and the specification allows no trim. The DDF conditions fix
 tau at 250 ns, so only the output pole R3*C3, which sits outside the DDF loop,
@@ -26,15 +26,15 @@ The three attempts are listed in the table below.
 =========  ================================  ========  =========  ========  ==============================
 Attempt    Change                            tt (ns)   ss_cold    ff_hot    Result
 =========  ================================  ========  =========  ========  ==============================
-1          R3*C3 = 250 ns, the design        547       692        432       misses at ss_cold
-2          R3*C3 = 200 ns                    514       649        404       misses at ss_cold and ff_hot
-3          R3*C3 = 225 ns                    530       672        419       misses at ss_cold and ff_hot
+1          R3*C3 = 250 ns, the design        540       662        428       misses at ss_cold
+2          R3*C3 = 200 ns                    507       620        399       misses at ss_cold and ff_hot
+3          R3*C3 = 225 ns                    523       641        414       misses at ss_cold and ff_hot
 =========  ================================  ========  =========  ========  ==============================
 
-The design keeps attempt 1, the best figure (692 ns at ss_cold), and the row
+The design keeps attempt 1, the best figure (662 ns at ss_cold), and the row
 stays on signoff/pending. The typical corner is held to the same window by
-the project row peaking_time_tt. The attempts were run on the channel before
-the stage-1 slew fix of Section 3.
+the project row peaking_time_tt. Before the stage-1 slew fix of Section 3.5
+the same three attempts gave 692, 649 and 672 ns at ss_cold.
 
 2. Charge amplifier and bias
 ============================
@@ -148,10 +148,37 @@ went from about 4 to about 10 kOhm, which gives 72.5 degrees.
 
 The linearity bench gave 1.03% at ss_cold. At 80 fC the coupling network
 drives up to about 45 uA into the virtual ground, and the stage-1 output must
-fall at up to 15 V/us to carry it through C1. The folded-cascode branch of
-the first cut carried only 5 uA at tt and 3.4 uA at ss_cold, so the node
-that drives the output NMOS slewed at about 2 V/us, and the virtual ground
-rose by 60 mV for 150 ns (channel transient at ss_cold, 80 fC).
+fall at up to 15 V/us to carry it through C1. The folding sources of the
+first cut carried only 5 uA more than the half tail at tt and sat 0.07 V
+above their saturation voltage, so at ss_cold the fold current fell to
+1 uA. The virtual ground rose by 60 mV for 150 ns and the stage-1 output
+slewed at about 1.3 V/us (channel transient at ss_cold, 80 fC). Each folding
+source now carries the whole half tail plus a fold of about half the tail
+(30 uA in stage 1), the cascodes and the mirror keep their current densities,
+and Rcasb gives 0.35 V across the sources. The INL is 0.017% at ss_cold
+(linearity bench). The Av2 amplifier had the same starved fold (1.7 uA at
+ss_cold) and got the same fix.
+
+3.6 Stage-1 noise after the slew fix
+------------------------------------
+
+Doubling the current of the folding sources raised the stage-1 share of the
+output noise from 5.6% to 6.3% (noise bench, tt), because the gm of the
+sources grew faster than that of the input pair. The input pair is now
+240 um wide at L = 1 um, with a higher gm/Id, and the share is 4.7%.
+
+3.7 Av2 margin with a wider input pair
+--------------------------------------
+
+A 60 um Av2 input pair cut the Av2 margin to 60.7 degrees at ff_hot
+(stab_av2 bench), with the same 1.3 pF Miller capacitor. The pair stays at
+40 um, which gives 69.3 degrees.
+
+3.8 Stage-1 mirror near triode
+------------------------------
+
+With the larger fold, the stage-1 mirror at W/L = 10/8 and 42 uA was 0.13 V
+from triode at ff_hot. It is now 12/8, with 0.18 V of margin.
 
 4. Benches and measurement code
 ===============================
