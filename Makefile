@@ -5,7 +5,7 @@ CONFIG  := signoff/ibas.toml
 CORNERS := tt ss_cold ff_hot
 PYTHON  ?= python3
 
-.PHONY: pulse test unit signoff levels bench clean
+.PHONY: pulse test unit signoff levels results bench clean
 
 # ------------------------------------------------------------------------------
 # Main job: one pulse through the channel at typical
@@ -41,3 +41,6 @@ bench:
 
 clean:
 	rm -rf build
+
+results:
+	$(PYTHON) scripts/results_table.py
