@@ -6,11 +6,20 @@ CORNERS := tt ss_cold ff_hot
 PYTHON  ?= python3
 
 .PHONY: pulse test unit signoff levels results bench clean
+DEPS := build/python.stamp
+
+# ------------------------------------------------------------------------------
+# Python packages of the measurement code
+# ------------------------------------------------------------------------------
+$(DEPS): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Main job: one pulse through the channel at typical
 # ------------------------------------------------------------------------------
-pulse:
+pulse: $(DEPS)
 	signoff sim $(CONFIG) pulse --corner tt
 
 # ------------------------------------------------------------------------------
@@ -18,11 +27,10 @@ pulse:
 # ------------------------------------------------------------------------------
 test: unit signoff
 
-unit:
+unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	mkdir -p build
+signoff: $(DEPS)
 	signoff run $(CONFIG) | tee build/signoff.log
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
 	@echo "== signoff/pending"
@@ -31,16 +39,16 @@ signoff:
 # ------------------------------------------------------------------------------
 # Design aids
 # ------------------------------------------------------------------------------
-levels:
+levels: $(DEPS)
 	for corner in $(CORNERS); do signoff sim $(CONFIG) levels --corner $$corner || exit 1; \
 	  cp build/signoff/ibas.sim.levels/spec/levels/$$corner/run.log build/levels.$$corner.log; done
 	$(PYTHON) scripts/levels_table.py $(foreach c,$(CORNERS),build/levels.$(c).log) > doc/levels.rst
 
-bench:
+results:
+	$(PYTHON) scripts/results_table.py
+
+bench: $(DEPS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
 clean:
 	rm -rf build
-
-results:
-	$(PYTHON) scripts/results_table.py

@@ -101,3 +101,16 @@ are the project's own.
 The rows that are not met are listed in signoff/pending with their reasons.
 The peaking time follows the kit's RC corners and cannot hold 500 ns +/-15%
 at ss_cold and ff_hot together without trim (doc/failures.rst, Section 1).
+After power-up the channel is ready (output within 1 mV of its baseline)
+after 1.1 ms at tt, 1.4 ms at ss_cold and 0.9 ms at ff_hot (startup bench,
+schematic).
+
+## 4. Documents
+
+| Document               | Contents                                                  |
+|------------------------|-----------------------------------------------------------|
+| doc/levels.rst         | node levels and headroom at three corners (make levels)   |
+| doc/verification.rst   | testbenches, measurement methods and bench times          |
+| doc/design_review.rst  | findings of the plan reviews, their fixes and coverage    |
+| doc/failures.rst       | design failures met, with cause and fix                   |
+| signoff/pending        | every row, part and fault not met or not built yet        |
