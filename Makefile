@@ -32,7 +32,7 @@ unit: $(DEPS)
 
 signoff: $(DEPS)
 	signoff run $(CONFIG) | tee build/signoff.log
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
