@@ -6,7 +6,7 @@
 
 
 Vdd   vdd 0 {vdd}
-Xdut  in out gain gain s1 s1 av av vdd 0 ibas_open
+Xdut  in out gain gain s1 s1 av av ref ref vdd 0 ibas_open
 Cdet  in 0 5p
 Cload out 0 2p
 

@@ -1,5 +1,5 @@
 * ==============================================================================
-* loops.sp  Double-injection runs of the three feedback loops
+* loops.sp  Double-injection runs of the four feedback loops
 * ==============================================================================
 * Every loop pair of ibas_open is joined through a zero-volt probe, so the
 * channel is whole. Each loop in turn gets a series voltage, then a shunt
@@ -8,7 +8,7 @@
 .include cells/ibas.spice
 
 Vdd   vdd 0 {vdd}
-Xdut  in out csa_drive csa_load s1_drive s1_load av_drive av_load vdd 0 ibas_open
+Xdut  in out csa_drive csa_load s1_drive s1_load av_drive av_load ref_drive ref_load vdd 0 ibas_open
 Cdet  in 0 5p
 Cload out 0 2p
 
@@ -21,9 +21,12 @@ Vs1  s1_load  s1_drive  dc 0 ac 0
 Is1  0        s1_drive  dc 0 ac 0
 Vav  av_load  av_drive  dc 0 ac 0
 Iav  0        av_drive  dc 0 ac 0
+Vref ref_load ref_drive dc 0 ac 0
+Iref 0        ref_drive dc 0 ac 0
 
 .control
-save v(csa_drive) v(csa_load) v(s1_drive) v(s1_load) v(av_drive) v(av_load) i(vcsa) i(vs1) i(vav) v(xdut.vref)
+save v(csa_drive) v(csa_load) v(s1_drive) v(s1_load) v(av_drive) v(av_load) v(ref_drive) v(ref_load)
+save i(vcsa) i(vs1) i(vav) i(vref) v(xdut.vref)
 set wr_singlescale
 set wr_vecnames
 
@@ -36,7 +39,7 @@ if offset > 0.05
   quit 1
 end
 
-foreach loop csa s1 av
+foreach loop csa s1 av ref
   alter @v{$loop}[acmag] = 1
   ac dec 40 10 1e9
   wrdata {$loop}_v.dat v({$loop}_drive) v({$loop}_load)

@@ -2,7 +2,7 @@
 * ibas_bias.spice  Beta-multiplier bias, cascode lines and vref replica
 * ==============================================================================
 
-.subckt ibas_bias vbn vcn vbp vcp vref vdd vss
+.subckt ibas_bias vbn vcn vbp vcp vref refdrive refload vdd vss
 
 * ------------------------------------------------------------------------------
 * Beta multiplier
@@ -48,17 +48,18 @@ XRcp  vdd xcp vss     sky130_fd_pr__res_high_po w=0.69 l=336                    
 * vref replica
 * ------------------------------------------------------------------------------
 * A scaled copy of the charge amplifier core, every device at its own current
-* density and drain voltage, with its gain node tied to its input. The cascode
+* density and drain voltage, with its gain node tied to its input. The tie
+* is made by the channel (refdrive to refload), so that the loop can be opened. The cascode
 * branch runs at 5 uA rather than 1 uA to keep the cascodes clear of narrow-width
 * effects. The follower is an exact copy of the charge amplifier's follower.
-XMr1   rfold rgain vdd   vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ M1 at 0.5 uA/um
+XMr1   rfold refload vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ M1 at 0.5 uA/um
 XMrsk  rfold vbn   vss   vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.18 as=2.18 pd=15.58 ps=15.58   $ folding sink at 2 uA/um, 15 uA
-XMrcn  rgain vcn   rfold vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ NMOS cascode at 1 uA/um, 5 uA
+XMrcn  refdrive vcn   rfold vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ NMOS cascode at 1 uA/um, 5 uA
 XMrld  rpl   vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ PMOS load at 0.5 uA/um
-XMrcp  rgain vcp   rpl   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ PMOS cascode at 1 uA/um
-XCr    rgain vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                               $ 1 pF, dominant pole of the replica loop
+XMrcp  refdrive vcp   rpl   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ PMOS cascode at 1 uA/um
+XCr    refdrive vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                               $ 1 pF, dominant pole of the replica loop
 
-XMrsf  vss  rgain vref vref sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58       $ exact copy of the charge amplifier follower, 60 uA
+XMrsf  vss  refdrive vref vref sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58       $ exact copy of the charge amplifier follower, 60 uA
 XMrsfi vref vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58     $ 60 uA, 1/gm near 1.7 kOhm
 XCref  vref vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                                                  $ 2 pF decoupling
 

@@ -32,6 +32,7 @@ power        power.sp                     mw                                    
 stab_csa     loops.sp, measure.loopgain   pm_deg of the charge amplifier loop                1.8
 stab_stage1  loops.sp, measure.loopgain   pm_deg of the stage-1 loop                         1.6
 stab_av2     loops.sp, measure.loopgain   pm_deg of the Av2 loop                             1.7
+stab_vref    loops.sp, measure.loopgain   pm_deg of the vref replica loop in ibas_bias       1.7
 startup      startup.sp, measure.startup  iref_ua, settle_us, ready_us                       7.5
 levels       levels.sp                    node levels and headroom margins                   1.4
 ddf          ddf.sp                       av2, tau_ns, coincidence, output_tau_ns            0.9
@@ -77,7 +78,8 @@ no noise (a resistor model without noise, for example) fails the run.
 ------------------
 
 ibas_open brings each feedback loop out as a pair of nets, the amplifier
-side and the load side. loops.sp joins every pair through a zero-volt probe
+side and the load side: the charge amplifier, stage 1, the Av2 stage and the
+vref replica of the bias block, whose gain node is tied to its input. loops.sp joins every pair through a zero-volt probe
 with a shunt current source, so the channel is whole, and opens one loop at
 a time. Middlebrook's double injection gives T = (Tv*Ti - 1)/(Tv + Ti + 2)
 from a voltage run and a current run. The margin is the least over every

@@ -91,6 +91,7 @@ are the project's own.
 | ddf_coincidence (project) | 0.99 to 1.01 |  | 1 | 1 | 0.9998 | met |
 | ddf_tau (project) | 247.5 to 252.5 | ns | 250.4 |  |  | met |
 | output_tau (project) | 247.5 to 252.5 | ns | 250.4 |  |  | met |
+| vref_phase_margin (project) | at least 60 | deg | 83.75 | 83.94 | 83.05 | met |
 | csa_headroom_below (project) | at least 0.4 | V | 0.7775 | 0.4806 | 1.049 | met |
 | csa_headroom_above (project) | at least 0.3 | V | 0.8625 | 0.9794 | 0.7706 | met |
 | follower_headroom (project) | at least 0.2 | V | 0.4087 | 0.331 | 0.4762 | met |
