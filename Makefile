@@ -5,7 +5,7 @@ CONFIG  := signoff/ibas.toml
 CORNERS := tt ss_cold ff_hot
 PYTHON  ?= python3
 
-.PHONY: pulse test unit signoff levels results bench clean
+.PHONY: pulse test unit signoff levels results crossings bench clean
 DEPS := build/python.stamp
 
 # ------------------------------------------------------------------------------
@@ -46,6 +46,10 @@ levels: $(DEPS)
 
 results:
 	$(PYTHON) scripts/results_table.py
+
+crossings: $(DEPS)
+	$(PYTHON) scripts/crossings.py > build/crossings.rst
+	mv build/crossings.rst doc/crossings.rst
 
 bench: $(DEPS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
