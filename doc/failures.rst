@@ -214,3 +214,15 @@ decks take the supply and the step from vectors. In the startup deck a
 `save` given inside `.control` did not outlive the `reset` between the two
 ramps, so the second run wrote the last operating-point current as a
 constant and its start-up time read 0. The deck now saves from the netlist.
+
+5. Stretch goal on the shaper noise share
+=========================================
+
+The shaper carries 12.0% to 13.1% of the output noise power (noise bench,
+three corners), against the 10% goal. At tt the stage-1 amplifier gives 4.7%,
+R1 2.0%, the vref filter 2.4%, and Rfb with Rg, the Av2 amplifier, R2 and R3
+about 1% or less each. A vref filter of 4 MOhm in place of 1 MOhm was tried
+(noise bench, three corners). It lowered the share only to 12.0% at tt and
+12.6% at ss_cold, because most of the filter noise lies below its corner,
+where the channel passes vref to the output with a gain of 1.6. It also
+raised the tail at tt from 0.005% to 0.046%, so the 1 MOhm filter was kept.

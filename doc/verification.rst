@@ -29,17 +29,19 @@ noise        noise.sp, measure.noise      enc_e, dr, noise_uv, shaper_share_pct 
                                           share of every block and element group
 baseline     baseline.sp                  shift_mv, systematic_mv (30 samples at tt)         6.6
 power        power.sp                     mw                                                 1.6
-stab_csa     loops.sp, measure.loopgain   pm_deg of the charge amplifier loop                1.8
-stab_stage1  loops.sp, measure.loopgain   pm_deg of the stage-1 loop                         1.6
-stab_av2     loops.sp, measure.loopgain   pm_deg of the Av2 loop                             1.7
-stab_vref    loops.sp, measure.loopgain   pm_deg of the vref replica loop in ibas_bias       1.7
+stab_csa     loops.sp, measure.loopgain   pm_deg of the charge amplifier loop                2.7
+stab_stage1  loops.sp, measure.loopgain   pm_deg of the stage-1 loop                         2.3
+stab_av2     loops.sp, measure.loopgain   pm_deg of the Av2 loop                             2.6
+stab_vref    loops.sp, measure.loopgain   pm_deg of the vref replica loop in ibas_bias       2.3
 startup      startup.sp, measure.startup  iref_ua, settle_us, ready_us                       7.5
 levels       levels.sp                    node levels and headroom margins                   1.4
 ddf          ddf.sp                       av2, tau_ns, coincidence, output_tau_ns            0.9
 ===========  ===========================  ================================================  ========
 
-The whole `signoff run`, three corners and the planted fault, took about
-25 s of wall time on the same machine.
+Each loop bench runs the double injection of all four loops and keeps the
+figures of its own. The whole `signoff run`, three corners and the planted
+fault, took about 30 s of wall time on the same machine (.ci/run in a fresh
+clone, 31 s with the unit tests).
 
 2. Methods
 ==========
@@ -137,6 +139,8 @@ shaper, and must fail the project row ddf_coincidence.
 ==========
 
 No layout has been drawn, so every figure is from the schematic, and no row
-has been run on an extracted netlist. The behavioural model and its bench
+has been run on an extracted netlist. The shortest bench of each block was
+also run at six corner crossings outside the sign-off (make crossings), and
+doc/crossings.rst holds the result. Only the peaking time misses there. The behavioural model and its bench
 (model_peak) are not built. Block decks run while designing are not kept in
 the project. signoff/pending lists every open item.

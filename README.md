@@ -112,6 +112,7 @@ schematic).
 |------------------------|-----------------------------------------------------------|
 | doc/levels.rst         | node levels and headroom at three corners (make levels)   |
 | doc/verification.rst   | testbenches, measurement methods and bench times          |
+| doc/crossings.rst      | shortest benches at six corner crossings (make crossings) |
 | doc/design_review.rst  | findings of the plan reviews, their fixes and coverage    |
 | doc/failures.rst       | design failures met, with cause and fix                   |
 | signoff/pending        | every row, part and fault not met or not built yet        |
