@@ -36,6 +36,15 @@ The cells are listed in the table below.
 | ibas_bias       | beta multiplier with start-up, bias lines, vref replica           |
 | ibas            | the channel (ibas_open with its loop break pairs joined)          |
 
+The ports of the channel cell ibas are listed below.
+
+| Port | Direction | Description                                              |
+|------|-----------|----------------------------------------------------------|
+| in   | input     | detector anode, at VDD - Vsg(M1) (0.78 V at tt, schematic, doc/levels.rst) |
+| out  | output    | shaped pulse, negative-going from its baseline (1.23 V at tt, same run), for a 2 pF load |
+| vdd  | supply    | 1.62 V to 1.98 V                                         |
+| vss  | ground    | substrate and ground                                     |
+
 ## 2. Set-up and use
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with
