@@ -46,7 +46,7 @@ def measure(argv=None):
     options = waveform.add_pulse_options(parser("Peak nonlinearity of the channel from 2 fC to 80 fC."))
     arguments = options.parse_args(argv)
     folder = run_folder(arguments)
-    t0, drift = arguments.t0_us * 1e-6, arguments.drift_mv * 1e-3
+    t0, drift = waveform.pulse_settings(arguments)
 
     charges, peaks = [], []
     for charge, path in sorted(find_files(folder).items()):

@@ -141,7 +141,7 @@ def measure(argv=None):
     noise = math.sqrt(integrate(frequency, spectrum))
 
     # response per electron
-    pulse = waveform.load(folder / arguments.pulse, arguments.t0_us * 1e-6, arguments.drift_mv * 1e-3)
+    pulse = waveform.load(folder / arguments.pulse, *waveform.pulse_settings(arguments))
     if arguments.charge_fc <= 0:
         raise MeasureError("the charge must be positive")
     electrons = arguments.charge_fc * FEMTO / ELECTRON_CHARGE

@@ -13,7 +13,7 @@ def measure(argv=None):
     options = waveform.add_pulse_options(parser("Pulse figures of the channel at 40 fC and 80 fC."))
     arguments = options.parse_args(argv)
     folder = run_folder(arguments)
-    t0, drift = arguments.t0_us * 1e-6, arguments.drift_mv * 1e-3
+    t0, drift = waveform.pulse_settings(arguments)
 
     pulses = {}
     for charge in (40, 80):

@@ -37,6 +37,11 @@ def add_pulse_options(options):
     return options
 
 
+def pulse_settings(arguments):
+    """(t0, drift limit) in seconds and volts from the options of add_pulse_options."""
+    return arguments.t0_us * 1e-6, arguments.drift_mv * 1e-3
+
+
 def load(path, t0, drift_limit=DRIFT_LIMIT):
     """Read a one-vector wrdata file of v(out) and analyse its pulse."""
     table = wrdata.read(path, vectors=1)
