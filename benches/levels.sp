@@ -21,7 +21,7 @@ let vref_v     = v(xdut.vref)
 let vreff_v    = v(xdut.xshaper.vreff)
 let shin_v     = v(xdut.shin)
 let stage1_v   = v(s1)
-let v2_v       = v(xdut.xshaper.v2)
+let v2_v       = v(xdut.xshaper.xcore.v2)
 let av2out_v   = v(av)
 let out_v      = v(out)
 let vbn_v      = v(xdut.vbn)
