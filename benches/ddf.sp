@@ -8,8 +8,14 @@
 .include cells/ibas_shaper.spice
 .include cells/ibas.spice
 
-Vdd   vdd 0 {vdd}
-Xdut  in out vdd 0 ibas
+.param vddi_offset = 0
+
+* Supplies through the package and bond-wire resistance
+Vsup  vsup  0 {vdd}
+Rsup  vsup  vdd  1
+Vsupi vsupi 0 {vdd + vddi_offset}
+Rsupi vsupi vddi 1
+Xdut  in out vddi vdd 0 ibas
 Cdet  in 0 5p
 Cload out 0 2p
 

@@ -4,9 +4,15 @@
 .include cells/ibas_shaper.spice
 .include cells/ibas.spice
 
+.param vddi_offset = 0
 
-Vdd   vdd 0 {vdd}
-Xdut  in out gain gain s1 s1 av av ref ref vdd 0 ibas_open
+
+* Supplies through the package and bond-wire resistance
+Vsup  vsup  0 {vdd}
+Rsup  vsup  vdd  1
+Vsupi vsupi 0 {vdd + vddi_offset}
+Rsupi vsupi vddi 1
+Xdut  in out gain gain s1 s1 av av ref ref vddi vdd 0 ibas_open
 Cdet  in 0 5p
 Cload out 0 2p
 

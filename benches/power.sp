@@ -4,26 +4,36 @@
 .include cells/ibas_shaper.spice
 .include cells/ibas.spice
 
-Vdd   vdd 0 {vdd}
-Xdut  in out vdd 0 ibas
+.param vddi_offset = 0
+
+* Supplies through the package and bond-wire resistance
+Vsup  vsup  0 {vdd}
+Rsup  vsup  vdd  1
+Vsupi vsupi 0 {vdd + vddi_offset}
+Rsupi vsupi vddi 1
+Xdut  in out vddi vdd 0 ibas
 Cdet  in 0 5p
 Cload out 0 2p
 
 .control
-save i(vdd) v(vdd)
+save i(vsup) i(vsupi) v(vsup) v(vsupi)
 op
 
 * Idle current from a transient, because a failed .op quietly turns into one
 tran 10n 10u 5u
 let last = length(time) - 1
-let charge = integ(i(vdd))
-let idle = charge[last] / (time[last] - time[0])
-if ( idle > 0 )
+let main = integ(i(vsup))[last] / (time[last] - time[0])
+let quiet = integ(i(vsupi))[last] / (time[last] - time[0])
+if ( main > 0 | quiet > 0 )
   echo "power.sp: supply current has the wrong sign"
   quit 1
 end
-let mw = -idle * v(vdd)[last] * 1000
+let vsup_v = v(vsup)[last]
+let vsupi_v = v(vsupi)[last]
+let mw = -(main * vsup_v + quiet * vsupi_v) * 1000
+let quiet_mw = -quiet * vsupi_v * 1000
 echo "mw = $&mw"
+echo "quiet_mw = $&quiet_mw"
 .endc
 
 .end

@@ -11,8 +11,9 @@ IBAS bias start-up and channel ready time
 * ------------------------------------------------------------------------------
 .param ramp = 100u
 Vdd  vdd 0 pwl(0 0 {ramp} {vdd})
+Vddi vddi 0 pwl(0 0 {ramp} {vdd})
 Vss  vss 0 0
-Xdut in out vdd vss ibas
+Xdut in out vddi vdd vss ibas
 Cdet in  vss 5p
 Cout out vss 2p
 

@@ -5,13 +5,13 @@
 * load side). ibas joins every pair. The loop benches use ibas_open and put
 * their probe between one pair.
 
-.subckt ibas_open in out csagain csafb s1out s1load avout avload refdrive refload vdd vss
+.subckt ibas_open in out csagain csafb s1out s1load avout avload refdrive refload vddi vdd vss
 
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-Xbias vbn vcn vbp vcp vref refdrive refload vdd vss ibas_bias
-Xcsa in csaout csagain csafb vbn vcn vbp vcp vdd vss ibas_csa
+Xbias vbn vcn vbp vcp vref refdrive refload vddi vdd vss ibas_bias
+Xcsa in csaout csagain csafb vbn vcn vbp vcp vddi vdd vss ibas_csa
 Xpz csaout shin vss ibas_pz
 Xshaper shin out vref s1out s1load avout avload vbn vbp vdd vss ibas_shaper
 
@@ -29,6 +29,6 @@ Cwvcp    vcp    vss 30f
 
 .ends ibas_open
 
-.subckt ibas in out vdd vss
-Xchannel in out gain gain s1 s1 av av ref ref vdd vss ibas_open
+.subckt ibas in out vddi vdd vss
+Xchannel in out gain gain s1 s1 av av ref ref vddi vdd vss ibas_open
 .ends ibas

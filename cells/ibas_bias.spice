@@ -2,7 +2,7 @@
 * ibas_bias.spice  Beta-multiplier bias, cascode lines and vref replica
 * ==============================================================================
 
-.subckt ibas_bias vbn vcn vbp vcp vref refdrive refload vdd vss
+.subckt ibas_bias vbn vcn vbp vcp vref refdrive refload vddi vdd vss
 
 * ------------------------------------------------------------------------------
 * Beta multiplier
@@ -52,7 +52,8 @@ XRcp  vdd xcp vss     sky130_fd_pr__res_high_po w=0.69 l=336                    
 * is made by the channel (refdrive to refload), so that the loop can be opened. The cascode
 * branch runs at 5 uA rather than 1 uA to keep the cascodes clear of narrow-width
 * effects. The follower is an exact copy of the charge amplifier's follower.
-XMr1   rfold refload vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ M1 at 0.5 uA/um
+* The replica of M1 sits on vddi in its own n-well, as M1 does.
+XMr1   rfold refload vddi vddi sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ M1 at 0.5 uA/um
 XMrsk  rfold vbn   vss   vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.18 as=2.18 pd=15.58 ps=15.58   $ folding sink at 2 uA/um, 15 uA
 XMrcn  refdrive vcn   rfold vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ NMOS cascode at 1 uA/um, 5 uA
 XMrld  rpl   vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ PMOS load at 0.5 uA/um

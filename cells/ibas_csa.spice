@@ -2,14 +2,16 @@
 * ibas_csa.spice  Charge amplifier with source follower
 * ==============================================================================
 
-.subckt ibas_csa in out gain fb vbn vcn vbp vcp vdd vss
+.subckt ibas_csa in out gain fb vbn vcn vbp vcp vddi vdd vss
 
 * ------------------------------------------------------------------------------
 * Input and folded cascode
 * ------------------------------------------------------------------------------
 * Finger widths equal those of the vref replica in ibas_bias, so that both
-* see the same width-dependent threshold.
-XM1    fold  in    vdd   vdd sky130_fd_pr__pfet_01v8 w=820 l=0.5 nf=41 ad=237.8 as=237.8 pd=1640.58 ps=1640.58 $ 410 uA at 0.5 uA/um, gm near 6 mS for the white noise
+* see the same width-dependent threshold. M1 sits in an n-well of its own on
+* the quiet supply vddi, because the loop holds its source-gate voltage and
+* every step on its source would reach the detector node as charge.
+XM1    fold  in    vddi  vddi sky130_fd_pr__pfet_01v8 w=820 l=0.5 nf=41 ad=237.8 as=237.8 pd=1640.58 ps=1640.58 $ 410 uA at 0.5 uA/um, gm near 6 mS for the white noise
 XMsink fold  vbnf  vss   vss sky130_fd_pr__nfet_01v8 w=225 l=4 nf=30 ad=65.25 as=65.25 pd=450.58 ps=450.58 $ 450 uA at 2 uA/um, long for its flicker noise
 XMcn   gain  vcnf  fold  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58        $ 40 uA at 1 uA/um, low Vdsat above the fold node
 XMload pload vbpf  vdd   vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58       $ 40 uA at 0.5 uA/um
