@@ -148,10 +148,10 @@ XC2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 XC2c v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 XC2d v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 
-* Av2 stage, gain 1 + Rfb/Rg = e/2
+* Av2 stage, gain 1 + Rfb/Rg
 Xav2 v2 avneg avout vbn vbp vdd vss ibas_av2_amp
 
-XRfb out avneg vss sky130_fd_pr__res_high_po w=0.69 l=75.14   $ 35.91 kOhm, Rfb/Rg = e/2 - 1
+XRfb out avneg vss sky130_fd_pr__res_high_po w=0.69 l=81.73   $ one R1 unit, 39.0 kOhm, Av2 = 1.39 puts the simulated poles together
 XRg avneg vref vss sky130_fd_pr__res_high_po w=0.69 l=211.21  $ 100 kOhm, returns to the unfiltered vref
 
 .ends ibas_core

@@ -1,0 +1,116 @@
+# ==============================================================================
+# ddf.py  DDF poles fitted to the AC run of the core
+# ==============================================================================
+# The core's transimpedance from its input current to the Av2 output is
+#   H(s) = -R1 / ((1 + s*b1 + s^2*b2) * (1 + s*tx))
+# where tx lumps the amplifier delays. b1^2/(4*b2) is one for two coincident
+# real poles, below one for a complex pair and above one for split poles.
+import sys
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from measure import main_guard, parser, run_folder, MeasureError
+from measure import wrdata
+
+BAND = (1e3, 1e6)
+POINTS_PER_DECADE = 10
+MAX_RESIDUAL = 0.01
+
+
+def band(frequency):
+    """Mask of the fit band, after checking that the sweep covers it."""
+    low, high = BAND
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise MeasureError(f"the sweep runs from {frequency[0]:.4g} Hz to {frequency[-1]:.4g} Hz, "
+                           f"not over {low:g} Hz to {high:g} Hz")
+    inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
+    if inside.sum() - 1 < POINTS_PER_DECADE * np.log10(high / low):
+        raise MeasureError(f"{inside.sum()} points in the fit band, fewer than {POINTS_PER_DECADE} a decade")
+    return inside
+
+
+def double_pole(frequency, gain, b1, b2, extra):
+    s = 2j * np.pi * np.asarray(frequency)
+    return -gain / ((1 + s * b1 + s * s * b2) * (1 + s * extra))
+
+
+def fit(frequency, response):
+    """(R1, b1, b2, tx, worst relative residual) of H over the fit band."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    inside = band(frequency)
+    frequency, response = frequency[inside], response[inside]
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise MeasureError("the response holds a zero or a non-finite point")
+    if not response[0].real < 0:
+        raise MeasureError(f"the low-frequency transimpedance is {response[0]:.4g}, not negative: "
+                           "input current and output have the wrong sense")
+
+    # start from two coincident poles at the half-gain frequency
+    dc = abs(response[0])
+    below = np.flatnonzero(np.abs(response) < dc / 2)
+    if below.size == 0:
+        raise MeasureError("the response never falls to half its low-frequency value inside the fit band")
+    tau = 1 / (2 * np.pi * frequency[below[0]])
+    start = np.array([dc, 2 * tau, tau * tau, tau / 20])
+    scale = np.abs(start)
+
+    def residual(unit):
+        error = double_pole(frequency, *(unit * scale)) / response - 1
+        return np.concatenate([error.real, error.imag])
+
+    solution = least_squares(residual, np.ones(4), bounds=(0, np.inf))
+    gain, b1, b2, extra = solution.x * scale
+    if not solution.success or not (gain > 0 and b1 > 0 and b2 > 0 and extra >= 0):
+        raise MeasureError(f"the fit found no double pole (R1 {gain:.4g}, b1 {b1:.4g}, b2 {b2:.4g}, tx {extra:.4g})")
+    worst = float(np.max(np.abs(double_pole(frequency, gain, b1, b2, extra) / response - 1)))
+    if worst > MAX_RESIDUAL:
+        raise MeasureError(f"the double pole misses the response by {worst * 100:.2f}% in the fit band")
+    return gain, b1, b2, extra, worst
+
+
+def one_pole(frequency, ratio):
+    """Time constant of a single real pole from the ratio of two nodes."""
+    frequency = np.asarray(frequency, dtype=float)
+    ratio = np.asarray(ratio, dtype=complex)
+    inside = band(frequency)
+    frequency, ratio = frequency[inside], ratio[inside]
+    if not abs(ratio[0] - 1) < 0.01:
+        raise MeasureError(f"the output pole passes {ratio[0]:.4g} at low frequency, not one")
+    # 1/H - 1 = s*tau for one pole; the least-squares slope over the band
+    slope = (1 / ratio - 1) / (2j * np.pi * frequency)
+    tau = float(np.median(slope.real))
+    if not tau > 0 or np.max(np.abs(slope.real / tau - 1)) > 0.05:
+        raise MeasureError("the output stage is no single real pole in the fit band")
+    return tau
+
+
+def measure(argv=None):
+    options = parser("DDF gain, time constant and pole coincidence of the core.")
+    options.add_argument("--data", default="ddf.dat",
+                         help="AC run: the Av2 output, v2 and the channel output (wr_vecnames, wr_singlescale)")
+    arguments = options.parse_args(argv)
+    folder = run_folder(arguments)
+
+    table = wrdata.read(folder / arguments.data, vectors=3, complex_values=True)
+    output, delay, channel = table.vectors
+    gain, b1, b2, extra, worst = fit(table.scale, output)
+
+    av2 = output[0] / delay[0]
+    if not (av2.real > 1 and abs(av2.imag) < 0.01 * av2.real):
+        raise MeasureError(f"the Av2 stage gives {av2:.4g} at {table.scale[0]:g} Hz, not a gain above one")
+
+    return [
+        ("av2", av2.real),
+        ("r1_kohm", gain / 1e3),
+        ("tau_ns", np.sqrt(b2) * 1e9),
+        ("coincidence", b1 * b1 / (4 * b2)),
+        ("extra_pole_ns", extra * 1e9),
+        ("fit_residual_pct", worst * 100),
+        ("output_tau_ns", one_pole(table.scale, channel / output) * 1e9),
+    ]
+
+
+if __name__ == "__main__":
+    sys.exit(main_guard("measure.ddf", measure))
