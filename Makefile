@@ -2,10 +2,11 @@
 # Makefile  IBAS build, benches and sign-off
 # ==============================================================================
 CONFIG  := signoff/ibas.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 PYTHON  ?= python3
 
-.PHONY: pulse test unit signoff levels results crossings bench clean
+.PHONY: pulse test unit signoff levels results crossings bench clean layout layout-png
 DEPS := build/python.stamp
 
 # ------------------------------------------------------------------------------
@@ -19,7 +20,7 @@ $(DEPS): requirements.txt
 # ------------------------------------------------------------------------------
 # Main job: one pulse through the channel at typical
 # ------------------------------------------------------------------------------
-pulse: $(DEPS)
+pulse: $(DEPS) layout
 	signoff sim $(CONFIG) pulse --corner tt
 
 # ------------------------------------------------------------------------------
@@ -30,16 +31,19 @@ test: unit signoff
 unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DEPS)
-	signoff run $(CONFIG) | tee build/signoff.log
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+signoff: $(DEPS) layout
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config | tee build/signoff.$$name.log; \
+	  tail -n 1 build/signoff.$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
+	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 # ------------------------------------------------------------------------------
 # Design aids
 # ------------------------------------------------------------------------------
-levels: $(DEPS)
+levels: $(DEPS) layout
 	for corner in $(CORNERS); do signoff sim $(CONFIG) levels --corner $$corner || exit 1; \
 	  cp build/signoff/ibas.sim.levels/spec/levels/$$corner/run.log build/levels.$$corner.log; done
 	$(PYTHON) scripts/levels_table.py $(foreach c,$(CORNERS),build/levels.$(c).log) > doc/levels.rst
@@ -47,12 +51,26 @@ levels: $(DEPS)
 results:
 	$(PYTHON) scripts/results_table.py
 
-crossings: $(DEPS)
+crossings: $(DEPS) layout
 	$(PYTHON) scripts/crossings.py > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
 
-bench: $(DEPS)
+bench: $(DEPS) layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+# ------------------------------------------------------------------------------
+# Layout of the drawn core (build/mag, build/gds) and its picture
+# ------------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/mag
+	mkdir -p build/mag build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ibas_core.tcl </dev/null
+	test -s build/mag/ibas_core.mag
+
+layout-png: layout
+	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py
 
 clean:
 	rm -rf build
