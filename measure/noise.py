@@ -2,6 +2,7 @@
 # noise.py  ENC, dynamic range and noise shares by block
 # ==============================================================================
 import math
+import re
 import sys
 
 import numpy as np
@@ -15,11 +16,13 @@ FULL_SCALE = 80 * FEMTO
 SUM_TOLERANCE = 0.1
 
 # ------------------------------------------------------------------------------
-# Instance names of the channel
+# Instance names of the channel and the bench
 # ------------------------------------------------------------------------------
 BLOCKS = {"xcsa": "csa", "xpz": "pz", "xshaper": "shaper", "xbias": "bias"}
+SUPPLY = "supply"
+SUPPLY_PREFIXES = ("rsup", "xsupply")
 
-# Elements of the charge amplifier and of the shaper by instance-name prefix
+# Element groups by instance-name prefix
 ELEMENTS = {
     "csa": [
         ("xm1", "m1"),
@@ -33,16 +36,24 @@ ELEMENTS = {
         ("xrc", "csa_filters"),
     ],
     "shaper": [
-        ("xstage1", "stage1"),
         ("xrref", "vref_filter"),
-        ("xrfb", "rfb_rg"),
-        ("xrg", "rfb_rg"),
-        ("xav2", "av2"),
-        ("xr1", "r1"),
-        ("xr2", "r2"),
-        ("xr3", "r3"),
+        ("xcref", "vref_filter"),
+        ("xr3", "output_pole"),
+        ("xc3", "output_pole"),
     ],
 }
+
+# The drawn core is one group of the shaper. Its parts are known by their
+# schematic instance names only, because extraction renumbers the devices.
+CORE = ("xcore", "core")
+CORE_PARTS = [
+    ("xstage1", "stage1"),
+    ("xav2", "av2"),
+    ("xr1[a-z]", "r1"),
+    ("xr2", "r2"),
+    ("xrfb", "rfb_rg"),
+    ("xrg", "rfb_rg"),
+]
 
 
 def integrate(frequency, density):
@@ -73,42 +84,78 @@ def device_totals(names):
 
 
 def group(device):
-    """(block, element group or None) of one device from its instance path."""
+    """(block, element group, core part) of one device from its instance path.
+
+    The element group is None in a block that has none, and the core part is
+    None outside the core and for a core device with no schematic name.
+    """
     path = device.split(".")
+    if len(path) > 1 and len(path[0]) == 1:
+        path = path[1:]
+    if path[0].startswith(SUPPLY_PREFIXES):
+        return SUPPLY, None, None
+
     for index, part in enumerate(path[:-1]):
-        if part in BLOCKS:
-            block = BLOCKS[part]
-            if block not in ELEMENTS:
-                return block, None
-            element = path[index + 1]
-            for prefix, label in ELEMENTS[block]:
-                if element.startswith(prefix):
-                    return block, label
-            raise MeasureError(f"{block} device {device} matches no element group")
-    raise MeasureError(f"device {device} lies in no block of the channel")
+        if part not in BLOCKS:
+            continue
+        block = BLOCKS[part]
+        if block not in ELEMENTS:
+            return block, None, None
+        element = path[index + 1]
+        if block == "shaper" and element == CORE[0]:
+            labels = [label for pattern, label in CORE_PARTS if re.fullmatch(pattern, path[index + 2])]
+            return block, CORE[1], labels[0] if labels else None
+        for prefix, label in ELEMENTS[block]:
+            if element.startswith(prefix):
+                return block, label, None
+        raise MeasureError(f"{block} device {device} matches no element group")
+    raise MeasureError(f"device {device} lies in no block of the channel and is no supply of the bench")
 
 
 def shares(frequency, spectrum, contributions):
-    """Shares in % of the output noise power: ({block: %}, {element group: %})."""
+    """Shares in % of the output noise power: ({block: %}, {element group: %}).
+
+    The parts of the core are element groups only while its devices carry
+    their schematic names, and are left out for an extracted core.
+    """
     total = integrate(frequency, spectrum)
     if not total > 0:
         raise MeasureError("the output noise integrates to zero")
-    blocks = {label: 0.0 for label in BLOCKS.values()}
+    blocks = {label: 0.0 for label in [*BLOCKS.values(), SUPPLY]}
     elements = {label: 0.0 for groups in ELEMENTS.values() for _, label in groups}
+    elements[CORE[1]] = 0.0
+    parts = {label: 0.0 for _, label in CORE_PARTS}
+    named, renumbered, supplies = [], [], []
     for device, density in contributions.items():
-        block, element = group(device)
+        block, element, part = group(device)
         power = integrate(frequency, density) / total * 100
         blocks[block] += power
         if element:
             elements[element] += power
+        if part:
+            parts[part] += power
+            named.append(device)
+        elif element == CORE[1]:
+            renumbered.append(device)
+        if block == SUPPLY:
+            supplies.append(device)
+
+    # Schematic and renumbered names in one core make a netlist of neither
+    # kind, whose split would be wrong.
+    if named and renumbered:
+        raise MeasureError(f"the core holds schematic devices ({named[0]}) and renumbered ones ({renumbered[0]})")
 
     # The coupling network holds only poly resistors, so a silent block also
     # shows a model that makes no resistor noise.
-    silent = [label for label, share in blocks.items() if not share > 0]
+    silent = [label for label, share in blocks.items() if not share > 0 and (label != SUPPLY or supplies)]
+    if not elements[CORE[1]] > 0:
+        silent.append(CORE[1])
     if silent:
         raise MeasureError(f"no noise from block(s) {', '.join(silent)}")
     if abs(sum(blocks.values()) - 100) > SUM_TOLERANCE:
         raise MeasureError(f"the block shares add up to {sum(blocks.values()):.3f}%, not 100%")
+    if named:
+        elements.update(parts)
     return blocks, elements
 
 

@@ -13,8 +13,14 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
 
 # Conductance share of each resistor in tests/cases/noise_rc.sp, in %
-RC_BLOCKS = {"csa": 60, "pz": 10, "shaper": 25, "bias": 5}
-RC_ELEMENTS = {"m1": 10, "rf": 30, "sink": 20, "stage1": 5, "av2": 2, "r1": 6, "r2": 4, "rfb_rg": 3, "r3": 2, "vref_filter": 3}
+RC_BLOCKS = {"csa": 60, "pz": 10, "shaper": 25, "bias": 4, "supply": 1}
+RC_ELEMENTS = {"m1": 10, "rf": 30, "sink": 20, "core": 20, "output_pole": 2, "vref_filter": 3}
+RC_CORE_PARTS = {"stage1": 5, "av2": 2, "r1": 6, "r2": 4, "rfb_rg": 3}
+
+# Renumbered names for the core devices of that case, as after extraction
+RENUMBERED = {".xcore.xstage1.": ".xcore.x0.", ".xcore.xav2.": ".xcore.x1.", ".xcore.xr1a.": ".xcore.x2.",
+              ".xcore.xr1b.": ".xcore.x3.", ".xcore.xr2.": ".xcore.x4.", ".xcore.xrfb.": ".xcore.x5.",
+              ".xcore.xrg.": ".xcore.x6."}
 
 
 def one_pole_power(resistance, capacitance, low, high):
@@ -40,11 +46,13 @@ NAMES = [
     "onoise.m.xdut.xchannel.xcsa.xm1.msky130_fd_pr__pfet_01v8",
     "onoise.m.xdut.xchannel.xcsa.xm1.msky130_fd_pr__pfet_01v8.1overf",
     "onoise.m.xdut.xchannel.xcsa.xm1.msky130_fd_pr__pfet_01v8.id",
-    "onoise_r.xdut.xchannel.xshaper.xr1a.rbody",
-    "onoise_r.xdut.xchannel.xshaper.xr1a.rbody_thermal",
-    "onoise_r.xdut.xchannel.xshaper.xr1a.rhead",
-    "onoise_r.xdut.xchannel.xshaper.xr1a.rhead_1overf",
+    "onoise_r.xdut.xchannel.xshaper.xcore.xr1a.rbody",
+    "onoise_r.xdut.xchannel.xshaper.xcore.xr1a.rbody_thermal",
+    "onoise_r.xdut.xchannel.xshaper.xcore.xr1a.rhead",
+    "onoise_r.xdut.xchannel.xshaper.xcore.xr1a.rhead_1overf",
     "onoise_r.xdut.xchannel.xpz.xrx.rbody",
+    "onoise_rsupi",
+    "onoise_rsupi_thermal",
 ]
 
 
@@ -52,8 +60,9 @@ def test_device_totals_leave_out_generators():
     assert sorted(noise.device_totals(NAMES)) == [
         "m.xdut.xchannel.xcsa.xm1.msky130_fd_pr__pfet_01v8",
         "r.xdut.xchannel.xpz.xrx.rbody",
-        "r.xdut.xchannel.xshaper.xr1a.rbody",
-        "r.xdut.xchannel.xshaper.xr1a.rhead",
+        "r.xdut.xchannel.xshaper.xcore.xr1a.rbody",
+        "r.xdut.xchannel.xshaper.xcore.xr1a.rhead",
+        "rsupi",
     ]
 
 
@@ -63,31 +72,55 @@ def test_no_device_vectors_fails():
 
 
 @pytest.mark.parametrize("device, expected", [
-    ("m.xdut.xchannel.xcsa.xm1.msky130_fd_pr__pfet_01v8", ("csa", "m1")),
-    ("m.xdut.xchannel.xcsa.xmsink.msky130_fd_pr__nfet_01v8", ("csa", "sink")),
-    ("r.xdut.xchannel.xcsa.xrf10.rbody", ("csa", "rf")),
-    ("m.xdut.xchannel.xcsa.xmsfi.msky130_fd_pr__pfet_01v8", ("csa", "follower")),
-    ("r.xdut.xchannel.xcsa.xrcn.rbody", ("csa", "csa_filters")),
-    ("r.xdut.xchannel.xpz.xrpz1.rbody", ("pz", None)),
-    ("m.xdut.xchannel.xbias.xm3.msky130_fd_pr__nfet_01v8", ("bias", None)),
-    ("m.xdut.xchannel.xshaper.xstage1.xm1.msky130_fd_pr__nfet_01v8", ("shaper", "stage1")),
-    ("m.xdut.xchannel.xshaper.xav2.xm1.msky130_fd_pr__nfet_01v8", ("shaper", "av2")),
-    ("r.xdut.xchannel.xshaper.xr1b.rhead", ("shaper", "r1")),
-    ("r.xdut.xchannel.xshaper.xr2.rbody", ("shaper", "r2")),
-    ("r.xdut.xchannel.xshaper.xrfb.rbody", ("shaper", "rfb_rg")),
-    ("r.xdut.xchannel.xshaper.xrg.rbody", ("shaper", "rfb_rg")),
-    ("r.xdut.xchannel.xshaper.xr3.rbody", ("shaper", "r3")),
-    ("r.xdut.xchannel.xshaper.xrref2.rbody", ("shaper", "vref_filter")),
+    ("m.xdut.xchannel.xcsa.xm1.msky130_fd_pr__pfet_01v8", ("csa", "m1", None)),
+    ("m.xdut.xchannel.xcsa.xmsink.msky130_fd_pr__nfet_01v8", ("csa", "sink", None)),
+    ("r.xdut.xchannel.xcsa.xrf10.rbody", ("csa", "rf", None)),
+    ("m.xdut.xchannel.xcsa.xmsfi.msky130_fd_pr__pfet_01v8", ("csa", "follower", None)),
+    ("r.xdut.xchannel.xcsa.xrcn.rbody", ("csa", "csa_filters", None)),
+    ("r.xdut.xchannel.xpz.xrpz1.rbody", ("pz", None, None)),
+    ("m.xdut.xchannel.xbias.xm3.msky130_fd_pr__nfet_01v8", ("bias", None, None)),
+    ("r.xdut.xchannel.xshaper.xr3.rbody", ("shaper", "output_pole", None)),
+    ("r.xdut.xchannel.xshaper.xrref2.rbody", ("shaper", "vref_filter", None)),
+    ("r.xdut.xshaper.xrref1.rhead", ("shaper", "vref_filter", None)),
 ])
 def test_groups(device, expected):
     assert noise.group(device) == expected
 
 
+@pytest.mark.parametrize("device, part", [
+    ("m.xdut.xchannel.xshaper.xcore.xstage1.xminn.msky130_fd_pr__nfet_01v8_lvt", "stage1"),
+    ("r.xdut.xchannel.xshaper.xcore.xstage1.xrbat4.rbody", "stage1"),
+    ("m.xdut.xchannel.xshaper.xcore.xav2.xmop.msky130_fd_pr__pfet_01v8_lvt", "av2"),
+    ("r.xdut.xchannel.xshaper.xcore.xr1a.rbody", "r1"),
+    ("r.xdut.xchannel.xshaper.xcore.xr1f.rhead", "r1"),
+    ("r.xdut.xchannel.xshaper.xcore.xr2.rbody", "r2"),
+    ("r.xdut.xchannel.xshaper.xcore.xrfb.rbody", "rfb_rg"),
+    ("r.xdut.xchannel.xshaper.xcore.xrg.rhead", "rfb_rg"),
+    ("m.xdut.xchannel.xshaper.xcore.x17.msky130_fd_pr__nfet_01v8", None),
+    ("r.xdut.xchannel.xshaper.xcore.x3.rbody", None),
+    ("r.xdut.xchannel.xshaper.xcore.r12", None),
+    ("r.xdut.xchannel.xshaper.xcore.xr12.rbody", None),
+    ("r.xdut.xchannel.xshaper.xcore.xr2a.rbody", None),
+])
+def test_core_parts(device, part):
+    assert noise.group(device) == ("shaper", "core", part)
+
+
+@pytest.mark.parametrize("device", ["rsupi", "rsup", "rsupi2", "r.xsupply.rnoise",
+                                    "m.xsupply.xm1.msky130_fd_pr__nfet_01v8"])
+def test_supply_devices(device):
+    assert noise.group(device) == ("supply", None, None)
+
+
 @pytest.mark.parametrize("device, message", [
     ("r.xdut.xchannel.xshaper.xrextra.rbody", "no element group"),
+    ("r.xdut.xchannel.xshaper.xcorex.rbody", "no element group"),
     ("m.xdut.xchannel.xcsa.xmextra.msky130_fd_pr__nfet_01v8", "no element group"),
     ("r.xdut.rseries", "no block"),
+    ("r.xdut.xchannel.rsupi", "no block"),
     ("rdet", "no block"),
+    ("rvddi", "no block"),
+    ("r.xload.r1", "no block"),
 ])
 def test_unknown_devices_fail(device, message):
     with pytest.raises(MeasureError, match=message):
@@ -102,9 +135,21 @@ SHAPE = 1 / np.sqrt(1 + (FREQUENCY / 1e6) ** 2)
 DEVICES = {
     "r.xdut.xchannel.xcsa.xrf1.rbody": 0.6,
     "r.xdut.xchannel.xpz.xrpz1.rbody": 0.1,
-    "r.xdut.xchannel.xshaper.xr1a.rbody": 0.2,
-    "r.xdut.xchannel.xshaper.xstage1.xm1.m1": 0.05,
+    "r.xdut.xchannel.xshaper.xcore.xr1a.rbody": 0.2,
+    "r.xdut.xchannel.xshaper.xcore.xstage1.xm1.m1": 0.05,
     "r.xdut.xchannel.xbias.xr1.rbody": 0.05,
+}
+
+# The same channel after extraction, with a supply resistor of the bench
+EXTRACTED = {
+    "r.xdut.xchannel.xcsa.xrf1.rbody": 0.6,
+    "r.xdut.xchannel.xpz.xrpz1.rbody": 0.1,
+    "r.xdut.xchannel.xshaper.xcore.x0.rbody": 0.12,
+    "m.xdut.xchannel.xshaper.xcore.x7.msky130_fd_pr__nfet_01v8": 0.08,
+    "r.xdut.xchannel.xshaper.xr3.rbody": 0.03,
+    "r.xdut.xchannel.xshaper.xrref1.rbody": 0.02,
+    "r.xdut.xchannel.xbias.xr1.rbody": 0.04,
+    "rsupi": 0.01,
 }
 
 
@@ -118,16 +163,51 @@ def total_of(powers):
 
 def test_known_shares():
     blocks, elements = noise.shares(FREQUENCY, total_of(DEVICES), contributions(DEVICES))
-    assert blocks == pytest.approx({"csa": 60, "pz": 10, "shaper": 25, "bias": 5}, abs=1e-9)
+    assert blocks == pytest.approx({"csa": 60, "pz": 10, "shaper": 25, "bias": 5, "supply": 0}, abs=1e-9)
+    assert elements["core"] == pytest.approx(25, abs=1e-9)
     assert elements["r1"] == pytest.approx(20, abs=1e-9)
     assert elements["rf"] == pytest.approx(60, abs=1e-9)
     assert elements["stage1"] == pytest.approx(5, abs=1e-9)
     assert elements["r2"] == 0
+    assert elements["output_pole"] == 0
+
+
+def test_extracted_core_shares():
+    blocks, elements = noise.shares(FREQUENCY, total_of(EXTRACTED), contributions(EXTRACTED))
+    assert blocks == pytest.approx({"csa": 60, "pz": 10, "shaper": 25, "bias": 4, "supply": 1}, abs=1e-9)
+    assert elements["core"] == pytest.approx(20, abs=1e-9)
+    assert elements["output_pole"] == pytest.approx(3, abs=1e-9)
+    assert elements["vref_filter"] == pytest.approx(2, abs=1e-9)
+    assert not {"stage1", "av2", "r1", "r2", "rfb_rg"} & set(elements)
+
+
+@pytest.mark.parametrize("supply", ["rsupi", "rsup", "r.xsupply.rnoise"])
+def test_supply_share(supply):
+    powers = dict(DEVICES)
+    powers["r.xdut.xchannel.xbias.xr1.rbody"] = 0.03
+    powers[supply] = 0.02
+    blocks, _ = noise.shares(FREQUENCY, total_of(powers), contributions(powers))
+    assert blocks["supply"] == pytest.approx(2, abs=1e-9)
+    assert blocks["bias"] == pytest.approx(3, abs=1e-9)
+
+
+@pytest.mark.parametrize("first", ["named", "renumbered"])
+def test_mixed_core_fails(first):
+    renumbered = {"m.xdut.xchannel.xshaper.xcore.x3.msky130_fd_pr__nfet_01v8": 0.01}
+    powers = {**renumbered, **DEVICES} if first == "renumbered" else {**DEVICES, **renumbered}
+    with pytest.raises(MeasureError, match="schematic devices .* and renumbered ones"):
+        noise.shares(FREQUENCY, total_of(powers), contributions(powers))
+
+
+def test_unknown_top_level_device_fails():
+    powers = {**DEVICES, "rdet": 0.01}
+    with pytest.raises(MeasureError, match="rdet lies in no block"):
+        noise.shares(FREQUENCY, total_of(powers), contributions(powers))
 
 
 def test_missing_contribution_fails():
     partial = dict(DEVICES)
-    del partial["r.xdut.xchannel.xshaper.xr1a.rbody"]
+    del partial["r.xdut.xchannel.xshaper.xcore.xr1a.rbody"]
     with pytest.raises(MeasureError, match="add up"):
         noise.shares(FREQUENCY, total_of(DEVICES), contributions(partial))
 
@@ -138,6 +218,18 @@ def test_silent_block_fails(bias_power):
     if bias_power is not None:
         powers["r.xdut.xchannel.xbias.xr1.rbody"] = bias_power
     with pytest.raises(MeasureError, match="no noise from block.*bias"):
+        noise.shares(FREQUENCY, total_of(powers), contributions(powers))
+
+
+def test_silent_supply_fails():
+    powers = {**DEVICES, "rsupi": 0.0}
+    with pytest.raises(MeasureError, match="no noise from block.*supply"):
+        noise.shares(FREQUENCY, total_of(powers), contributions(powers))
+
+
+def test_silent_core_fails():
+    powers = {device: power for device, power in EXTRACTED.items() if ".xcore." not in device}
+    with pytest.raises(MeasureError, match="no noise from block.*core"):
         noise.shares(FREQUENCY, total_of(powers), contributions(powers))
 
 
@@ -167,7 +259,7 @@ def test_rc_network(ngspice):
     assert figures["enc_e"] == pytest.approx(enc, rel=5e-3)
     assert figures["dr"] == pytest.approx(80e-15 / (enc * ELECTRON_CHARGE), rel=5e-3)
     assert figures["shaper_share_pct"] == figures["share_shaper_pct"]
-    for label, share in {**RC_BLOCKS, **RC_ELEMENTS}.items():
+    for label, share in {**RC_BLOCKS, **RC_ELEMENTS, **RC_CORE_PARTS}.items():
         assert figures[f"share_{label}_pct"] == pytest.approx(share, abs=0.01), label
 
     # ngspice's own integral of the same spectrum
@@ -189,5 +281,32 @@ def test_broken_run_prints_nothing(ngspice, capsys, damage):
         lines = (folder / "noise.dat").read_text().split("\n")
         keep = [0, 1] + [index for index, name in enumerate(lines[0].split()) if name == "onoise_spectrum"]
         (folder / "noise.dat").write_text("\n".join(" ".join(line.split()[i] for i in keep) for line in lines if line))
+    assert main_guard("measure.noise", noise.measure, ["--dir", str(folder)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def rename_core(folder, renames):
+    path = folder / "noise.dat"
+    header, rest = path.read_text().split("\n", 1)
+    for old, new in renames.items():
+        assert old in header, old
+        header = header.replace(old, new)
+    path.write_text(header + "\n" + rest)
+
+
+def test_rc_network_extracted_core(ngspice, capsys):
+    folder, _ = ngspice("noise_rc.sp")
+    rename_core(folder, RENUMBERED)
+    assert main_guard("measure.noise", noise.measure, ["--dir", str(folder)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    for label, share in {**RC_BLOCKS, **RC_ELEMENTS}.items():
+        assert float(printed[f"share_{label}_pct"]) == pytest.approx(share, abs=0.01), label
+    assert float(printed["shaper_share_pct"]) == pytest.approx(25, abs=0.01)
+    assert not {f"share_{label}_pct" for label in RC_CORE_PARTS} & set(printed)
+
+
+def test_rc_network_mixed_core_prints_nothing(ngspice, capsys):
+    folder, _ = ngspice("noise_rc.sp")
+    rename_core(folder, {".xcore.xstage1.": ".xcore.x0."})
     assert main_guard("measure.noise", noise.measure, ["--dir", str(folder)]) == 1
     assert capsys.readouterr().out == ""

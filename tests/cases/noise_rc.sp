@@ -3,6 +3,7 @@
 * ==============================================================================
 * Every resistor ties the output to ground, so its share of the output noise
 * power is its conductance over the total (10 k in parallel, 100 ns with 10 pF).
+* Rsupi stands for the supply resistor of a bench, outside the channel.
 
 .subckt resistor a vss value=1k
 R1 a vss {value}
@@ -22,7 +23,7 @@ Rpz a vss 100k
 Rinput a vss {value}
 .ends amp_part
 
-.subckt shaper_part a vss
+.subckt core_part a vss
 Xstage1 a vss amp_part value=200k
 Xav2    a vss amp_part value=500k
 Xr1a    a vss resistor value=333.333k
@@ -30,12 +31,16 @@ Xr1b    a vss resistor value=333.333k
 Xr2     a vss resistor value=250k
 Xrfb    a vss resistor value=500k
 Xrg     a vss resistor value=1meg
+.ends core_part
+
+.subckt shaper_part a vss
+Xcore   a vss core_part
 Xr3     a vss resistor value=500k
 Xrref1  a vss resistor value=333.333k
 .ends shaper_part
 
 .subckt bias_part a vss
-Rtop a vss 200k
+Rtop a vss 250k
 .ends bias_part
 
 .subckt ibas_open in out vss
@@ -51,7 +56,8 @@ Cnode   out vss 10p
 Xchannel in out vss ibas_open
 .ends ibas
 
-Xdut in out 0 ibas
+Xdut  in out 0 ibas
+Rsupi out 0 1meg
 
 * 2 uA for 20 ns leaves the input: 40 fC of electrons
 Idet in 0 dc 0 ac 1 pulse(0 2u 2u 1p 1p 20n 1)

@@ -1,0 +1,59 @@
+* ==============================================================================
+* core_stab.sp  Stage-1 loop of the drawn DDF core
+* ==============================================================================
+* The whole channel is simulated, and the core sees its real coupling network,
+* output pole and load. Only the stage-1 pair is opened, and the other loop
+* pairs are joined. The configuration of the core supplies ibas_core itself
+* (extracted once drawn), so the levels above it are included here.
+.include cells/ibas_bias.spice
+.include cells/ibas_csa.spice
+.include cells/ibas_pz.spice
+.include cells/ibas_shaper.spice
+.include cells/ibas.spice
+
+.param vddi_offset = 0
+
+* ------------------------------------------------------------------------------
+* Channel, detector and load
+* ------------------------------------------------------------------------------
+* Supplies through the package and bond-wire resistance
+Vsup  vsup  0 {vdd}
+Rsup  vsup  vdd  1
+Vsupi vsupi 0 {vdd + vddi_offset}
+Rsupi vsupi vddi 1
+Xdut  in out gain gain s1_drive s1_load av av ref ref vddi vdd 0 ibas_open
+Cdet  in 0 5p
+Cload out 0 2p
+
+* ------------------------------------------------------------------------------
+* Stage-1 probe
+* ------------------------------------------------------------------------------
+Vs1 s1_load s1_drive dc 0 ac 0
+Is1 0       s1_drive dc 0 ac 0
+
+.control
+save v(s1_drive) v(s1_load) i(vs1) v(av) v(xdut.vref)
+set wr_singlescale
+set wr_vecnames
+
+* An operating point that failed would go on as a transient one, so the run
+* stops unless both shaper amplifiers rest within 50 mV of vref.
+op
+let offset = vecmax(abs(v(s1_drive) - v(xdut.vref)) + abs(v(av) - v(xdut.vref)))
+if offset > 0.05
+  echo "core_stab.sp: shaper amplifier output $&offset V from vref"
+  quit 1
+end
+
+* Series voltage, then shunt current
+alter @vs1[acmag] = 1
+ac dec 40 10 1e9
+wrdata s1_v.dat v(s1_drive) v(s1_load)
+alter @vs1[acmag] = 0
+
+alter @is1[acmag] = 1
+ac dec 40 10 1e9
+wrdata s1_i.dat i(vs1)
+.endc
+
+.end
