@@ -1,5 +1,6 @@
+IBAS operating levels and device margins
 * ==============================================================================
-* levels.sp  Operating levels and headroom of every block
+* levels.sp  Operating levels, headroom and device saturation margins
 * ==============================================================================
 .include cells/ibas_shaper.spice
 .include cells/ibas.spice
@@ -63,6 +64,66 @@ echo "margin_above_gain_v = $&margin_above_gain_v"
 echo "margin_above_follower_v = $&margin_above_follower_v"
 echo "margin_vref_v = $&margin_vref_v"
 echo "follower_to_vref_mv = $&follower_to_vref_mv"
+
+* Saturation margin, Vds less Vdsat, of every device of the charge amplifier
+* and the bias that must stay saturated (start-up switches aside)
+let vdsmargin_m1_mv    = (@m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let vdsmargin_msink_mv = (@m.xdut.xcsa.xmsink.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcsa.xmsink.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let vdsmargin_mcn_mv   = (@m.xdut.xcsa.xmcn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcsa.xmcn.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let vdsmargin_mload_mv = (@m.xdut.xcsa.xmload.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcsa.xmload.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let vdsmargin_mcp_mv   = (@m.xdut.xcsa.xmcp.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcsa.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
+let vdsmargin_msf_mv   = (@m.xdut.xcsa.xmsf.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcsa.xmsf.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
+let vdsmargin_msfi_mv  = (@m.xdut.xcsa.xmsfi.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcsa.xmsfi.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let vdsmargin_mn1_mv   = (@m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let vdsmargin_mn2_mv   = (@m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let vdsmargin_mp1_mv   = (@m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let vdsmargin_mp2_mv   = (@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let vdsmargin_mn4_mv   = (@m.xdut.xbias.xmn4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn4.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let vdsmargin_mp4_mv   = (@m.xdut.xbias.xmp4.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let vdsmargin_mp3_mv   = (@m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let vdsmargin_mn3_mv   = (@m.xdut.xbias.xmn3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let vdsmargin_mpcn_mv  = (@m.xdut.xbias.xmpcn.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbias.xmpcn.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let vdsmargin_mncn_mv  = (@m.xdut.xbias.xmncn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmncn.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let vdsmargin_mncp_mv  = (@m.xdut.xbias.xmncp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmncp.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let vdsmargin_mpcp_mv  = (@m.xdut.xbias.xmpcp.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xbias.xmpcp.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
+let vdsmargin_mr1_mv   = (@m.xdut.xbias.xmr1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbias.xmr1.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let vdsmargin_mrsk_mv  = (@m.xdut.xbias.xmrsk.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmrsk.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let vdsmargin_mrcn_mv  = (@m.xdut.xbias.xmrcn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmrcn.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let vdsmargin_mrld_mv  = (@m.xdut.xbias.xmrld.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbias.xmrld.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let vdsmargin_mrcp_mv  = (@m.xdut.xbias.xmrcp.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xbias.xmrcp.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
+let vdsmargin_mrsf_mv  = (@m.xdut.xbias.xmrsf.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xbias.xmrsf.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
+let vdsmargin_mrsfi_mv = (@m.xdut.xbias.xmrsfi.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbias.xmrsfi.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+
+echo "vdsmargin_m1_mv = $&vdsmargin_m1_mv"
+echo "vdsmargin_msink_mv = $&vdsmargin_msink_mv"
+echo "vdsmargin_mcn_mv = $&vdsmargin_mcn_mv"
+echo "vdsmargin_mload_mv = $&vdsmargin_mload_mv"
+echo "vdsmargin_mcp_mv = $&vdsmargin_mcp_mv"
+echo "vdsmargin_msf_mv = $&vdsmargin_msf_mv"
+echo "vdsmargin_msfi_mv = $&vdsmargin_msfi_mv"
+echo "vdsmargin_mn1_mv = $&vdsmargin_mn1_mv"
+echo "vdsmargin_mn2_mv = $&vdsmargin_mn2_mv"
+echo "vdsmargin_mp1_mv = $&vdsmargin_mp1_mv"
+echo "vdsmargin_mp2_mv = $&vdsmargin_mp2_mv"
+echo "vdsmargin_mn4_mv = $&vdsmargin_mn4_mv"
+echo "vdsmargin_mp4_mv = $&vdsmargin_mp4_mv"
+echo "vdsmargin_mp3_mv = $&vdsmargin_mp3_mv"
+echo "vdsmargin_mn3_mv = $&vdsmargin_mn3_mv"
+echo "vdsmargin_mpcn_mv = $&vdsmargin_mpcn_mv"
+echo "vdsmargin_mncn_mv = $&vdsmargin_mncn_mv"
+echo "vdsmargin_mncp_mv = $&vdsmargin_mncp_mv"
+echo "vdsmargin_mpcp_mv = $&vdsmargin_mpcp_mv"
+echo "vdsmargin_mr1_mv = $&vdsmargin_mr1_mv"
+echo "vdsmargin_mrsk_mv = $&vdsmargin_mrsk_mv"
+echo "vdsmargin_mrcn_mv = $&vdsmargin_mrcn_mv"
+echo "vdsmargin_mrld_mv = $&vdsmargin_mrld_mv"
+echo "vdsmargin_mrcp_mv = $&vdsmargin_mrcp_mv"
+echo "vdsmargin_mrsf_mv = $&vdsmargin_mrsf_mv"
+echo "vdsmargin_mrsfi_mv = $&vdsmargin_mrsfi_mv"
+
+compose vdsmargins values $&vdsmargin_m1_mv $&vdsmargin_msink_mv $&vdsmargin_mcn_mv $&vdsmargin_mload_mv $&vdsmargin_mcp_mv $&vdsmargin_msf_mv $&vdsmargin_msfi_mv $&vdsmargin_mn1_mv $&vdsmargin_mn2_mv $&vdsmargin_mp1_mv $&vdsmargin_mp2_mv $&vdsmargin_mn4_mv $&vdsmargin_mp4_mv $&vdsmargin_mp3_mv $&vdsmargin_mn3_mv $&vdsmargin_mpcn_mv $&vdsmargin_mncn_mv $&vdsmargin_mncp_mv $&vdsmargin_mpcp_mv $&vdsmargin_mr1_mv $&vdsmargin_mrsk_mv $&vdsmargin_mrcn_mv $&vdsmargin_mrld_mv $&vdsmargin_mrcp_mv $&vdsmargin_mrsf_mv $&vdsmargin_mrsfi_mv
+let least_vds_margin_mv = vecmin(vdsmargins)
+echo "least_vds_margin_mv = $&least_vds_margin_mv"
 
 * The operating point must be a settled one
 tran 20n 20u 15u

@@ -16,7 +16,12 @@
 Vsup  vsup  0 {vdd}
 Rsup  vsup  vdd  1
 Vsupi vsupi 0 {vdd + vddi_offset}
-Rsupi vsupi vddi 1
+Rsupi vsupn vddi 1
+
+* The noise allowed on vddi is the thermal noise of Rsupinoise, copied in
+* series with Vsupi. Rsupinoise carries no current, so vddi keeps its level.
+Esupinoise vsupn vsupi vnoise 0 1
+Rsupinoise vnoise 0 60
 Xdut  in out vddi vdd 0 ibas
 Cdet  in 0 5p
 Cload out 0 2p
@@ -27,6 +32,13 @@ Idet in 0 dc 0 ac 1 pulse(0 2u 2u 1n 1n 19n 1)
 .control
 set wr_vecnames
 set wr_singlescale
+
+* 2 nV/sqrt(Hz) on vddi at every corner. Rsupinoise is set from the corner
+* temperature, which reads back only after an analysis.
+op
+let vddi_noise = 2e-9
+let rsupinoise_kelvin = @rsupinoise[temp] + 273.15
+alter @rsupinoise[resistance] = vddi_noise^2 / (4 * 1.380649e-23 * rsupinoise_kelvin)
 
 * Output noise, with every device's contribution at every point
 noise v(out) Idet dec 50 1 100meg 1

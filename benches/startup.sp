@@ -2,34 +2,57 @@ IBAS bias start-up and channel ready time
 * ==============================================================================
 * startup.sp  Bias start-up and baseline settling after power-up
 * ==============================================================================
-
 .include cells/ibas_shaper.spice
 .include cells/ibas.spice
 
-* ------------------------------------------------------------------------------
-* Channel on a ramped supply
-* ------------------------------------------------------------------------------
-.param ramp = 100u
-Vdd  vdd 0 pwl(0 0 {ramp} {vdd})
-Vddi vddi 0 pwl(0 0 {ramp} {vdd})
-Vss  vss 0 0
-Xdut in out vddi vdd vss ibas
-Cdet in  vss 5p
-Cout out vss 2p
+.param vddi_offset = 0
 
-* A save in the netlist outlives the reset between the two runs
-.save v(vdd) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out)
+* ------------------------------------------------------------------------------
+* Channel on ramped supplies
+* ------------------------------------------------------------------------------
+.param vdd_delay  = 0
+.param vdd_ramp   = 100u
+.param vddi_delay = 0
+.param vddi_ramp  = 100u
+
+* Supplies through the package and bond-wire resistance
+Vsup  vsup  0 pulse(0 {vdd} {vdd_delay} {vdd_ramp} 1n 1 2)
+Rsup  vsup  vdd  1
+Vsupi vsupi 0 pulse(0 {vdd + vddi_offset} {vddi_delay} {vddi_ramp} 1n 1 2)
+Rsupi vsupi vddi 1
+Xdut  in out vddi vdd 0 ibas
+Cdet  in  0 5p
+Cload out 0 2p
+
+* A save in the netlist outlives the reset between the runs
+.save v(vdd) v(vddi) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out)
 
 .control
 set wr_singlescale
 
-* Slow ramp, then fast ramp
-tran 200n 2.5m 0 200n
-wrdata startup_slow.dat v(vdd) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out)
-alterparam ramp = 1u
+* Both supplies together, slow ramp
+tran 1u 2.5m
+wrdata startup_slow.dat v(vdd) v(vddi) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out)
+
+* Both supplies together, fast ramp
+alterparam vdd_ramp = 1u
+alterparam vddi_ramp = 1u
 reset
-tran 200n 2.5m 0 200n
-wrdata startup_fast.dat v(vdd) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out)
+tran 1u 2.5m
+wrdata startup_fast.dat v(vdd) v(vddi) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out)
+
+* vdd first, vddi 50 us later
+alterparam vddi_delay = 50u
+reset
+tran 1u 2.5m
+wrdata startup_vdd_first.dat v(vdd) v(vddi) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out)
+
+* vddi first, vdd 50 us later
+alterparam vddi_delay = 0
+alterparam vdd_delay = 50u
+reset
+tran 1u 2.5m
+wrdata startup_vddi_first.dat v(vdd) v(vddi) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out)
 .endc
 
 .end

@@ -131,17 +131,18 @@ XC1c in s1load sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 XC1d in s1load sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 
 * R1 is six units and R2 one unit of the same drawn segment. R1*C1/(R2*C2)
-* = 6 puts the simulated poles of the loop, with its amplifier delay, on top
-* of each other.
-XR1a out r1a vss sky130_fd_pr__res_high_po w=0.69 l=81.73   $ 6 x 39.0 kOhm, R1*C1 = 679.6 ns
-XR1b r1a r1b vss sky130_fd_pr__res_high_po w=0.69 l=81.73
-XR1c r1b r1c vss sky130_fd_pr__res_high_po w=0.69 l=81.73
-XR1d r1c r1d vss sky130_fd_pr__res_high_po w=0.69 l=81.73
-XR1e r1d r1e vss sky130_fd_pr__res_high_po w=0.69 l=81.73
-XR1f r1e in  vss sky130_fd_pr__res_high_po w=0.69 l=81.73
+* = 6 rather than 4*Av2 puts the poles of the loop, with its amplifier
+* delay, on top of each other. The unit is set on the extracted core, whose
+* wiring adds about 5% to C1 and C2.
+XR1a out r1a vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ 6 x 36.7 kOhm, R1*C1 = 639 ns
+XR1b r1a r1b vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1c r1b r1c vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1d r1c r1d vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1e r1d r1e vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1f r1e in  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 
 * Delay R2*C2
-XR2 s1load v2 vss sky130_fd_pr__res_high_po w=0.69 l=81.73   $ one unit, 39.0 kOhm, R2*C2 = 113 ns
+XR2 s1load v2 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ one unit, 36.7 kOhm, R2*C2 = 106 ns
 
 XC2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 4 units, same as C1
 XC2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
@@ -151,7 +152,7 @@ XC2d v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 * Av2 stage, gain 1 + Rfb/Rg
 Xav2 v2 avneg avout vbn vbp vdd vss ibas_av2_amp
 
-XRfb out avneg vss sky130_fd_pr__res_high_po w=0.69 l=81.73   $ one R1 unit, 39.0 kOhm, Av2 = 1.39 puts the simulated poles together
+XRfb out avneg vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ one R1 unit, 36.7 kOhm, Av2 = 1.37 puts the extracted poles together
 XRg avneg vref vss sky130_fd_pr__res_high_po w=0.69 l=211.21  $ 100 kOhm, returns to the unfiltered vref
 
 .ends ibas_core

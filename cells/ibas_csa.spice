@@ -15,7 +15,7 @@ XM1    fold  in    vddi  vddi sky130_fd_pr__pfet_01v8 w=820 l=0.5 nf=41 ad=237.8
 XMsink fold  vbnf  vss   vss sky130_fd_pr__nfet_01v8 w=225 l=4 nf=30 ad=65.25 as=65.25 pd=450.58 ps=450.58 $ 450 uA at 2 uA/um, long for its flicker noise
 XMcn   gain  vcnf  fold  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58        $ 40 uA at 1 uA/um, low Vdsat above the fold node
 XMload pload vbpf  vdd   vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58       $ 40 uA at 0.5 uA/um
-XMcp   gain  vcpf  pload vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58        $ 40 uA at 1 uA/um, output resistance of the gain node
+XMcp   gain  vcpf  pload vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58    $ 40 uA at 1 uA/um, low Vt so that vcp leaves room for its bias
 XCc    gain  vss   sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2                                                 $ 1.5 pF, keeps the fold-node pole out of the loop crossing
 
 * ------------------------------------------------------------------------------

@@ -68,3 +68,57 @@ S2     Once the all-corner peaking-time row is       serious   A binding project
        accepted as unmet, nothing holds 500 ns at              typical alone                                 bench
        typical, so a 25% resistor error would ship
 =====  ============================================  ========  ============================================  ====================================
+
+4. Findings of the review of the first cut
+==========================================
+
+The landed first cut was read netlist by netlist and bench by bench, and
+probe decks were run on the schematic at tt, ss_cold and ff_hot. Each
+finding below was shown by a run.
+
+=====  ============================================  ========  ============================================  ====================================
+ID     Failing case                                  Severity  Fix                                           Covered by
+=====  ============================================  ========  ============================================  ====================================
+S3     The ddf bench read element values by          serious   The ddf bench is an AC run of the core,       ddf bench (measure.ddf, tests in
+       instance name, so its rows could fail only              fitted to a double pole and one extra pole    tests/test_ddf.py), project row
+       when a value was edited. A fit of the                   from 1 kHz to 1 MHz. R1 is six units and R2   ddf_coincidence at three corners
+       simulated response gave a coincidence of                and Rfb one unit of one drawn segment, which
+       0.919 at tt (slightly complex poles)                    puts the fitted coincidence at 1.000 at tt
+S4     Peaking time 540 ns at tt, 8% above 500 ns    moderate  Coupling capacitor 11 pF and output pole      project row peaking_time_centre
+                                                               220 ns. The least worst-corner miss is the    (490 to 510 ns at tt), row
+                                                               design (doc/attempts)                         peaking_time at three corners
+S5     A 1 mV step on vdd gave -35.6 mV at the       serious   M1 and its vref replica, sources and          supply bench, project row
+       output (5.75 fC, 131 times the ENC),                    n-wells, on their own supply vddi. Every      supply_step at three corners, power
+       because M1's source was on vdd while the                bench feeds vdd and vddi through 1 Ohm, and   bench counting both supplies
+       detector returns to ground                              the power bench counts both
+S6     The CSA folding sink was 62 to 71 mV from     serious   See doc/failures.rst Section 2.9. The         levels bench, per-device margins
+       triode, while the node-voltage rows                     levels bench prints Vds - Vdsat for every     and the least-margin project row
+       reported 0.48 to 1.05 V                                 saturated device of the schematic blocks
+S7     The noise bench grouped devices by instance   serious   Noise grouped by block path, the core as one  noise bench on the extracted core
+       name and stopped on a name it did not know,             block, the per-element split of the core      (tests/test_noise.py)
+       so it could not run on an extracted core                printed only on the schematic
+=====  ============================================  ========  ============================================  ====================================
+
+5. Findings of the review of revision 3
+=======================================
+
+Revision 3 moved M1 and its replica to the quiet supply vddi and made the
+drawn core its own cell. It was reviewed by reading, with one trial run at tt
+of copies of the cells changed as planned.
+
+=====  ============================================  ========  ============================================  ====================================
+ID     Failing case                                  Severity  Fix                                           Covered by
+=====  ============================================  ========  ============================================  ====================================
+A1     With only M1's source on vddi, a 1 mV step    serious   M1 and its replica each in an n-well tied to  supply bench, startup bench with
+       on vdd still gave +13.7 mV at the output,               vddi                                          vdd and vddi ramped in both orders
+       and vddi up with vdd at 0 V drew 29 mA
+       through M1's source junction
+A2     vddi 0.36 V above vdd starved the follower    serious   vddi at most 0.1 V above vdd, stated in the   levels and pulse rows at vddi = vdd
+       source, and the 80 fC peak came out 16% low             datasheet                                     + 0.1 V and vdd - 0.1 V
+A3     Noise on vddi is series noise at M1's gate,   serious   The noise bench adds a source of the allowed  noise bench, rows enc and
+       which .noise of an ideal supply leaves out              density on vddi                               dynamic_range
+A4     Benches and the planted fault used            serious   DDF figures from the AC fit (S3), noise by    ddf and noise benches on the
+       schematic device names that the extracted               block path (S7), the circuit fault moved to   extracted core, faults check of
+       core does not keep                                      Rpz in the coupling network, a layout fault   signoff run
+                                                               on the drawing script
+=====  ============================================  ========  ============================================  ====================================

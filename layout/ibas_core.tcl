@@ -345,7 +345,7 @@ set yr -48.0
 set xr [expr {$x + 2.0}]
 foreach {top bottom} {vss vss out avneg out r1a r1a r1b r1b r1c s1load v2
                       r1c r1d r1d r1e r1e in vss vss} {
-    res 0p69 $xr $yr 81.73 1 $top $bottom
+    res 0p69 $xr $yr 76.76 1 $top $bottom
     set xr [expr {$xr + 2.0}]
 }
 set xr [expr {$xr + 2.0}]

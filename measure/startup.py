@@ -14,7 +14,7 @@ BIAS_BAND = 0.05
 BIAS_STILL = 0.005            # bias current movement over the last tenth of the run
 OUTPUT_BAND = 1e-3
 OUTPUT_STILL = 0.2e-3         # output movement over the last tenth of the run
-RUNS = ("slow", "fast")
+RUNS = ("slow", "fast", "vdd_first", "vddi_first")
 
 
 @dataclasses.dataclass
@@ -30,18 +30,22 @@ def last_outside(time, value, final, band):
     return float(time[outside[-1] + 1]) if len(outside) else float(time[0])
 
 
-def analyse(time, supply, current, output):
-    """Figures of one supply ramp."""
+def supply_up(time, supply, name):
+    """First instant at which a supply reaches 90% of its final value."""
+    high = supply[-1]
+    reached = np.flatnonzero(supply >= SUPPLY_FRACTION * high)
+    if high <= 0 or len(reached) == 0:
+        raise MeasureError(f"{name} never reaches 90% of its final value")
+    return float(time[reached[0]])
+
+
+def analyse(time, vdd, vddi, current, output):
+    """Figures of one power-up, timed from the later of the two supplies."""
     time = np.asarray(time, float)
     if len(time) < 20:
         raise MeasureError("fewer than 20 samples in the run")
     last = time >= time[0] + 0.9 * (time[-1] - time[0])
-
-    high = supply[-1]
-    reached = np.flatnonzero(supply >= SUPPLY_FRACTION * high)
-    if high <= 0 or len(reached) == 0:
-        raise MeasureError("the supply never reaches 90% of its final value")
-    t90 = float(time[reached[0]])
+    t90 = max(supply_up(time, vdd, "vdd"), supply_up(time, vddi, "vddi"))
 
     final_current = float(current[-1])
     if final_current <= 0:
@@ -59,13 +63,13 @@ def analyse(time, supply, current, output):
 
 
 def measure(argv=None):
-    options = parser("Bias current, start-up time and ready time after two supply ramps.")
+    options = parser("Bias current, start-up time and ready time after four power-ups.")
     arguments = options.parse_args(argv)
     folder = run_folder(arguments)
 
     results = []
     for run in RUNS:
-        table = wrdata.read(folder / f"startup_{run}.dat", vectors=3)
+        table = wrdata.read(folder / f"startup_{run}.dat", vectors=4)
         results.append(analyse(table.scale, *table.vectors))
 
     return [
