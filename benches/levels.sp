@@ -8,11 +8,13 @@ IBAS operating levels and device margins
 .param vddi_offset = 0
 
 
-* Supplies through the package and bond-wire resistance
+* Supplies through the package and bond wire
 Vsup  vsup  0 {vdd}
-Rsup  vsup  vdd  1
+Rsup  vsup  vsupl 0.1
+Lsup  vsupl vdd   1n
 Vsupi vsupi 0 {vdd + vddi_offset}
-Rsupi vsupi vddi 1
+Rsupi vsupi vsupil 0.1
+Lsupi vsupil vddi 1n
 Xdut  in out gain gain s1 s1 av av ref ref vddi vdd 0 ibas_open
 Cdet  in 0 5p
 Cload out 0 2p

@@ -11,11 +11,13 @@
 * ------------------------------------------------------------------------------
 * Channel, detector and load
 * ------------------------------------------------------------------------------
-* Supplies through the package and bond-wire resistance
+* Supplies through the package and bond wire
 Vsup  vsup  0 {vdd}
-Rsup  vsup  vdd  1
+Rsup  vsup  vsupl 0.1
+Lsup  vsupl vdd   1n
 Vsupi vsupi 0 {vdd + vddi_offset}
-Rsupi vsupi vddi 1
+Rsupi vsupi vsupil 0.1
+Lsupi vsupil vddi 1n
 Xdut  in out vddi vdd 0 ibas
 Cdet  in 0 5p
 Cload out 0 2p

@@ -12,11 +12,13 @@
 * ------------------------------------------------------------------------------
 * Channel, detector and load
 * ------------------------------------------------------------------------------
-* Supplies through the package and bond-wire resistance
+* Supplies through the package and bond wire
 Vsup  vsup  0 {vdd}
-Rsup  vsup  vdd  1
+Rsup  vsup  vsupl 0.1
+Lsup  vsupl vdd   1n
 Vsupi vsupi 0 {vdd + vddi_offset}
-Rsupi vsupn vddi 1
+Rsupi vsupn vsupil 0.1
+Lsupi vsupil vddi 1n
 
 * The noise allowed on vddi is the thermal noise of Rsupinoise, copied in
 * series with Vsupi. Rsupinoise carries no current, so vddi keeps its level.

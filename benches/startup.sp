@@ -15,11 +15,13 @@ IBAS bias start-up and channel ready time
 .param vddi_delay = 0
 .param vddi_ramp  = 100u
 
-* Supplies through the package and bond-wire resistance
+* Supplies through the package and bond wire
 Vsup  vsup  0 pulse(0 {vdd} {vdd_delay} {vdd_ramp} 1n 1 2)
-Rsup  vsup  vdd  1
+Rsup  vsup  vsupl 0.1
+Lsup  vsupl vdd   1n
 Vsupi vsupi 0 pulse(0 {vdd + vddi_offset} {vddi_delay} {vddi_ramp} 1n 1 2)
-Rsupi vsupi vddi 1
+Rsupi vsupi vsupil 0.1
+Lsupi vsupil vddi 1n
 Xdut  in out vddi vdd 0 ibas
 Cdet  in  0 5p
 Cload out 0 2p

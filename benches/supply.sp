@@ -13,12 +13,14 @@ IBAS supply rejection
 * ------------------------------------------------------------------------------
 * Channel, detector and load
 * ------------------------------------------------------------------------------
-* Supplies through the package and bond-wire resistance. Each can step at
+* Supplies through the package and bond wire. Each can step at
 * 2 us with a 20 ns edge, and vdd carries the 10 mV of the AC runs.
 Vsup  vsup  0 dc {vdd} ac 10m pwl(0 {vdd} 2u {vdd} 2.02u {vdd + vdd_step})
-Rsup  vsup  vdd  1
+Rsup  vsup  vsupl 0.1
+Lsup  vsupl vdd   1n
 Vsupi vsupi 0 dc {vdd + vddi_offset} ac 0 pwl(0 {vdd + vddi_offset} 2u {vdd + vddi_offset} 2.02u {vdd + vddi_offset + vddi_step})
-Rsupi vsupi vddi 1
+Rsupi vsupi vsupil 0.1
+Lsupi vsupil vddi 1n
 Xdut  in out vddi vdd 0 ibas
 Cdet  in 0 5p
 Cload out 0 2p
