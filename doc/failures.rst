@@ -3,9 +3,11 @@ IBAS design failures
 =====================
 
 Each design failure met while building the channel is kept here with its
-cause and its fix. All figures come from the schematic (no layout has been
-drawn yet). Channel figures come from `signoff sim signoff/ibas.toml BENCH
---corner C` unless a note names another run. Block figures marked "block
+cause and its fix. Channel figures come from `signoff sim signoff/ibas.toml
+BENCH --corner C` unless a note names another run. Figures before the core
+was drawn (Sections 2.1 to 2.8, 3.1 to 3.8, 4.1 to 4.4 and the first part of
+Section 5) come from the schematic. Later notes say for each figure whether
+the core was the schematic or Magic's extraction of layout/ibas_core.tcl. Block figures marked "block
 deck" come from plain ngspice decks of one block with the kit's combined
 models, which were run while designing and are not kept in the project.
 
@@ -15,26 +17,28 @@ models, which were run while designing and are not kept in the project.
 The peaking-time row (425 to 575 ns at every corner) follows the product of
 the res_high_po and cap_mim_m3_1 values. The kit moves that product by a
 factor of about 1.22 at ss_cold and 0.78 at ff_hot, and the measured peaking
-times spread by 1.55:1 between those corners in every attempt below, against
-the 1.35:1 of the window. No untrimmed RC time constant can meet the row at
-both corners, and the specification allows no trim. The DDF conditions fix
-tau at 250 ns, so only the output pole R3*C3, which sits outside the DDF loop,
-was moved. Each attempt was run with the pulse bench at the three corners.
+times spread by 1.55:1 between those corners in every attempt, against the
+1.35:1 of the window. No untrimmed RC time constant can meet the row at both
+corners, and the specification allows no trim.
 
-The three attempts are listed in the table below.
+Each attempt is kept as a record under doc/attempts, with its change, its
+figure at every corner and the run that made it. They are summarised in the
+table below.
 
-=========  ================================  ========  =========  ========  ==============================
-Attempt    Change                            tt (ns)   ss_cold    ff_hot    Result
-=========  ================================  ========  =========  ========  ==============================
-1          R3*C3 = 250 ns, the design        540       662        428       misses at ss_cold
-2          R3*C3 = 200 ns                    507       620        399       misses at ss_cold and ff_hot
-3          R3*C3 = 225 ns                    523       641        414       misses at ss_cold and ff_hot
-=========  ================================  ========  =========  ========  ==============================
+=========  ==========================================  ========  =========  ========
+Attempt    Change                                      tt (ns)   ss_cold    ff_hot
+=========  ==========================================  ========  =========  ========
+1          core re-centred on its fitted poles,        498       610        393
+           output pole 209 ns (extracted core)
+2          first cut, output pole 200 ns (schematic)   507       620        399
+3          first cut, output pole 225 ns (schematic)   523       641        414
+=========  ==========================================  ========  =========  ========
 
-The design keeps attempt 1, the best figure (662 ns at ss_cold), and the row
-stays on signoff/pending. The typical corner is held to the same window by
-the project row peaking_time_tt. Before the stage-1 slew fix of Section 3.5
-the same three attempts gave 692, 649 and 672 ns at ss_cold.
+Attempt 1 is the design and misses the window by 35 ns at ss_cold and 32 ns
+at ff_hot, the least worst-corner miss of the three. It replaces the first
+cut as designed (output pole 250 ns, 540, 662 and 428 ns), which missed by
+87 ns at ss_cold. The row stays on signoff/pending. The typical corner is
+held by the project rows peaking_time_tt and peaking_time_centre.
 
 2. Charge amplifier and bias
 ============================
@@ -112,6 +116,46 @@ and the follower load the pole, so Rpz is set from the channel's own tail.
 A sweep of Rpz from 363 to 380 kOhm (pulse bench, three corners) put the
 least tail and undershoot at 370 kOhm.
 
+2.9 Devices near triode behind good node levels
+-----------------------------------------------
+
+The CSA folding sink had 62 to 71 mV of Vds - Vdsat at the three corners and
+the PMOS load 63 mV at ss_cold, while the node-voltage rows reported 0.48 to
+1.05 V, because vcn and vcp set those drains and the rows judged the gain
+node. The vcn replica was 2.5 um wide against the 5 um fingers of the
+cascode, and the NMOS that sets vcp had only vcp across it, so it sat near
+triode at 2.08 uA (1.23 uA at ss_cold). The vcn replica now has 5 um fingers
+and 0.44 V below it, the PMOS cascodes and their replicas are low-Vt, which
+lifts vcp so that its NMOS saturates at 10 uA, and Rcp gives 0.36 V. A
+30-sample run at ss_cold then still gave 96 mV, because the bias current
+varied by 3.5% (sigma), mostly from the PMOS mirror of the beta multiplier.
+That mirror is now W = 40 um, L = 8 um with its own diode for vbp, and the
+NMOS pair and Rs are four times larger. The sigma fell to 1.2%. The least
+margin over the 26 saturated devices of the CSA and bias is 201, 133 and
+222 mV at tt, ss_cold and ff_hot, and 185 mV over 30 samples at tt (levels
+bench, schematic blocks around the extracted core).
+
+2.10 vddi below vdd at the lowest supply
+----------------------------------------
+
+With vddi 0.1 V below vdd at ss_cold, vddi is 1.52 V, and the NMOS cascode
+keeps only 43 mV of Vds - Vdsat while the gain node falls to 0.38 V (levels
+bench with vddi_offset = -0.1). That vddi lies below the supply range of the
+specification (1.62 V), so the allowed vddi is vdd - 0.1 V to vdd + 0.1 V
+inside 1.62 V to 1.98 V, and the offset rows run where that range allows.
+
+2.11 Supply read as charge
+--------------------------
+
+With M1's source on vdd and the detector returning to ground, a 1 mV step
+on vdd gave a -35.6 mV output pulse at tt, 5.75 fC. M1 and its vref
+replica, sources and n-wells, now sit on their own supply vddi. A 1 mV step
+on vdd gives 0.021, 0.027 and 0.015 fC at tt, ss_cold and ff_hot, against
+0.05 fC for the project row supply_step (supply bench). A step on vddi still
+gives about 5.7 fC per mV, as expected for M1's own source, so vddi must be
+quiet. Noise on vddi adds about 46 e- of ENC per nV/sqrt(Hz), and the noise
+bench carries 2 nV/sqrt(Hz) on vddi.
+
 3. Shaper amplifiers
 ====================
 
@@ -180,6 +224,36 @@ A 60 um Av2 input pair cut the Av2 margin to 60.7 degrees at ff_hot
 With the larger fold, the stage-1 mirror at W/L = 10/8 and 42 uA was 0.13 V
 from triode at ff_hot. It is now 12/8, with 0.18 V of margin.
 
+3.9 Slightly complex DDF poles
+------------------------------
+
+With R1*C1/(R2*C2) = 4*Av2 set from element values, an AC fit of the core
+(ddf bench) gave a coincidence b1^2/(4*b2) of 0.919 at tt, because the
+amplifier delay (an extra pole near 17 ns) adds to the loop. R1 is now six
+units and R2 and Rfb one unit of one drawn segment, so that R1*C1/(R2*C2) = 6
+and Av2 = 1.37. The fitted coincidence is 1.000, 0.980 and 1.017 at tt,
+ss_cold and ff_hot (ddf bench, extracted core).
+
+3.10 Gain above its row after centring
+--------------------------------------
+
+Cutting the output pole to centre the peaking time raised the gain to
+6.62 mV/fC at tt (pulse bench, schematic), above the 6.6 of gain_tt. The
+coupling capacitor went from 12 pF to 11 pF, and then to 11.75 pF once the
+R unit was shortened for the extracted core, with Rpz following to keep
+Rpz*Cc = 4.44 us. The gain is 6.09, 5.47 and 6.81 mV/fC at tt, ss_cold and
+ff_hot (pulse bench, extracted core).
+
+3.11 Wiring capacitance of the drawn core
+-----------------------------------------
+
+The extracted core adds about 155 fF across C1 (the metal 4 over metal 3
+above each unit) and 189 fF from v2 to ground, which moved the fitted DDF
+time constant from 240 to 255 ns and the peaking time from 502 to 519 ns at
+tt (ddf and pulse benches, extracted core). The unit segment was cut from
+81.73 to 76.76 um and the output pole set to 209 ns (R3 = 20.9 kOhm), which
+brings the peaking time to 498 ns at tt on the extracted core.
+
 4. Benches and measurement code
 ===============================
 
@@ -215,6 +289,25 @@ decks take the supply and the step from vectors. In the startup deck a
 ramps, so the second run wrote the last operating-point current as a
 constant and its start-up time read 0. The deck now saves from the netlist.
 
+4.5 A supply impedance inside the Av2 loop
+------------------------------------------
+
+With every bench feeding vdd through 1 Ohm, the stab_av2 bench read a loop
+gain of the wrong sign at 10 Hz and printed no margin (schematic, tt).
+The Av2 output holds its level with a loop gain near 1e8, so the supply drop
+of its own current closes a second loop through vdd of comparable size,
+which the single injection point does not open. With 0.1 Ohm the second loop
+is negligible and the margin reads 75 degrees. The benches now feed each
+supply through 0.1 Ohm and 1 nH of package and bond wire.
+
+4.6 Resistor temperature in .noise
+----------------------------------
+
+In this ngspice, a resistor's instance parameter temp=X sets its noise
+temperature to 300.15 + X K, not X degrees Celsius, while dtemp behaves as
+documented. The vddi noise source of the noise bench is therefore set from
+the corner temperature by an alter of its resistance.
+
 5. Stretch goal on the shaper noise share
 =========================================
 
@@ -226,3 +319,12 @@ about 1% or less each. A vref filter of 4 MOhm in place of 1 MOhm was tried
 12.6% at ss_cold, because most of the filter noise lies below its corner,
 where the channel passes vref to the output with a gain of 1.6. It also
 raised the tail at tt from 0.005% to 0.046%, so the 1 MOhm filter was kept.
+
+After the core was re-centred and the coupling capacitor fell to 11.75 pF,
+the share rose to 13.0%, 14.0% and 12.3% at tt, ss_cold and ff_hot (noise
+bench, extracted core), because a smaller charge gain weighs the shaper
+more. One more attempt was made before the core was frozen: the vref
+filter capacitor doubled to 20 pF (noise bench, tt, schematic). The share
+fell from 13.8% to 12.5%, still above 10%, and the tail at tt rose from
+0.0009% to 0.023% of peak and the undershoot from 0 to 0.025%, so binding
+rows lost margin and the 10 pF filter was kept.

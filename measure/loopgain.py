@@ -44,6 +44,12 @@ def phase_margin(frequency, gain):
         margins.append(180 + phase[k] + share * (phase[k + 1] - phase[k]))
     if not margins:
         raise MeasureError("the loop gain never falls through unity inside the sweep")
+
+    # A margin past 180 degrees means the phase climbed a whole turn from its
+    # first point, which a second path around the opened node can cause.
+    if not all(-180 < margin <= 180 for margin in margins):
+        raise MeasureError(f"a margin of {max(margins, key=abs):.1f} degrees lies outside -180 to 180, "
+                           "so the phase did not start from a plain negative-feedback loop")
     return min(margins)
 
 

@@ -91,6 +91,14 @@ def test_positive_feedback_fails():
         loopgain.phase_margin(frequency, -two_pole(frequency, 1e3, 1e4, 2e7))
 
 
+def test_phase_that_climbs_a_turn_fails():
+    frequency = np.logspace(1, 9, 641)
+    magnitude = 1e6 / (frequency / 10)
+    phase = np.radians(89 + 150 * np.log10(frequency / 10) / 8)
+    with pytest.raises(MeasureError, match="outside -180 to 180"):
+        loopgain.phase_margin(frequency, magnitude * np.exp(1j * phase))
+
+
 def test_gain_below_unity_fails():
     frequency = np.logspace(1, 10, 721)
     with pytest.raises(MeasureError):
