@@ -75,19 +75,22 @@ def main():
         "1. Corners",
         "==========",
         "",
-        "The shortest bench of each block was run on the schematic channel at the",
-        "crossings of supply, temperature and passives listed below, outside the",
-        "sign-off (make crossings). A figure marked with an asterisk misses a row",
-        "that holds at every corner. Rows held at typical alone are not judged here.",
+        "The shortest bench of each block was run on the channel, with the shaper core",
+        "simulated from its extracted layout, at the crossings of supply, temperature",
+        "and passives listed below, outside the sign-off (make crossings). Two more",
+        "corners put vddi 50 mV above vdd at the lowest supply and 50 mV below it at",
+        "the highest. A figure marked with an asterisk misses a row that holds at",
+        "every corner. Rows held at typical alone are not judged here.",
         "",
-        "==============  =======  ======  ========  ===========  ===========",
-        "Corner          Process  Supply  Temp (C)  Resistors    Capacitors",
-        "==============  =======  ======  ========  ===========  ===========",
+        "=================  =======  ======  ==========  ========  ===========  ===========",
+        "Corner             Process  Supply  vddi - vdd  Temp (C)  Resistors    Capacitors",
+        "=================  =======  ======  ==========  ========  ===========  ===========",
     ]
     for corner in config["corner"]:
-        out.append(f"{corner['name']:<14}  {corner['process']:<7}  {corner['vdd']:<6}  {corner['temp']:<8}  "
-                   f"{corner['res']:<11}  {corner['cap']}")
-    out += ["==============  =======  ======  ========  ===========  ===========", "",
+        offset = corner.get("params", {}).get("vddi_offset", 0)
+        out.append(f"{corner['name']:<17}  {corner['process']:<7}  {corner['vdd']:<6}  {offset:<10g}  "
+                   f"{corner['temp']:<8}  {corner['res']:<11}  {corner['cap']}")
+    out += ["=================  =======  ======  ==========  ========  ===========  ===========", "",
             "2. Figures", "==========", "",
             "The figures below are those that rows judge, and the ready time.", "",
             rule, f"{'Figure':<32} " + " ".join(f"{c:>{width}}" for c in corners), rule]

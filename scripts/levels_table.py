@@ -37,7 +37,7 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
 def read_log(path):
-    """Figures printed as 'name = number' in one run log."""
+    """Figures printed as 'name = number' in one run log, in printed order."""
     text = pathlib.Path(path).read_text()
     figures = {}
     for line in text.splitlines():
@@ -56,7 +56,10 @@ def main(paths):
         sys.exit("levels_table.py: no run logs given")
     corners = [corner_of(p) for p in paths]
     runs = [read_log(p) for p in paths]
-    wanted = [name for name, *_ in NODES] + [name for name, *_ in MARGINS]
+    devices = [name for name in runs[0] if name.startswith("vdsmargin_")]
+    if not devices:
+        sys.exit(f"levels_table.py: {corners[0]} run prints no device margins")
+    wanted = [name for name, *_ in NODES] + [name for name, *_ in MARGINS] + devices + ["least_vds_margin_mv"]
     for corner, run in zip(corners, runs):
         missing = [name for name in wanted if name not in run]
         if missing:
@@ -74,8 +77,9 @@ def main(paths):
         "1. Node levels",
         "==============",
         "",
-        "The levels below come from an operating point of the schematic channel at each",
-        "corner (make levels).",
+        "The levels below come from an operating point of the channel at each corner,",
+        "with the shaper core simulated from its extracted layout and the other blocks",
+        "from their schematics (make levels).",
         "",
         rule,
         f"{'Node':<{width}} " + " ".join(f"{c:>9}" for c in corners) + f" {'Unit':>8}",
@@ -98,6 +102,21 @@ def main(paths):
             label = f"{label} ({least:.2f})"
         values = " ".join(f"{run[name]:9.3f}" for run in runs)
         out.append(f"{label:<{width}} {values} {unit:>8}")
+    out.append(rule)
+
+    out += ["", "3. Device margins", "=================", "",
+            "Every saturated device of the charge amplifier and the bias keeps Vds - Vdsat",
+            "of at least 100 mV. The table below gives each device by its instance name,",
+            "and the least of them is held by the project row least_vds_margin.", ""]
+    out += [
+        rule,
+        f"{'Device, Vds - Vdsat':<{width}} " + " ".join(f"{c:>9}" for c in corners) + f" {'Unit':>8}",
+        rule,
+    ]
+    for name in devices + ["least_vds_margin_mv"]:
+        label = "Least of all (100)" if name == "least_vds_margin_mv" else name[len("vdsmargin_"):-len("_mv")]
+        values = " ".join(f"{run[name]:9.1f}" for run in runs)
+        out.append(f"{label:<{width}} {values} {'mV':>8}")
     out.append(rule)
     print("\n".join(out))
 

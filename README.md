@@ -10,69 +10,83 @@ own thermal noise stays small for the capacitance it uses.
 
 ## 1. Blocks
 
-The channel contains five blocks, each a hand-written SPICE subcircuit under
-cells/.
+The channel contains five blocks. Each is a hand-written SPICE subcircuit
+under cells/, and the DDF shaper core is also drawn (layout/ibas_core.tcl).
 
 ```
           Cf, Rf (10 segments)
       +-----||---/\/\/\-----+                        C1
       |                     |             +----------||----------+
 in ---+--[M1 folded cascode]+--[follower]-+-Cc||Rpz--Rx--+--[stage 1]--R2--+--[Av2]--+--R3--+-- out
-      |                                                  |                 C2        |      C3
+      |   (M1 on vddi)                                   |                 C2        |      C3
     5 pF                                                 +--------------R1-----------+
-  detector
-             [ibas_bias: beta multiplier, start-up, bias lines, vref replica] --> every block
+  detector                                               \_________ ibas_core (drawn) ________/
+             [ibas_bias: beta multiplier, start-up, bias lines, vref replica (M1 copy on vddi)] --> every block
 ```
 
 The cells are listed in the table below.
 
-| Cell            | Contents                                                          |
-|-----------------|-------------------------------------------------------------------|
-| ibas_csa        | PMOS-input folded-cascode charge amplifier, Cf, segmented Rf, low-Vt follower |
-| ibas_pz         | Cc with Rpz across it, series Rx                                  |
-| ibas_shaper     | DDF core: stage 1 with C1 and R1, R2 and C2, Av2 stage, R3 and C3, vref filter |
-| ibas_stage1_amp | class-AB amplifier of stage 1                                      |
-| ibas_av2_amp    | amplifier of the Av2 stage                                        |
-| ibas_bias       | beta multiplier with start-up, bias lines, vref replica           |
-| ibas            | the channel (ibas_open with its loop break pairs joined)          |
+| Cell        | Contents                                                                      |
+|-------------|-------------------------------------------------------------------------------|
+| ibas_csa    | PMOS-input folded-cascode charge amplifier (M1 on vddi), Cf, segmented Rf, low-Vt follower |
+| ibas_pz     | Cc with Rpz across it, series Rx                                              |
+| ibas_core   | drawn DDF core: stage-1 and Av2 class-AB amplifiers, C1, C2, R1, R2, Rfb, Rg  |
+| ibas_shaper | ibas_core with the vref filter and the output pole R3, C3                     |
+| ibas_bias   | beta multiplier with start-up, bias lines, vref replica                       |
+| ibas        | the channel (ibas_open with its loop break pairs joined)                      |
 
 The ports of the channel cell ibas are listed below.
 
 | Port | Direction | Description                                              |
 |------|-----------|----------------------------------------------------------|
-| in   | input     | detector anode, at VDD - Vsg(M1) (0.78 V at tt, schematic, doc/levels.rst) |
-| out  | output    | shaped pulse, negative-going from its baseline (1.23 V at tt, same run), for a 2 pF load |
+| in   | input     | detector anode, at vddi - Vsg(M1) (doc/levels.rst)       |
+| out  | output    | shaped pulse, negative-going from its baseline (doc/levels.rst), for a 2 pF load |
+| vddi | supply    | quiet supply of M1 and its replica, vdd - 0.1 V to vdd + 0.1 V within 1.62 V to 1.98 V, at most 2 nV/sqrt(Hz) in the shaper band |
 | vdd  | supply    | 1.62 V to 1.98 V                                         |
 | vss  | ground    | substrate and ground                                     |
 
+vddi feeds only M1 and the replica of M1 in the bias, sources and n-wells.
+The charge amplifier holds M1's gate-source voltage, so a step on vddi reaches
+the input as charge (about 5.7 fC per mV, supply bench). vddi must be decoupled
+to the detector's return.
+
 ## 2. Set-up and use
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with
-the packages of requirements.txt, and `signoff`, the project's sign-off tool.
-Only the last line of a `signoff run`, when it reads SIGNOFF PASS, is a
-sign-off. SIGNOFF OPEN means that every failing item is on signoff/pending.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, Netgen
+and KLayout, Python 3 with the packages of requirements.txt, and `signoff`,
+the project's sign-off tool. Only the last line of a `signoff run`, when it
+reads SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that every failing item
+is on signoff/pending. The layout of the core is built from its script by
+`make layout`, which every target below runs first, and no layout or
+extraction file is kept in the repository.
 
 One pulse through the channel at typical (the main job):
 
     make pulse
 
-The tests (measurement code, then the whole sign-off at three corners):
+The tests (measurement code, then the whole sign-off of every configuration
+in signoff/ at three corners):
 
     make test
 
-`make levels` writes the level table doc/levels.rst, and
-`make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner.
+`make levels` writes the level table doc/levels.rst, `make crossings` the
+corner crossings doc/crossings.rst, `make layout-png` the layout picture
+doc/ibas_core_layout.png, and `make bench BENCH=noise CORNER=ss_cold` runs
+one bench at one corner.
 
 ## 3. Results
 
-Every figure below comes from one `signoff run signoff/ibas.toml` of the
-schematic channel (make test), at the three corners of the specification:
-tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
-and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). No layout has
-been drawn, so no figure is extracted, and the behavioural model is not built
-yet. The baseline row is the 3-sigma spread about the mean of 30 fixed-seed
-mismatch samples at tt, given as its low and high ends. Rows marked (project)
-are the project's own.
+Every figure below comes from one `signoff run signoff/ibas.toml` (make
+test), at the three corners of the specification: tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
+85 C, resistors and capacitors low). In that run the shaper core is simulated
+from Magic's extraction of layout/ibas_core.tcl (capacitance only) and the
+other blocks from their schematics. signoff's table names such a run
+"schematic", and its notes list the cells that have no layout. The
+behavioural model is not built yet. The baseline row is the 3-sigma spread
+about the mean of 30 fixed-seed mismatch samples at tt, given as its low and
+high ends, and the mismatch rows give the least and largest sample. Rows
+marked (project) are the project's own.
 
 <!-- results: generated by scripts/results_table.py (make results) -->
 
@@ -110,18 +124,24 @@ are the project's own.
 
 The rows that are not met are listed in signoff/pending with their reasons.
 The peaking time follows the kit's RC corners and cannot hold 500 ns +/-15%
-at ss_cold and ff_hot together without trim (doc/failures.rst, Section 1).
-After power-up the channel is ready (output within 1 mV of its baseline)
-after 1.1 ms at tt, 1.4 ms at ss_cold and 0.9 ms at ff_hot (startup bench,
-schematic).
+at ss_cold and ff_hot together without trim (doc/failures.rst, Section 1,
+and the three records under doc/attempts).
+
+The drawn core (signoff/ibas_core.toml, kind analog) passes DRC in KLayout
+and Magic and LVS, and its figures are listed below.
+
+<!-- core: generated by scripts/results_table.py (make results) -->
+<!-- end of core -->
 
 ## 4. Documents
 
 | Document               | Contents                                                  |
 |------------------------|-----------------------------------------------------------|
-| doc/levels.rst         | node levels and headroom at three corners (make levels)   |
+| doc/levels.rst         | node levels, headroom and device margins at three corners (make levels) |
 | doc/verification.rst   | testbenches, measurement methods and bench times          |
-| doc/crossings.rst      | shortest benches at six corner crossings (make crossings) |
+| doc/crossings.rst      | shortest benches at eight corner crossings (make crossings) |
 | doc/design_review.rst  | findings of the plan reviews, their fixes and coverage    |
 | doc/failures.rst       | design failures met, with cause and fix                   |
+| doc/attempts/          | the three recorded peaking-time attempts                  |
+| doc/ibas_core_layout.png | picture of the drawn core (make layout-png)             |
 | signoff/pending        | every row, part and fault not met or not built yet        |
