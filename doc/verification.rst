@@ -7,41 +7,55 @@ IBAS verification
 
 Every row of signoff/ibas.limits.toml and every project row of
 signoff/ibas.toml is judged by `signoff run signoff/ibas.toml` from the plain
-ngspice decks under benches/. Each deck runs the schematic channel (ibas, or
+ngspice decks under benches/. Each deck runs the whole channel (ibas, or
 ibas_open where a loop must be opened) at the corner that signoff gives. The
-detector is a 20 ns current pulse (1 ns edges) into 5 pF, electrons leaving
-the input, and the output carries the 2 pF input of the next stage. Where a
-waveform becomes a figure, a post script of the measure package does it.
+shaper core ibas_core is simulated from Magic's extraction of
+layout/ibas_core.tcl (capacitance only), and the charge amplifier, the
+coupling network, the bias and the rest of the shaper from their schematics.
+The detector is a 20 ns current pulse (1 ns edges) into 5 pF, electrons
+leaving the input, and the output carries the 2 pF input of the next stage.
+vdd and vddi come from their own sources, each through 0.1 Ohm and 1 nH of
+package and bond wire. Where a waveform becomes a figure, a post script of
+the measure package does it.
+
+The drawn core has its own configuration, signoff/ibas_core.toml (kind
+analog), which requires zero DRC errors in KLayout and Magic, an LVS match,
+and the core_stab bench at every corner.
 
 The benches are listed in the table below. The time is the wall time of
-`signoff sim signoff/ibas.toml BENCH --corner tt` on the 8-core machine of
-the project, measured once. The baseline bench runs its 30 mismatch samples
-in parallel.
+`signoff sim CONFIG BENCH --corner tt` on the 8-core machine of the project,
+measured once with the extracted core. The baseline bench and the mismatch
+row of the levels bench run their 30 samples in parallel.
 
 ===========  ===========================  ================================================  ========
 Bench        Deck, post script            Figures                                           Time (s)
 ===========  ===========================  ================================================  ========
-pulse        pulse.sp, measure.pulse      gain_mv_fc, peaking_ns (40 fC), tail_pct,          6.9
+pulse        pulse.sp, measure.pulse      gain_mv_fc, peaking_ns (40 fC), tail_pct,          30.8
                                           undershoot_pct (80 fC)
-linearity    linearity.sp,                inl_pct over 2, 5, 10, 20, 30, 40, 60 and 80 fC    8.2
+linearity    linearity.sp,                inl_pct over 2, 5, 10, 20, 30, 40, 60 and 80 fC    32.0
              measure.linearity
-noise        noise.sp, measure.noise      enc_e, dr, noise_uv, shaper_share_pct and the      2.7
-                                          share of every block and element group
-baseline     baseline.sp                  shift_mv, systematic_mv (30 samples at tt)         6.6
-power        power.sp                     mw                                                 1.6
-stab_csa     loops.sp, measure.loopgain   pm_deg of the charge amplifier loop                2.7
-stab_stage1  loops.sp, measure.loopgain   pm_deg of the stage-1 loop                         2.3
-stab_av2     loops.sp, measure.loopgain   pm_deg of the Av2 loop                             2.6
-stab_vref    loops.sp, measure.loopgain   pm_deg of the vref replica loop in ibas_bias       2.3
-startup      startup.sp, measure.startup  iref_ua, settle_us, ready_us                       7.5
-levels       levels.sp                    node levels and headroom margins                   1.4
-ddf          ddf.sp                       av2, tau_ns, coincidence, output_tau_ns            0.9
+noise        noise.sp, measure.noise      enc_e, dr, noise_uv, shaper_share_pct and the      12.3
+                                          share of every block
+baseline     baseline.sp                  shift_mv, systematic_mv (30 samples at tt)         27.6
+power        power.sp                     mw (vdd and vddi), quiet_mw (vddi alone)           7.9
+stab_csa     loops.sp, measure.loopgain   pm_deg of the charge amplifier loop                10.1
+stab_stage1  loops.sp, measure.loopgain   pm_deg of the stage-1 loop                         10.4
+stab_av2     loops.sp, measure.loopgain   pm_deg of the Av2 loop                             9.6
+stab_vref    loops.sp, measure.loopgain   pm_deg of the vref replica loop in ibas_bias       11.0
+startup      startup.sp, measure.startup  iref_ua, settle_us, ready_us over four power-ups   17.5
+levels       levels.sp                    node levels, headroom, Vds - Vdsat of every        16.6
+                                          saturated CSA and bias device, the least of them
+supply       supply.sp                    step_fc_per_mv (vdd), step_vddi_fc_per_mv,         25.6
+                                          sine_fc_10k, sine_fc_100k, sine_fc_1m
+ddf          ddf.sp, measure.ddf          av2, r1_kohm, tau_ns, coincidence,                 7.4
+                                          extra_pole_ns, fit_residual_pct, output_tau_ns
+core_stab    core_stab.sp,                pm_deg of the stage-1 loop of the drawn core       6.8
+             measure.loopgain             (signoff/ibas_core.toml)
 ===========  ===========================  ================================================  ========
 
-Each loop bench runs the double injection of all four loops and keeps the
-figures of its own. The whole `signoff run`, three corners and the planted
-fault, took about 30 s of wall time on the same machine (.ci/run in a fresh
-clone, 31 s with the unit tests).
+Each loop bench of loops.sp runs the double injection of all four loops and
+keeps the figures of its own. Rows with vddi 0.1 V above or below vdd run
+the levels and pulse benches again with the deck parameter vddi_offset.
 
 2. Methods
 ==========
@@ -72,24 +86,36 @@ The noise bench runs .noise from 1 Hz to 100 MHz at 50 points a decade, with
 the sparse solver, and integrates the squared output density by the
 trapezoid rule. The ENC is the rms output noise over the peak per electron
 of a 40 fC pulse of the same run, and the dynamic range is 80 fC over the
-ENC. Each device's contribution is grouped by its instance path into blocks
-and element groups. The shares must add up to 100%, and a block that makes
-no noise (a resistor model without noise, for example) fails the run.
+ENC. vddi carries 2 nV/sqrt(Hz) of white noise, the density the channel
+allows on that supply, from a resistor whose thermal noise is copied in
+series with the vddi source. Its value is set from the corner temperature.
+
+Each device's contribution is grouped into blocks by its instance path
+(charge amplifier, coupling network, shaper, bias, and the bench supply).
+Inside the shaper, the vref filter, the output pole and the core are groups
+of their own. The extracted core is one group, because Magic renumbers its
+devices. Its split into stage 1, Av2, R1, R2 and Rfb with Rg is printed only
+when the core is the schematic (`signoff sim ... --schematic`). The shares
+must add up to 100%, and a block that makes no noise (a resistor model
+without noise, for example) fails the run.
 
 2.4 Loop stability
 ------------------
 
 ibas_open brings each feedback loop out as a pair of nets, the amplifier
 side and the load side: the charge amplifier, stage 1, the Av2 stage and the
-vref replica of the bias block, whose gain node is tied to its input. loops.sp joins every pair through a zero-volt probe
-with a shunt current source, so the channel is whole, and opens one loop at
-a time. Middlebrook's double injection gives T = (Tv*Ti - 1)/(Tv + Ti + 2)
-from a voltage run and a current run. The margin is the least over every
-downward unity crossing, and a loop whose gain at 10 Hz is not real,
-positive and above one gets none. The stage-1 loop is opened at the stage-1
-output, so the real follower, Rx, Cc and Rpz drive it. Opening the stage-1
-or the Av2 output also opens the DDF loop, so each figure is the whole loop
-gain at that node.
+vref replica of the bias block, whose gain node is tied to its input.
+loops.sp joins every pair through a zero-volt probe with a shunt current
+source, so the channel is whole, and opens one loop at a time. Middlebrook's
+double injection gives T = (Tv*Ti - 1)/(Tv + Ti + 2) from a voltage run and
+a current run. The margin is the least over every downward unity crossing.
+A loop whose gain at 10 Hz is not real, positive and above one gets none,
+and so does a loop whose margin lies outside -180 to 180 degrees, because
+its phase has climbed a whole turn from its first point. The stage-1 loop is
+opened at the stage-1 output, so the real follower, Rx, Cc and Rpz drive it.
+Opening the stage-1 or the Av2 output also opens the DDF loop, so each figure
+is the whole loop gain at that node. core_stab opens the same stage-1 pair
+in the configuration of the drawn core.
 
 2.5 Baseline
 ------------
@@ -103,44 +129,91 @@ also prints the systematic offset of the output from vref.
 2.6 Start-up
 ------------
 
-The supply ramps to its corner value in 100 us and, in a second run, in
-1 us. iref_ua is the smaller final current of the beta multiplier, and
-settle_us the longer time from 90% supply until that current stays within
-5% of its final value. ready_us is the longer time until the channel output
-stays within 1 mV of its final baseline. A run whose current or output still
-moves in its last tenth gives no figure.
+The channel is powered up four times: both supplies ramped in 100 us, both
+in 1 us, vdd first with vddi 50 us later, and vddi first with vdd 50 us
+later. Times count from the later supply. iref_ua is the smallest final
+current of the beta multiplier, and settle_us the longest time from 90% of
+the supply until that current stays within 5% of its final value. ready_us
+is the longest time until the channel output stays within 1 mV of its final
+baseline. A run whose current or output still moves in its last tenth gives
+no figure.
+
+2.7 DDF transfer
+----------------
+
+The ddf bench drives an AC current into the stage-1 virtual ground of the
+whole channel and records the Av2 output, v2 and the channel output from
+1 kHz to 10 MHz. From 1 kHz to 1 MHz the transimpedance is fitted by least
+squares to -R1/((1 + s*b1 + s^2*b2)(1 + s*tx)), where tx lumps the amplifier
+delays. tau_ns is sqrt(b2), and the coincidence b1^2/(4*b2) is one for two
+coincident real poles and below one for a complex pair. A fit that misses
+the response by more than 1% anywhere in the band, a transimpedance of the
+wrong sign, or an Av2 below one gives no figure. Av2 is the ratio of the Av2
+output to v2 at 1 kHz, and output_tau_ns the single pole from the Av2 output
+to the channel output.
+
+2.8 Supply rejection
+--------------------
+
+The supply bench measures the gain at 40 fC, then steps vdd by 1 mV (20 ns
+edge) and, in another run, vddi by 1 mV. Each figure is the largest output
+excursion over the 10 us after the step, divided by the gain, in fC per mV.
+An AC run with 10 mV on vdd gives the output amplitude at 10 kHz, 100 kHz and
+1 MHz, divided by the gain, in fC. Every measure has its own name, so one that
+finds no event stops the run.
+
+2.9 Device margins
+------------------
+
+The levels bench prints Vds - Vdsat from the operating point for each of the
+26 saturated devices of the charge amplifier and the bias (the start-up
+switches aside), and the least of them. The project row least_vds_margin
+holds it at 100 mV at every corner, in every mismatch sample at tt, and with
+vddi 0.1 V above and below vdd where the supply range allows. The devices of
+the drawn core are renumbered by extraction, so their margins are not
+printed.
 
 3. Power-up ready time
 ======================
 
-No row holds the ready time. The startup bench gives the values below. The
-200 us filter on the gate of the folding sink sets it, and the channel is
-ready about 1 ms after power-up.
+No row holds the ready time. The startup bench gives the values below
+(extracted core). The 200 us filter on the gate of the folding sink sets it,
+and the channel is ready about 1 ms after the later supply.
 
 ========  ========  =========  ========
 Figure    tt        ss_cold    ff_hot
 ========  ========  =========  ========
-ready_us  1118      1362       883
+ready_us  1082      1324       852
 ========  ========  =========  ========
 
-4. Measurement code and planted fault
-=====================================
+4. Measurement code and planted faults
+======================================
 
 The measure package carries its own tests under tests/ (`make unit`). Each
 measurement is checked against a signal with a known answer, each pick of a
 worst value in both orders, and missing or garbled input, which must fail.
 Inputs written for the tests are in tests/cases/.
 
-One circuit fault is planted by signoff in a copy of the project:
-tests/faults/r1_r2_exchanged.patch exchanges the values of R1 and R2 in the
-shaper, and must fail the project row ddf_coincidence.
+Two faults are planted by signoff in a copy of the project. Each must turn a
+passing item into a failing one.
+
+======================  ==========================================  ====================
+Fault                   Slip                                        Caught by
+======================  ==========================================  ====================
+rpz_from_rf_cf          Rpz set from the lumped Rf*Cf (5 us)        row undershoot
+                        instead of the segmented Rf's 4.44 us pole
+c1_unit_unstrapped      one C1 unit left off its top-plate strap    LVS of ibas_core
+                        in layout/ibas_core.tcl (make layout)
+======================  ==========================================  ====================
 
 5. Not run
 ==========
 
-No layout has been drawn, so every figure is from the schematic, and no row
-has been run on an extracted netlist. The shortest bench of each block was
-also run at six corner crossings outside the sign-off (make crossings), and
-doc/crossings.rst holds the result. Only the peaking time misses there. The behavioural model and its bench
-(model_peak) are not built. Block decks run while designing are not kept in
-the project. signoff/pending lists every open item.
+The behavioural model and its bench (model_peak) are not built. The charge
+amplifier, the coupling network, the bias, the vref filter and the output
+pole are not drawn, so their figures are from the schematic with estimated
+wire loads. Wire resistance of the core is not extracted, and antenna and
+density rules are not run. The shortest bench of each block was also run at
+eight corner crossings outside the sign-off (make crossings), and
+doc/crossings.rst holds the result. Block decks run while designing are not
+kept in the project. signoff/pending lists every open item.
