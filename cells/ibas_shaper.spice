@@ -22,7 +22,7 @@ Xcore in s1out s1load avout avload vreff vref vbn vbp vdd vss ibas_core
 * ------------------------------------------------------------------------------
 * Output pole R3*(C3 + 2 pF load)
 * ------------------------------------------------------------------------------
-XR3 avload out vss sky130_fd_pr__res_high_po w=0.69 l=43.26   $ 20.9 kOhm, 209 ns evens the peaking-time miss at the RC corners
+XR3 avload out vss sky130_fd_pr__res_high_po w=0.69 l=43.58   $ 21.05 kOhm, 211 ns evens the peaking-time miss at the RC corners
 XC3 out vss sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1          $ 8 pF, with the 2 pF next-stage load
 
 .ends ibas_shaper

@@ -28,13 +28,13 @@ table below.
 =========  ==========================================  ========  =========  ========
 Attempt    Change                                      tt (ns)   ss_cold    ff_hot
 =========  ==========================================  ========  =========  ========
-1          core re-centred on its fitted poles,        498       610        393
-           output pole 209 ns (extracted core)
+1          core re-centred on its fitted poles,        496       608        393
+           output pole 211 ns (extracted core)
 2          first cut, output pole 200 ns (schematic)   507       620        399
 3          first cut, output pole 225 ns (schematic)   523       641        414
 =========  ==========================================  ========  =========  ========
 
-Attempt 1 is the design and misses the window by 35 ns at ss_cold and 32 ns
+Attempt 1 is the design and misses the window by 33 ns at ss_cold and 32 ns
 at ff_hot, the least worst-corner miss of the three. It replaces the first
 cut as designed (output pole 250 ns, 540, 662 and 428 ns), which missed by
 87 ns at ss_cold. The row stays on signoff/pending. The typical corner is
@@ -231,7 +231,7 @@ With R1*C1/(R2*C2) = 4*Av2 set from element values, an AC fit of the core
 (ddf bench) gave a coincidence b1^2/(4*b2) of 0.919 at tt, because the
 amplifier delay (an extra pole near 17 ns) adds to the loop. R1 is now six
 units and R2 and Rfb one unit of one drawn segment, so that R1*C1/(R2*C2) = 6
-and Av2 = 1.37. The fitted coincidence is 1.000, 0.980 and 1.017 at tt,
+and Av2 = 1.37. The fitted coincidence is 1.003, 0.981 and 1.020 at tt,
 ss_cold and ff_hot (ddf bench, extracted core).
 
 3.10 Gain above its row after centring
@@ -241,7 +241,7 @@ Cutting the output pole to centre the peaking time raised the gain to
 6.62 mV/fC at tt (pulse bench, schematic), above the 6.6 of gain_tt. The
 coupling capacitor went from 12 pF to 11 pF, and then to 11.75 pF once the
 R unit was shortened for the extracted core, with Rpz following to keep
-Rpz*Cc = 4.44 us. The gain is 6.09, 5.47 and 6.81 mV/fC at tt, ss_cold and
+Rpz*Cc = 4.44 us. The gain is 6.09, 5.46 and 6.82 mV/fC at tt, ss_cold and
 ff_hot (pulse bench, extracted core).
 
 3.11 Wiring capacitance of the drawn core
@@ -251,8 +251,29 @@ The extracted core adds about 155 fF across C1 (the metal 4 over metal 3
 above each unit) and 189 fF from v2 to ground, which moved the fitted DDF
 time constant from 240 to 255 ns and the peaking time from 502 to 519 ns at
 tt (ddf and pulse benches, extracted core). The unit segment was cut from
-81.73 to 76.76 um and the output pole set to 209 ns (R3 = 20.9 kOhm), which
-brings the peaking time to 498 ns at tt on the extracted core.
+81.73 to 76.76 um and the output pole set to 211 ns (R3 = 21.05 kOhm), which
+brings the peaking time to 496 ns at tt on the extracted core of the final
+layout.
+
+3.12 Coupling in the first drawing
+----------------------------------
+
+The first drawing ran every net of the core as an m2 track in one channel,
+0.6 um from its neighbours. Its extraction coupled the Av2 output to the
+filtered stage-1 reference vreff by 2.8 fF, to the stage-1 output by 26 fF
+and to the stage-1 fold node by 9.7 fF, and the Av2 amplifier's own nodes by
+up to 71 fF. The Av2 output drives its loop with a gain near 1e8 at 10 Hz,
+so the 2.8 fF into the high-impedance vreff formed a second path around the
+opened node, and stab_av2 read a phase of +89 degrees at 10 Hz and a margin
+of 422 degrees (extracted core, tt). With that capacitor removed by hand the
+margin was 62 degrees. The measure now refuses a margin outside -180 to 180
+degrees. The core was redrawn with each amplifier's nets inside its own
+span, vss tracks on both sides of vreff and of each amplifier output, and a
+vss track between in and v2. Those couplings are now below 0.2 fF, the area
+fell from 99,305 to 78,373 um2, and the Av2 margin is 73.2, 81.0 and 65.8
+degrees at tt, ss_cold and ff_hot (stab_av2 bench, extracted core). The
+schematic gives 68.7 degrees at ff_hot, so the remaining drop comes from
+the MIM overlap and wiring to ground that routing cannot remove.
 
 4. Benches and measurement code
 ===============================
