@@ -46,8 +46,9 @@ R9     Folding-sink flicker noise of 110 to 125 e-   moderate  Folding sink at L
 R10    The channel settles 50 to 100 us after        moderate  startup bench prints the ready time for the   startup bench, figure ready_us
        power-up, unseen by any row                             datasheet
 R11    Peaking time spans about 375 to 590 ns over   serious   None within the specification: centred at     pulse bench, row peaking_time at
-       the RC corners against 425 to 575 ns                    typical, three attempts in doc/failures.rst   three corners, project row
-                                                                                                             peaking_time_tt
+       the RC corners against 425 to 575 ns                    typical, three attempts in doc/attempts       three corners, project rows
+                                                                                                             peaking_time_tt and
+                                                                                                             peaking_time_centre
 =====  ============================================  ========  ============================================  ====================================
 
 3. Findings of the second review
@@ -81,12 +82,16 @@ ID     Failing case                                  Severity  Fix              
 =====  ============================================  ========  ============================================  ====================================
 S3     The ddf bench read element values by          serious   The ddf bench is an AC run of the core,       ddf bench (measure.ddf, tests in
        instance name, so its rows could fail only              fitted to a double pole and one extra pole    tests/test_ddf.py), project row
-       when a value was edited. A fit of the                   from 1 kHz to 1 MHz. R1 is six units and R2   ddf_coincidence at three corners
-       simulated response gave a coincidence of                and Rfb one unit of one drawn segment, which
-       0.919 at tt (slightly complex poles)                    puts the fitted coincidence at 1.000 at tt
-S4     Peaking time 540 ns at tt, 8% above 500 ns    moderate  Coupling capacitor 11 pF and output pole      project row peaking_time_centre
-                                                               220 ns. The least worst-corner miss is the    (490 to 510 ns at tt), row
-                                                               design (doc/attempts)                         peaking_time at three corners
+       when a value was edited. A fit of the                   from 1 kHz to 1 MHz. R1 is six units and R2   ddf_coincidence at three corners on
+       simulated response gave a coincidence of                and Rfb one unit of one drawn segment, which  the extracted core
+       0.919 at tt (slightly complex poles)                    puts the fitted coincidence at 1.003 at tt.
+                                                               The element-value rows ddf_tau and
+                                                               output_tau are replaced by this row and by
+                                                               peaking_time_centre
+S4     Peaking time 540 ns at tt, 8% above 500 ns    moderate  Coupling capacitor 11.75 pF and output pole   project row peaking_time_centre
+                                                               211 ns on the extracted core. The least       (490 to 510 ns at tt), row
+                                                               worst-corner miss is the design               peaking_time at three corners
+                                                               (doc/attempts)
 S5     A 1 mV step on vdd gave -35.6 mV at the       serious   M1 and its vref replica, sources and          supply bench, project row
        output (5.75 fC, 131 times the ENC),                    n-wells, on their own supply vddi. Every      supply_step at three corners, power
        because M1's source was on vdd while the                bench feeds vdd and vddi through 1 Ohm, and   bench counting both supplies

@@ -1,6 +1,6 @@
-==========================================
+===========================================
 Peaking time, attempt 1: centred at typical
-==========================================
+===========================================
 
 The DDF core was re-centred on the fitted poles of its AC response, and the
 output pole was then set so that the two RC corners miss the window by about

@@ -1,6 +1,6 @@
-==========================================
+===========================================
 Peaking time, attempt 3: output pole 225 ns
-==========================================
+===========================================
 
 On the first cut (Cc 12 pF, R1 2 x 117 kOhm, R2 43.06 kOhm, Rfb 35.9 kOhm),
 the output pole R3*(C3 + 2 pF) was cut from 250 to 225 ns, with the DDF
