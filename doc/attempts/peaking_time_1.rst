@@ -14,13 +14,13 @@ The figures below come from the pulse bench (`signoff sim
 signoff/ibas.toml pulse --corner C`), with the shaper core simulated from
 its extracted layout and the other blocks from their schematics.
 
-=========  ===========  ==========================
-Corner     Peaking (ns) Against 425 to 575 ns
-=========  ===========  ==========================
-tt         496          met
-ss_cold    608          33 ns over
-ff_hot     393          32 ns under
-=========  ===========  ==========================
+=========  ============  ==========================
+Corner     Peaking (ns)  Against 425 to 575 ns
+=========  ============  ==========================
+tt         496           met
+ss_cold    608           33 ns over
+ff_hot     393           32 ns under
+=========  ============  ==========================
 
 The row is missed at both RC corners by about the same amount, which is the
 least worst-corner miss of the three attempts. This attempt is the design.

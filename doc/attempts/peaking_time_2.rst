@@ -9,13 +9,13 @@ core unchanged.
 The figures below come from the pulse bench (`signoff sim
 signoff/ibas.toml pulse --corner C`) on the schematic of that cut.
 
-=========  ===========  ==========================
-Corner     Peaking (ns) Against 425 to 575 ns
-=========  ===========  ==========================
-tt         507          met
-ss_cold    620          45 ns over
-ff_hot     399          26 ns under
-=========  ===========  ==========================
+=========  ============  ==========================
+Corner     Peaking (ns)  Against 425 to 575 ns
+=========  ============  ==========================
+tt         507           met
+ss_cold    620           45 ns over
+ff_hot     399           26 ns under
+=========  ============  ==========================
 
 The row is missed at both RC corners. The attempt was not kept, because
 the core poles were still split and slightly complex (fitted coincidence

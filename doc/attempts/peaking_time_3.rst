@@ -9,13 +9,13 @@ core unchanged.
 The figures below come from the pulse bench (`signoff sim
 signoff/ibas.toml pulse --corner C`) on the schematic of that cut.
 
-=========  ===========  ==========================
-Corner     Peaking (ns) Against 425 to 575 ns
-=========  ===========  ==========================
-tt         523          met
-ss_cold    641          66 ns over
-ff_hot     414          11 ns under
-=========  ===========  ==========================
+=========  ============  ==========================
+Corner     Peaking (ns)  Against 425 to 575 ns
+=========  ============  ==========================
+tt         523           met
+ss_cold    641           66 ns over
+ff_hot     414           11 ns under
+=========  ============  ==========================
 
 The row is missed at both RC corners, by 66 ns at ss_cold. The attempt was
 not kept.
