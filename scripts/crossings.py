@@ -31,17 +31,29 @@ def rows():
     return found
 
 
+PRINTED = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.M)
+
+
 def run(bench, corner):
-    """Figures of one bench at one corner, or the message that replaced them."""
+    """Figures of one bench at one corner, or the message that replaced them.
+
+    signoff sim prints only the first figures of a bench on its summary line,
+    so every figure is read from the run's own logs before the next corner of
+    the same bench empties its folder.
+    """
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
                           capture_output=True, text=True, timeout=1800)
     first = (done.stdout.splitlines() or [""])[0]
     prefix = f"{bench} {corner}: "
-    if done.returncode != 0 or not first.startswith(prefix):
+    if done.returncode != 0 or not first.startswith(prefix) or not FIGURE.search(first[len(prefix):]):
         return None, (first or done.stderr.strip())[:200]
-    figures = dict((name, float(value)) for name, value in FIGURE.findall(first[len(prefix):]))
+    folder = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / bench / corner
+    figures = {}
+    for log in ("run.log", "post.log"):
+        if (folder / log).is_file():
+            figures.update((name, float(value)) for name, value in PRINTED.findall((folder / log).read_text()))
     if not figures:
-        return None, first[len(prefix):][:200]
+        return None, f"no figures in the logs of {folder.relative_to(ROOT)}"
     return figures, None
 
 
