@@ -12,8 +12,8 @@
 * the quiet supply vddi, because the loop holds its source-gate voltage and
 * every step on its source would reach the detector node as charge.
 XM1    fold  in    vddi  vddi sky130_fd_pr__pfet_01v8 w=820 l=0.5 nf=41 ad=237.8 as=237.8 pd=1640.58 ps=1640.58 $ 410 uA at 0.5 uA/um, gm near 6 mS for the white noise
-XMsink fold  vbnf  vss   vss sky130_fd_pr__nfet_01v8 w=225 l=4 nf=30 ad=65.25 as=65.25 pd=450.58 ps=450.58 $ 450 uA at 2 uA/um, long for its flicker noise
-XMcn   gain  vcnf  fold  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58        $ 40 uA at 1 uA/um, low Vdsat above the fold node
+XMsink fold  vbnf  vss   vss sky130_fd_pr__nfet_01v8 w=675 l=4 nf=90 ad=195.75 as=195.75 pd=1350.58 ps=1350.58 $ 450 uA at 0.67 uA/um for a Vdsat near 0.14 V, long for its flicker noise
+XMcn   gain  vcnf  fold  vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=160.58 ps=160.58     $ 40 uA at 0.5 uA/um, Vdsat under 0.09 V even at ff and 85 C
 XMload pload vbpf  vdd   vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58       $ 40 uA at 0.5 uA/um
 XMcp   gain  vcpf  pload vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58    $ 40 uA at 1 uA/um, low Vt so that vcp leaves room for its bias
 XCc    gain  vss   sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2                                                 $ 1.5 pF, keeps the fold-node pole out of the loop crossing
@@ -21,12 +21,18 @@ XCc    gain  vss   sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2                     
 * ------------------------------------------------------------------------------
 * Bias line filters
 * ------------------------------------------------------------------------------
+* The sink runs at a third of the current density of vbn, so that its Vdsat
+* leaves room for the cascode when vddi is 1.62 V. It takes its gate from a
+* diode of its own, fed from vbp, and vbn is not used in this cell.
+XMsinkp vbsink vbp    vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ 10 uA, the current of the vbn diode
+XMsinkd vbsink vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ sink reference at 0.67 uA/um, the sink's 7.5 um fingers
+
 * The sink mirrors its reference 45 times, and the load and the follower
 * source 4 and 6 times, so their gates are filtered. The gate noise of the
-* 900 um2 sink grows with the impedance that its gate sees, so that gate
+* 2700 um2 sink grows with the impedance that its gate sees, so that gate
 * carries 50 pF. The long resistors keep the charging current of the
 * capacitors to a few percent of the bias branch at power-up.
-XRbn  vbn  vbnf vss sky130_fd_pr__res_high_po w=0.35 l=4019.4    $ 4 MOhm
+XRbn  vbsink vbnf vss sky130_fd_pr__res_high_po w=0.35 l=4019.4  $ 4 MOhm
 XCbn1 vbnf vss  sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5          $ 4 x 12.4 pF, 200 us
 XCbn2 vbnf vss  sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5
 XCbn3 vbnf vss  sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5
