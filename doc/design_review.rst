@@ -96,7 +96,7 @@ S5     A 1 mV step on vdd gave -35.6 mV at the       serious   M1 and its vref r
        output (5.75 fC, 131 times the ENC),                    n-wells, on their own supply vddi. Every      supply_step at three corners, power
        because M1's source was on vdd while the                bench feeds vdd and vddi through 1 Ohm, and   bench counting both supplies
        detector returns to ground                              the power bench counts both
-S6     The CSA folding sink was 62 to 71 mV from     serious   See doc/failures.rst Section 2.9. The         levels bench, per-device margins
+S6     The CSA folding sink was 62 to 71 mV from     serious   See doc/failures.rst Sections 2.9 and 2.12.   levels bench, per-device margins
        triode, while the node-voltage rows                     levels bench prints Vds - Vdsat for every     and the least-margin project row
        reported 0.48 to 1.05 V                                 saturated device of the schematic blocks
 S7     The noise bench grouped devices by instance   serious   Noise grouped by block path, the core as one  noise bench on the extracted core

@@ -28,13 +28,13 @@ table below.
 =========  ==========================================  ========  =========  ========
 Attempt    Change                                      tt (ns)   ss_cold    ff_hot
 =========  ==========================================  ========  =========  ========
-1          core re-centred on its fitted poles,        496       608        393
+1          core re-centred on its fitted poles,        495       607        393
            output pole 211 ns (extracted core)
 2          first cut, output pole 200 ns (schematic)   507       620        399
 3          first cut, output pole 225 ns (schematic)   523       641        414
 =========  ==========================================  ========  =========  ========
 
-Attempt 1 is the design and misses the window by 33 ns at ss_cold and 32 ns
+Attempt 1 is the design and misses the window by 32 ns at ss_cold and 32 ns
 at ff_hot, the least worst-corner miss of the three. It replaces the first
 cut as designed (output pole 250 ns, 540, 662 and 428 ns), which missed by
 87 ns at ss_cold. The row stays on signoff/pending. The typical corner is
@@ -129,11 +129,8 @@ and 0.44 V below it, the PMOS cascodes and their replicas are low-Vt, which
 lifts vcp so that its NMOS saturates at 10 uA, and Rcp gives 0.36 V. A
 30-sample run at ss_cold then still gave 96 mV, because the bias current
 varied by 3.5% (sigma), mostly from the PMOS mirror of the beta multiplier.
-That mirror is now W = 40 um, L = 8 um with its own diode for vbp, and the
-NMOS pair and Rs are four times larger. The sigma fell to 1.2%. The least
-margin over the 26 saturated devices of the CSA and bias is 201, 133 and
-222 mV at tt, ss_cold and ff_hot, and 185 mV over 30 samples at tt (levels
-bench, schematic blocks around the extracted core).
+That mirror is now L = 8 um with its own diode for vbp, and the NMOS pair
+and Rs are four times larger. The sigma fell to 1.2%.
 
 2.10 vddi below vdd at the lowest supply
 ----------------------------------------
@@ -155,6 +152,25 @@ on vdd gives 0.021, 0.027 and 0.015 fC at tt, ss_cold and ff_hot, against
 gives about 5.7 fC per mV, as expected for M1's own source, so vddi must be
 quiet. Noise on vddi adds about 46 e- of ENC per nV/sqrt(Hz), and the noise
 bench carries 2 nV/sqrt(Hz) on vddi.
+
+2.12 Cascode squeezed at the low-supply crossings
+-------------------------------------------------
+
+The corner crossings (make crossings) left the CSA NMOS cascode and its
+replica with 7 mV of Vds - Vdsat at ff_hot_lv (ff, 1.62 V, 85 C, RC low) and
+50 mV at ss_cold_rc_low, and the beta-multiplier NMOS Mn2 with 26 mV. The
+fold node is set by a resistor drop, which grows as 1/R with the
+beta-multiplier current, while the gain node falls with the supply, so at
+ss_cold_rc_low the fold node had a window of only 15 mV. The folding sink is
+now three times wider (W = 675 um, L = 4 um) at a third of the current
+density, on a gate diode of its own fed from vbp, and the NMOS cascodes run
+at half their former density. Rcn is shorter, and the PMOS mirror of the
+beta multiplier is three times wider to lower its Vsg. The least margin is
+now 202, 132 and 212 mV at tt, ss_cold and ff_hot, 187 mV over 30 samples at
+tt (signoff run), and at least 130 mV at all eight crossings (make
+crossings). The wider sink raised the ENC at tt from 293 to 307 e- and the
+ready time after power-up from 1.1 to 1.4 ms, and the dynamic range at tt is
+1629, above the 1600 goal.
 
 3. Shaper amplifiers
 ====================
@@ -241,8 +257,8 @@ Cutting the output pole to centre the peaking time raised the gain to
 6.62 mV/fC at tt (pulse bench, schematic), above the 6.6 of gain_tt. The
 coupling capacitor went from 12 pF to 11 pF, and then to 11.75 pF once the
 R unit was shortened for the extracted core, with Rpz following to keep
-Rpz*Cc = 4.44 us. The gain is 6.09, 5.46 and 6.82 mV/fC at tt, ss_cold and
-ff_hot (pulse bench, extracted core).
+Rpz*Cc = 4.44 us. The gain is 6.08, 5.45 and 6.81 mV/fC at tt, ss_cold and
+ff_hot (signoff run, extracted core).
 
 3.11 Wiring capacitance of the drawn core
 -----------------------------------------
@@ -252,8 +268,8 @@ above each unit) and 189 fF from v2 to ground, which moved the fitted DDF
 time constant from 240 to 255 ns and the peaking time from 502 to 519 ns at
 tt (ddf and pulse benches, extracted core). The unit segment was cut from
 81.73 to 76.76 um and the output pole set to 211 ns (R3 = 21.05 kOhm), which
-brings the peaking time to 496 ns at tt on the extracted core of the final
-layout.
+brings the peaking time to 495 ns at tt on the extracted core of the final
+layout (signoff run).
 
 3.12 Coupling in the first drawing
 ----------------------------------
@@ -342,10 +358,12 @@ where the channel passes vref to the output with a gain of 1.6. It also
 raised the tail at tt from 0.005% to 0.046%, so the 1 MOhm filter was kept.
 
 After the core was re-centred and the coupling capacitor fell to 11.75 pF,
-the share rose to 13.0%, 14.0% and 12.3% at tt, ss_cold and ff_hot (noise
-bench, extracted core), because a smaller charge gain weighs the shaper
-more. One more attempt was made before the core was frozen: the vref
-filter capacitor doubled to 20 pF (noise bench, tt, schematic). The share
-fell from 13.8% to 12.5%, still above 10%, and the tail at tt rose from
-0.0009% to 0.023% of peak and the undershoot from 0 to 0.025%, so binding
-rows lost margin and the 10 pF filter was kept.
+the share rose to 12.4%, 13.4% and 11.6% at tt, ss_cold and ff_hot (signoff
+run, extracted core), because a smaller charge gain weighs the shaper more.
+With the wider folding sink of Section 2.12 the charge amplifier makes more
+noise, and the share is 11.2%, 12.5% and 10.3% (signoff run, extracted
+core). One more attempt was made before the core was frozen: the vref
+filter capacitor doubled to 20 pF (noise and pulse benches, tt, schematic
+core, Cc 11 pF). The share fell from 13.8% to 12.5%, still above 10%, and
+the tail at tt rose from 0.0009% to 0.023% of peak and the undershoot from 0
+to 0.025%, so binding rows lost margin and the 10 pF filter was kept.

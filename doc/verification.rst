@@ -177,13 +177,13 @@ printed.
 ======================
 
 No row holds the ready time. The startup bench gives the values below
-(extracted core). The 200 us filter on the gate of the folding sink sets it,
+(signoff run, extracted core). The 200 us filter on the gate of the folding sink sets it,
 and the channel is ready about 1 ms after the later supply.
 
 ========  ========  =========  ========
 Figure    tt        ss_cold    ff_hot
 ========  ========  =========  ========
-ready_us  1082      1324       852
+ready_us  1387      1642       1129
 ========  ========  =========  ========
 
 4. Measurement code and planted faults

@@ -12,13 +12,14 @@ b1^2/(4*b2) at 1.003 at tt. The coupling capacitor fell from 12 to 11.75 pF
 
 The figures below come from the pulse bench (`signoff sim
 signoff/ibas.toml pulse --corner C`), with the shaper core simulated from
-its extracted layout and the other blocks from their schematics.
+its extracted layout and the other blocks from their schematics, in the
+`signoff run signoff/ibas.toml` of the final design.
 
 =========  ============  ==========================
 Corner     Peaking (ns)  Against 425 to 575 ns
 =========  ============  ==========================
-tt         496           met
-ss_cold    608           33 ns over
+tt         495           met
+ss_cold    607           32 ns over
 ff_hot     393           32 ns under
 =========  ============  ==========================
 
