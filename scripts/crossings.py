@@ -11,6 +11,8 @@ import subprocess
 import sys
 import tomllib
 
+from levels_table import read_log
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "benches/crossings.toml"
 LIMITS = [ROOT / "signoff" / "ibas.limits.toml", ROOT / "signoff" / "ibas.toml"]
@@ -31,9 +33,6 @@ def rows():
     return found
 
 
-PRINTED = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.M)
-
-
 def run(bench, corner):
     """Figures of one bench at one corner, or the message that replaced them.
 
@@ -51,7 +50,7 @@ def run(bench, corner):
     figures = {}
     for log in ("run.log", "post.log"):
         if (folder / log).is_file():
-            figures.update((name, float(value)) for name, value in PRINTED.findall((folder / log).read_text()))
+            figures.update(read_log(folder / log))
     if not figures:
         return None, f"no figures in the logs of {folder.relative_to(ROOT)}"
     return figures, None

@@ -76,7 +76,7 @@ def cell(measured, corner):
     return " / ".join(f"{value:.4g}" for value in numbers)
 
 
-def table(limits, path, begin, end):
+def table(limits, path, begin):
     measured = values(path)
     lines = [
         begin,
@@ -112,9 +112,9 @@ def replace(text, begin, end, lines):
 
 def main():
     text = README.read_text()
-    text = replace(text, BEGIN, END, table(LIMITS, VALUES, BEGIN, END))
+    text = replace(text, BEGIN, END, table(LIMITS, VALUES, BEGIN))
     area, wiring = core_figures()
-    core = table(CORE_LIMITS, CORE_VALUES, CORE_BEGIN, CORE_END)
+    core = table(CORE_LIMITS, CORE_VALUES, CORE_BEGIN)
     core += ["", f"The core takes {area:,.0f} um2, and Magic extracts {wiring:,.0f} fF of wiring capacitance in it."]
     README.write_text(replace(text, CORE_BEGIN, CORE_END, core))
 
