@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 PYTHON  ?= python3
 
-.PHONY: pulse test unit signoff levels results crossings bench clean layout layout-png
+.PHONY: pulse test unit signoff levels results crossings curves bench clean layout layout-png
 DEPS := build/python.stamp
 
 # ------------------------------------------------------------------------------
@@ -22,6 +22,7 @@ $(DEPS): requirements.txt
 # ------------------------------------------------------------------------------
 pulse: $(DEPS) layout
 	signoff sim $(CONFIG) pulse --corner tt
+	$(PYTHON) scripts/datasheet_curves.py pulse --run build/signoff/ibas.sim.pulse/spec/pulse/tt --out build/pulse.png
 
 # ------------------------------------------------------------------------------
 # Tests: measurement code, then the whole sign-off
@@ -57,6 +58,9 @@ results:
 crossings: $(DEPS) layout
 	$(PYTHON) scripts/crossings.py > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
+
+curves: $(DEPS)
+	$(PYTHON) scripts/datasheet_curves.py curves --runs build/signoff/ibas/spec --out doc
 
 bench: $(DEPS) layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)

@@ -6,27 +6,17 @@
 
 import os
 import pathlib
-import struct
 import sys
-import zlib
 
 import klayout.db as db
 import klayout.lay as lay
+
+from png_text import add_text
 
 GDS = pathlib.Path("build/gds/ibas_core.gds")
 PNG = pathlib.Path("doc/ibas_core_layout.png")
 LAYERS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 WIDTH = 1600
-
-
-def add_text(path, key, text):
-    """Add a tEXt chunk after IHDR, so the picture names its generator."""
-    data = path.read_bytes()
-    body = key.encode() + b"\0" + text.encode()
-    chunk = struct.pack(">I", len(body)) + b"tEXt" + body
-    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + body) & 0xFFFFFFFF)
-    end = 8 + 25
-    path.write_bytes(data[:end] + chunk + data[end:])
 
 
 def main():

@@ -60,7 +60,8 @@ is on signoff/pending. The layout of the core is built from its script by
 `make layout`, which every target below runs first, and no layout or
 extraction file is kept in the repository.
 
-One pulse through the channel at typical (the main job):
+One pulse through the channel at typical (the main job), whose 40 fC and
+80 fC pulses are drawn into build/pulse.png:
 
     make pulse
 
@@ -71,8 +72,9 @@ in signoff/ at three corners):
 
 `make levels` writes the level table doc/levels.rst, `make crossings` the
 corner crossings doc/crossings.rst, `make layout-png` the layout picture
-doc/ibas_core_layout.png, and `make bench BENCH=noise CORNER=ss_cold` runs
-one bench at one corner.
+doc/ibas_core_layout.png, `make curves` the typical curves doc/curve_*.png
+from the bench folders of the last `make test`, and
+`make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner.
 
 ## 3. Results
 
@@ -157,4 +159,5 @@ The core takes 78,373 um2, and Magic extracts 1,920 fF of wiring capacitance in 
 | doc/failures.rst       | design failures met, with cause and fix                   |
 | doc/attempts/          | the three recorded peaking-time attempts                  |
 | doc/ibas_core_layout.png | picture of the drawn core (make layout-png)             |
+| doc/curve_*.png        | typical pulses and output noise at three corners (make curves) |
 | signoff/pending        | every row, part and fault not met or not built yet        |
