@@ -367,3 +367,55 @@ filter capacitor doubled to 20 pF (noise and pulse benches, tt, schematic
 core, Cc 11 pF). The share fell from 13.8% to 12.5%, still above 10%, and
 the tail at tt rose from 0.0009% to 0.023% of peak and the undershoot from 0
 to 0.025%, so binding rows lost margin and the 10 pF filter was kept.
+
+6. Behavioural model
+====================
+
+6.1 Charge gain taken as a number
+---------------------------------
+
+The first model took the charge gain Ac as the low-frequency ratio of the
+detector and test-current responses, as Section II of "Shaper Design in CMOS
+for High Dynamic Range" assumes a charge amplifier that rises in a small part
+of the peaking time. At ss_cold its 40 fC peak came out 6.7% above the
+transistors (232.6 mV against 218.0 mV, model bench deck at ss_cold, core
+extracted). The ratio falls by 11% between 1 kHz and 500 kHz, with 14 degrees
+of lag, because the charge amplifier and the follower driving Cc through Rx
+rise in about 70 ns at that corner. Taking Ac at one frequency moved the error
+between +6.7% and -5.4% with the frequency chosen. The model now fits
+Ac/(1 + s tau) to the ratio from 20 kHz to 3 MHz (4% rms), and the error is
+0.26% at ss_cold (model bench). The project row charge_amplifier_rise holds
+the time constant under 100 ns, because the shaper equations stand only while
+it stays small.
+
+6.2 Shaper amplifier noise in three terms
+-----------------------------------------
+
+The noise of the shaper amplifiers, Rfb, Rg, the vref filter and R3, referred
+to the shaper input, fitted P + F f + W f^2 only to 37% rms (model bench deck
+at ss_cold), because the vref filter passes its noise flat up to its 16 kHz
+corner and the stage-1 pair adds its own flicker noise. That group is now
+kept as its simulated density and carried through the model's shaper
+transfer. The front end, whose densities the ENC equations use, fits to 12%
+to 14% rms from 10 kHz to 2 MHz.
+
+6.3 Noise plot names after several analyses
+-------------------------------------------
+
+The model deck runs two AC analyses before its two noise runs, and
+`setplot noise1` then named no plot, so the first noise file held the
+integrated totals and not the spectrum. The plots are numbered on from the
+earlier analyses. The deck now selects the spectrum with `setplot previous`
+right after each noise run, and the model reads each file by its vector
+names, so a wrong plot stops it.
+
+6.4 A fault that the model follows
+----------------------------------
+
+Rx drawn one decade long (20 kOhm) was planned as the fault of the model, to
+be caught on model_peak. Once the model took the rise time of the charge
+gain from the block runs, it followed the slip, and its peak stayed within
+0.18% to 0.32% of the transistors (model bench on a patched copy, three
+corners), while both lost 18% of their peak. The fault is caught by the row
+charge_amplifier_rise instead, whose time constant moves from 41 to 69 ns to
+195 to 319 ns.
