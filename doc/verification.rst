@@ -51,6 +51,9 @@ ddf          ddf.sp, measure.ddf          av2, r1_kohm, tau_ns, coincidence,    
                                           extra_pole_ns, fit_residual_pct, output_tau_ns
 core_stab    core_stab.sp,                pm_deg of the stage-1 loop of the drawn core       6.8
              measure.loopgain             (signoff/ibas_core.toml)
+model        command python3 -m           peak_err_pct, and the model's gain_mv_fc,          13.0
+             model.bench, deck model.sp   peaking_ns, enc_e, dr, shaper_share_pct and
+                                          parameters
 ===========  ===========================  ================================================  ========
 
 Each loop bench of loops.sp runs the double injection of all four loops and
@@ -173,6 +176,35 @@ vddi 0.1 V above and below vdd where the supply range allows. The devices of
 the drawn core are renumbered by extraction, so their margins are not
 printed.
 
+2.10 Behavioural model
+----------------------
+
+The model bench is a command of signoff, which hands it the corner header and
+the netlists of the listed cells (the core as extracted). model/bench.py puts
+them in front of benches/model.sp and runs it once in its own folder. The deck
+holds the whole channel and runs, in this order, an AC run driven by the
+detector, an AC run driven by a test current into the stage-1 virtual ground,
+.noise at 5 pF and at 10 pF of detector, and the 40 fC transient.
+
+The charge gain is the ratio of the two AC responses at the output, fitted to
+Ac/(1 + s*tau) from 20 kHz to 3 MHz. R1 is the returned test current at
+1 kHz, Av2 the ratio of the Av2 output to v2 at 10 kHz, C1 the current
+balance at the virtual ground, R2C2 the delay from the stage-1 output to v2
+and the output pole the delay from the Av2 output to the channel output, each
+averaged from 100 kHz to 300 kHz and refused if it moves by more than 5%
+there. C1/C2 is the ratio of their drawn MIM areas in the netlist. The
+noise of the charge amplifier, coupling network, bias and supply, referred
+to the detector, is fitted to P + F f + W f^2 from 10 kHz to 2 MHz at both
+detector capacitances, and the growth of W gives the input capacitance. R1
+and R2 are found in the core netlist as the resistor path from out to in and
+the resistor from s1load to v2. Their noise is left to equations (2) and (11)
+of "Shaper Design in CMOS for High Dynamic Range", and every other shaper
+device is kept as its density at the shaper input. The model then gives the
+40 fC pulse through its own transfer, measured as in Section 2.1, and the
+ENC. peak_err_pct is the model's peak against the transient of the same run.
+A failed simulation, a missing file or vector, a fit worse than its bound or
+an Av2 that is not positive gives no figure.
+
 3. Power-up ready time
 ======================
 
@@ -194,14 +226,16 @@ measurement is checked against a signal with a known answer, each pick of a
 worst value in both orders, and missing or garbled input, which must fail.
 Inputs written for the tests are in tests/cases/.
 
-Two faults are planted by signoff in a copy of the project. Each must turn a
-passing item into a failing one.
+Three faults are planted by signoff in a copy of the project. Each must turn
+a passing item into a failing one.
 
 ======================  ==========================================  ====================
 Fault                   Slip                                        Caught by
 ======================  ==========================================  ====================
 rpz_from_rf_cf          Rpz set from the lumped Rf*Cf (5 us)        row undershoot
                         instead of the segmented Rf's 4.44 us pole
+rx_decade               Rx drawn one decade long (20 kOhm), a       project row
+                        slow pole in front of the shaper            charge_amplifier_rise
 c1_unit_unstrapped      one C1 unit left off its top-plate strap    LVS of ibas_core
                         in layout/ibas_core.tcl (make layout)
 ======================  ==========================================  ====================
@@ -209,8 +243,7 @@ c1_unit_unstrapped      one C1 unit left off its top-plate strap    LVS of ibas_
 5. Not run
 ==========
 
-The behavioural model and its bench (model_peak) are not built. The charge
-amplifier, the coupling network, the bias, the vref filter and the output
+The charge amplifier, the coupling network, the bias, the vref filter and the output
 pole are not drawn, so their figures are from the schematic with estimated
 wire loads. Wire resistance of the core is not extracted, and antenna and
 density rules are not run. The shortest bench of each block was also run at
