@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 PYTHON  ?= python3
 
-.PHONY: pulse test unit signoff levels results crossings curves bench clean layout layout-png
+.PHONY: pulse test unit signoff levels results crossings curves bench spectrum dr-sweep clean layout layout-png
 DEPS := build/python.stamp
 
 # ------------------------------------------------------------------------------
@@ -64,6 +64,17 @@ curves: $(DEPS)
 
 bench: $(DEPS) layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+# ------------------------------------------------------------------------------
+# Records through the behavioural model, on fresh model bench parameters
+# ------------------------------------------------------------------------------
+spectrum: $(DEPS) layout
+	signoff sim $(CONFIG) model
+	$(PYTHON) -m model.spectrum --events 1000000 --seed 1
+
+dr-sweep: $(DEPS) layout
+	signoff sim $(CONFIG) model
+	$(PYTHON) -m model.sweep
 
 # ------------------------------------------------------------------------------
 # Layout of the drawn core (build/mag, build/gds) and its picture

@@ -165,6 +165,6 @@ def load(path):
         raise ModelError(f"{path} is missing")
     try:
         values = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise ModelError(f"{path}: not JSON ({error})") from error
     return from_mapping(values)

@@ -20,7 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, noise, waveform, wrdata
-from png_text import add_text
+from png_text import save_figure
 
 GENERATOR = "scripts/datasheet_curves.py"
 RUNS = pathlib.Path("build/signoff/ibas/spec")
@@ -121,14 +121,10 @@ def figure(title, xlabel, ylabel):
 
 def save(fig, out, source, note):
     """Write the figure with its source as a footnote and as a tEXt chunk."""
-    fig.text(0.01, 0.01, f"{source}, {note}", fontsize=6.5, color="0.4", va="bottom")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(out, dpi=DPI, metadata={"Software": None})
-    plt.close(fig)
-    add_text(out, "Software", f"{GENERATOR} from {source} ({note})")
-    size = out.stat().st_size
-    if size > LARGEST_FILE:
-        raise MeasureError(f"{out} takes {size // 1024} kB, more than {LARGEST_FILE // 1024} kB")
+    try:
+        size = save_figure(fig, out, f"{source}, {note}", f"{GENERATOR} from {source} ({note})", DPI, LARGEST_FILE)
+    except ValueError as error:
+        raise MeasureError(str(error)) from error
     print(f"wrote {out} ({size // 1024} kB)")
 
 

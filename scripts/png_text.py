@@ -1,7 +1,7 @@
 # ==============================================================================
 # png_text.py  Text chunks for the generated pictures
 # ==============================================================================
-"""Add a tEXt chunk to a PNG file, so that the picture names its generator."""
+"""Write generated pictures whose tEXt chunk names their generator."""
 
 import struct
 import zlib
@@ -21,3 +21,18 @@ def add_text(path, key, text):
     chunk = struct.pack(">I", len(body)) + b"tEXt" + body
     chunk += struct.pack(">I", zlib.crc32(b"tEXt" + body) & 0xFFFFFFFF)
     path.write_bytes(data[:HEADER_END] + chunk + data[HEADER_END:])
+
+
+def save_figure(figure, path, footnote, software, dpi=100, largest=80 * 1024):
+    """Write a matplotlib figure with a footnote and a Software chunk; return its size."""
+    import matplotlib.pyplot as plt
+
+    figure.text(0.01, 0.01, footnote, fontsize=6.5, color="0.4", va="bottom")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=dpi, metadata={"Software": None})
+    plt.close(figure)
+    add_text(path, "Software", software)
+    size = path.stat().st_size
+    if size > largest:
+        raise ValueError(f"{path} takes {size // 1024} kB, more than {largest // 1024} kB")
+    return size

@@ -75,6 +75,10 @@ corner crossings doc/crossings.rst, `make layout-png` the layout picture
 doc/ibas_core_layout.png, `make curves` the typical curves doc/curve_*.png
 from the bench folders of the last `make test`, and
 `make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner.
+`make spectrum` and `make dr-sweep` rerun the model bench at the three
+corners and record a Cs-137 and Am-241 spectrum through the model
+(doc/spectrum.rst) and its dynamic range against shaper capacitance and
+peaking time (doc/dr_sweep.rst).
 
 ## 3. Results
 
