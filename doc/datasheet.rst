@@ -133,13 +133,18 @@ the same run.
 
 The simulated Cs-137 and Am-241 spectrum comes from the behavioural model at
 each corner (make spectrum, doc/spectrum.rst), with the channel's electronic
-noise alone.
+noise alone. Its lines are 3.31 keV FWHM wide at tt, 3.10 keV at ss_cold and
+3.42 keV at ff_hot, at 59.5 keV and 661.7 keV alike.
 
 .. image:: spectrum.png
 
 The dynamic range against the shaper capacitance and the peaking time, for
 the DDF and for a classical shaper of the same order, comes from the model
-(make dr-sweep, doc/dr_sweep.rst).
+(make dr-sweep, doc/dr_sweep.rst). At equal nu the DDF gives 1.52 times the
+dynamic range of the classical shaper, as Section IV of "Shaper Design in
+CMOS for High Dynamic Range" states. With this design's charge amplifier
+noise held, it gives only 1.02 times, because the shaper network is a small
+part of the noise at the design's 6.1 pF.
 
 .. image:: dr_sweep.png
 

@@ -143,6 +143,10 @@ The core takes 78,373 um2, and Magic extracts 1,920 fF of wiring capacitance in 
 
 | Document               | Contents                                                  |
 |------------------------|-----------------------------------------------------------|
+| doc/datasheet.rst      | datasheet: ports, conditions, characteristics per corner, requirements, curves, layout, limits |
+| doc/characteristics.rst | every row and the model's figures and parameters per corner (make results) |
+| doc/spectrum.rst       | Cs-137 and Am-241 spectrum through the model at three corners (make spectrum) |
+| doc/dr_sweep.rst       | dynamic range against shaper capacitance and peaking time, DDF and classical (make dr-sweep) |
 | doc/levels.rst         | node levels, headroom and device margins at three corners (make levels) |
 | doc/verification.rst   | testbenches, measurement methods and bench times          |
 | doc/crossings.rst      | shortest benches at eight corner crossings (make crossings) |
