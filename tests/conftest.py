@@ -1,6 +1,7 @@
 # ==============================================================================
 # conftest.py  Shared helpers for the measurement tests
 # ==============================================================================
+import json
 import os
 import pathlib
 import shutil
@@ -10,6 +11,7 @@ import numpy as np
 import pytest
 
 CASES = pathlib.Path(__file__).parent / "cases"
+MODEL_CELLS = "* The cells of bench model\n* ibas_core, extracted by Magic\n* ibas_csa\n"
 
 
 def run_deck(deck, folder):
@@ -45,3 +47,18 @@ def shaped_pulse(time, t0, amplitude, tau, order=4, baseline=1.3):
     x = np.clip((time - t0) / tau, 0, None)
     shape = x ** order * np.exp(-x) / (order ** order * np.exp(-order))
     return baseline - amplitude * shape
+
+
+def model_runs(root, corners, values=None, text=None):
+    """CORNER/parameters.json and cells.spice as the model bench leaves them, from the case file or as given."""
+    for corner in corners:
+        folder = root / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cells.spice").write_text(MODEL_CELLS)
+        if text is not None:
+            (folder / "parameters.json").write_bytes(text)
+        elif values is not None:
+            (folder / "parameters.json").write_text(json.dumps(values))
+        else:
+            shutil.copy(CASES / "model_parameters.json", folder / "parameters.json")
+    return root

@@ -3,33 +3,21 @@
 # ==============================================================================
 import json
 import pathlib
-import shutil
 
 import numpy as np
 import pytest
 
+from conftest import model_runs
 from model import ModelError
 from model import spectrum
 
 CASE = pathlib.Path(__file__).parent / "cases" / "model_parameters.json"
-CELLS = "* The cells of bench model\n* ibas_core, extracted by Magic\n* ibas_csa\n"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BIN = 0.05
 
 
 def model_folder(root, values=None, text=None):
-    """CORNER/parameters.json and cells.spice for every corner, from the case file or as given."""
-    for corner in CORNERS:
-        folder = root / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "cells.spice").write_text(CELLS)
-        if text is not None:
-            (folder / "parameters.json").write_bytes(text)
-        elif values is not None:
-            (folder / "parameters.json").write_text(json.dumps(values))
-        else:
-            shutil.copy(CASE, folder / "parameters.json")
-    return root
+    return model_runs(root, CORNERS, values, text)
 
 
 def histogram(lines, background=0.0, top=200.0, seed=7):

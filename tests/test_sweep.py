@@ -5,31 +5,21 @@ import dataclasses
 import json
 import math
 import pathlib
-import shutil
 
 import numpy as np
 import pytest
 
+from conftest import model_runs
 from model import ModelError, coefficients
 from model import sweep
 
 CASE = pathlib.Path(__file__).parent / "cases" / "model_parameters.json"
-CELLS = "* The cells of bench model\n* ibas_core, extracted by Magic\n* ibas_csa\n"
 DDF = coefficients.DDF[2]
 CLASSICAL = coefficients.CLASSICAL[2]
 
 
 def model_folder(root, values=None, text=None):
-    folder = root / "tt"
-    folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text(CELLS)
-    if text is not None:
-        (folder / "parameters.json").write_bytes(text)
-    elif values is not None:
-        (folder / "parameters.json").write_text(json.dumps(values))
-    else:
-        shutil.copy(CASE, folder / "parameters.json")
-    return root
+    return model_runs(root, ("tt",), values, text)
 
 
 def point(series_white, parallel, flicker=1e-36, peaking_time=500e-9):
