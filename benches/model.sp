@@ -43,11 +43,11 @@ let rsupinoise_kelvin = @rsupinoise[temp] + 273.15
 alter @rsupinoise[resistance] = vddi_noise^2 / (4 * 1.380649e-23 * rsupinoise_kelvin)
 
 * Charge gain: the detector, then the test current, into the same shaper
-ac dec 20 1k 10meg
+ac dec 20 1 100meg
 wrdata detector.dat v(out)
 alter @idet[acmag] = 0
 alter @itest[acmag] = 1
-ac dec 20 1k 10meg
+ac dec 20 1 100meg
 wrdata core.dat v(out) v(xdut.av) v(xdut.s1) v(xdut.xchannel.xshaper.xcore.v2) v(xdut.xchannel.shin)
 alter @itest[acmag] = 0
 alter @idet[acmag] = 1

@@ -84,7 +84,7 @@ def read_parameters(folder, netlist_text, temperature):
 
     network = blocks.network_devices(netlist_text)
     fits, amplifiers = [], None
-    for capacitance, name in zip(DETECTORS, ("noise_5p.dat", "noise_10p.dat")):
+    for name in ("noise_5p.dat", "noise_10p.dat"):
         table = wrdata.read(folder / name)
         groups, gain = blocks.noise_groups(table, network)
         fits.append(blocks.fit_input_noise(table.scale, groups["front_end"] / gain ** 2))
