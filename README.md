@@ -117,7 +117,7 @@ the model's parameters are in the datasheet, doc/datasheet.rst.
 | av2_phase_margin | at least 60 | deg | 73.02 | 81 | 65.58 | met |
 | startup_current | at least 1 | uA | 10.15 | 6.339 | 16.31 | met |
 | startup_time | at most 20 | us | 0.7037 | 0.7574 | 0.3095 | met |
-| model_peak | at most 3 | % | 0.4554 | 0.2627 | 0.563 | met |
+| model_peak | at most 3 | % | 0.4564 | 0.2644 | 0.5636 | met |
 
 <!-- end of results -->
 
