@@ -133,8 +133,8 @@ the same run.
 
 The simulated Cs-137 and Am-241 spectrum comes from the behavioural model at
 each corner (make spectrum, doc/spectrum.rst), with the channel's electronic
-noise alone. Its lines are 3.31 keV to 3.32 keV FWHM wide at tt, 3.10 keV at ss_cold and
-3.42 keV at ff_hot, at 59.5 keV and 661.7 keV alike.
+noise alone. Its lines are 3.31 keV to 3.32 keV FWHM wide at tt, 3.10 keV at
+ss_cold and 3.42 keV at ff_hot, at 59.5 keV and 661.7 keV alike.
 
 .. image:: spectrum.png
 
