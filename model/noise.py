@@ -23,6 +23,8 @@ import math
 import numpy as np
 from scipy import signal
 
+from measure import MeasureError
+from measure import waveform
 from model import BOLTZMANN, ELECTRON_CHARGE, ModelError
 from model import coefficients as tables
 from model import transfer
@@ -59,10 +61,10 @@ def shape_coefficients(system):
     peak = float(impulse[index])
     if not peak > 0 or index == 0 or index == len(time) - 1:
         raise ModelError("the impulse response has no positive peak inside its record")
-    level = 0.01 * peak
-    rising = np.nonzero(impulse[:index + 1] < level)[0]
-    first = rising[-1]
-    start = time[first] + (level - impulse[first]) * (time[first + 1] - time[first]) / (impulse[first + 1] - impulse[first])
+    try:
+        start = waveform.leading_crossing(time, -impulse, -waveform.START_FRACTION * peak, index)
+    except MeasureError as error:
+        raise ModelError(f"impulse response: {error}") from error
     peaking_time = float(time[index] - start)
 
     frequency = np.logspace(*DECADES, int(POINTS_PER_DECADE * (DECADES[1] - DECADES[0])) + 1)
@@ -104,11 +106,21 @@ def enc_charge_amplifier(noise, shape, detector_capacitance):
     }
 
 
+def enc_first_stage(ap, epsilon_p, kelvin, c1, charge_gain):
+    """Equation (2): ENCs1^2 = ap ep 4kT C1 / Ac^2 (C^2)."""
+    return ap * epsilon_p * 4 * BOLTZMANN * kelvin * c1 / charge_gain ** 2
+
+
+def enc_later_stages(first, chi, c1_over_cs):
+    """Equation (11): ENCs^2 = ENCs1^2 (1 + chi C1/Cs) (C^2)."""
+    return first * (1 + chi * c1_over_cs)
+
+
 def enc_shaper(parameters, shape, chi=tables.DDF[2].chi):
-    """(ENCs1^2, ENCs^2) of equations (2) and (11), in C^2."""
+    """(ENCs1^2, ENCs^2) of equations (2) and (11) for the channel's own shape, in C^2."""
     epsilon_p = shape.peaking_time / parameters.r1c1
-    first = shape.ap * epsilon_p * 4 * BOLTZMANN * parameters.kelvin * parameters.c1 / parameters.charge_gain ** 2
-    return first, first * (1 + chi * parameters.c1_over_c2)
+    first = enc_first_stage(shape.ap, epsilon_p, parameters.kelvin, parameters.c1, parameters.charge_gain)
+    return first, enc_later_stages(first, chi, parameters.c1_over_c2)
 
 
 @dataclasses.dataclass(frozen=True)

@@ -54,13 +54,13 @@ def charge_gain(c1, swing, full_scale):
 
 
 def enc_first_stage(shaper, c1, gain, kelvin):
-    """Equation (2): ENCs1^2 = ap ep 4kT C1 / Ac^2 (C^2)."""
-    return shaper.ap * shaper.epsilon_p * 4 * BOLTZMANN * kelvin * c1 / gain ** 2
+    """Equation (2) with the coefficients of one table shaper (C^2)."""
+    return noise.enc_first_stage(shaper.ap, shaper.epsilon_p, kelvin, c1, gain)
 
 
 def enc_shaper(shaper, c1, cs, gain, kelvin):
-    """Equation (11): ENCs^2 = ENCs1^2 (1 + chi C1/Cs) (C^2)."""
-    return enc_first_stage(shaper, c1, gain, kelvin) * (1 + shaper.chi * c1 / cs)
+    """Equation (11) with the coefficients of one table shaper (C^2)."""
+    return noise.enc_later_stages(enc_first_stage(shaper, c1, gain, kelvin), shaper.chi, c1 / cs)
 
 
 def dynamic_range_at_nu(shaper, swing, nu, c1, cs, kelvin):
