@@ -11,11 +11,13 @@ import numpy as np
 from model import FEMTO, KELVIN, ModelError
 
 
-def check_densities(record, names):
+def check_numbers(record, names, positive=False):
+    """Each named field a finite number, above zero or at least zero."""
     for name in names:
         value = getattr(record, name)
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
-            raise ModelError(f"{type(record).__name__}.{name} must be a number of at least zero, not {value!r}")
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and (value > 0 if positive else value >= 0)):
+            bound = "a positive number" if positive else "a number of at least zero"
+            raise ModelError(f"{type(record).__name__}.{name} must be {bound}, not {value!r}")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -31,7 +33,7 @@ class InputNoise:
     white_slope: float
 
     def __post_init__(self):
-        check_densities(self, ("parallel", "flicker_slope", "white_slope"))
+        check_numbers(self, ("parallel", "flicker_slope", "white_slope"))
 
     def density(self, frequency):
         return self.parallel + self.flicker_slope * frequency + self.white_slope * frequency ** 2
@@ -65,7 +67,7 @@ class ChargeAmplifierNoise:
     input_capacitance: float    # F
 
     def __post_init__(self):
-        check_densities(self, ("series_white", "flicker", "parallel", "input_capacitance"))
+        check_numbers(self, ("series_white", "flicker", "parallel", "input_capacitance"))
 
     def referred(self, detector_capacitance):
         """InputNoise at one detector capacitance."""
@@ -91,14 +93,11 @@ class Parameters:
     full_scale: float = 80 * FEMTO
 
     def __post_init__(self):
-        if not (isinstance(self.charge_gain_tau, (int, float)) and self.charge_gain_tau >= 0):
-            raise ModelError(f"parameter charge_gain_tau must be a number of at least zero, not {self.charge_gain_tau!r}")
-        for name in ("charge_gain", "r1", "c1", "r2c2", "output_tau", "c1_over_c2", "detector_capacitance", "full_scale"):
-            value = getattr(self, name)
-            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-                raise ModelError(f"parameter {name} must be a positive number, not {value!r}")
+        check_numbers(self, ("charge_gain_tau",))
+        check_numbers(self, ("charge_gain", "r1", "c1", "r2c2", "output_tau", "c1_over_c2", "detector_capacitance",
+                             "full_scale"), positive=True)
         if not (isinstance(self.av2, (int, float)) and math.isfinite(self.av2)):
-            raise ModelError(f"parameter av2 must be a number, not {self.av2!r}")
+            raise ModelError(f"Parameters.av2 must be a number, not {self.av2!r}")
         # A negative Av2 turns the R1 feedback positive (Section IV)
         if self.av2 <= 0:
             raise ModelError(f"Av2 = {self.av2:.4g}: the DDF feedback through R1 needs a positive Av2")
