@@ -83,17 +83,16 @@ def read_parameters(folder, netlist_text, temperature):
     elements = blocks.core_elements(frequency, **vectors)
 
     network = blocks.network_devices(netlist_text)
-    fits, amplifiers = [], None
-    for name in ("noise_5p.dat", "noise_10p.dat"):
-        table = wrdata.read(folder / name)
-        groups, gain = blocks.noise_groups(table, network)
-        fits.append(blocks.fit_input_noise(table.scale, groups["front_end"] / gain ** 2))
-        if amplifiers is None:
-            # referred to the shaper input through the test-current response
-            shaper_gain = np.exp(np.interp(np.log(table.scale), np.log(frequency), np.log(np.abs(vectors["out"]))))
-            inside = (table.scale >= frequency[0]) & (table.scale <= frequency[-1])
-            amplifiers = NoiseTable(tuple(table.scale[inside]),
-                                    tuple(groups["amplifiers"][inside] / shaper_gain[inside] ** 2))
+    runs = [wrdata.read(folder / name) for name in ("noise_5p.dat", "noise_10p.dat")]
+    groups = [blocks.noise_groups(table, network) for table in runs]
+    fits = [blocks.fit_input_noise(table.scale, power["front_end"] / gain ** 2)
+            for table, (power, gain) in zip(runs, groups)]
+
+    # shaper noise at 5 pF, referred to the shaper input through the test-current response
+    table, (power, _) = runs[0], groups[0]
+    shaper_gain = np.exp(np.interp(np.log(table.scale), np.log(frequency), np.log(np.abs(vectors["out"]))))
+    inside = (table.scale >= frequency[0]) & (table.scale <= frequency[-1])
+    amplifiers = NoiseTable(tuple(table.scale[inside]), tuple(power["amplifiers"][inside] / shaper_gain[inside] ** 2))
 
     return Parameters(
         charge_gain=charge_gain,
