@@ -14,7 +14,7 @@ import tomllib
 from levels_table import read_log
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from model import ModelError, noise, parameters  # noqa: E402
+from model import ModelError, noise, parameters, record  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 VALUES = ROOT / "build" / "signoff" / "ibas" / "spec" / "values.csv"
@@ -148,12 +148,11 @@ PARAMETERS = [
 DETECTORS = [2, 5, 10, 15, 20]
 
 
-def rst_table(header, body):
-    widths = [max(len(str(line[column])) for line in [header] + body) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(str(word).ljust(width) for word, width in zip(header, widths)).rstrip(), rule]
-    text += ["  ".join(str(word).ljust(width) for word, width in zip(line, widths)).rstrip() for line in body]
-    return text + [rule]
+def source(row):
+    """What a row's figure comes from: the model bench prints model figures and the transistor peak."""
+    if row["name"] == "model_peak":
+        return "model and transistors"
+    return "model" if row["figure"].startswith("model.") else "transistors"
 
 
 def model_logs():
@@ -182,12 +181,9 @@ def characteristics():
     body = []
     for row, locked in rows(LIMITS):
         figures = measured.get(row["name"], {})
-        source = "model" if row["figure"].startswith("model.") and row["name"] != "model_peak" else "transistors"
-        if row["name"] == "model_peak":
-            source = "model and transistors"
         body.append([row["name"] if locked else f"{row['name']} (project)", limit_text(row), row.get("unit", ""),
-                     *[cell(figures, corner) for corner in CORNERS], status(row, figures), source])
-    lines += rst_table(["Row", "Limit", "Unit", *CORNERS, "Status", "Source"], body)
+                     *[cell(figures, corner) for corner in CORNERS], status(row, figures), source(row)])
+    lines.append(record.table(["Row", "Limit", "Unit", *CORNERS, "Status", "Source"], body))
 
     lines += ["", "The model's figures are set beside the transistor figures that they predict",
               "in the table below, as model / transistors at each corner.", ""]
@@ -200,7 +196,7 @@ def characteristics():
                 sys.exit(f"results_table.py: no {figure} or {row} at {corner}")
             pairs.append(f"{logs[corner][figure]:.4g} / {transistor[corner][0]:.4g}")
         body.append([label, unit, *pairs])
-    lines += rst_table(["Figure", "Unit", *CORNERS], body)
+    lines.append(record.table(["Figure", "Unit", *CORNERS], body))
 
     lines += ["", "The parameters that the model took from its block runs are listed below.", ""]
     body = []
@@ -209,7 +205,7 @@ def characteristics():
         if missing:
             sys.exit(f"results_table.py: the model run at {missing[0]} prints no {figure}")
         body.append([label, unit, *[f"{logs[corner][figure]:.4g}" for corner in CORNERS]])
-    lines += rst_table(["Parameter", "Unit", *CORNERS], body)
+    lines.append(record.table(["Parameter", "Unit", *CORNERS], body))
 
     lines += ["", "The model's ENC and dynamic range at other detector capacitances are listed",
               "below for tt. The model keeps the rise time of the charge gain that it took",
@@ -222,7 +218,7 @@ def characteristics():
             body.append([f"{picofarads:g}", f"{figures.enc:.0f}", f"{figures.dynamic_range:.0f}"])
     except ModelError as error:
         sys.exit(f"results_table.py: {error}")
-    lines += rst_table(["Detector (pF)", "ENC (e- rms)", "Dynamic range"], body)
+    lines.append(record.table(["Detector (pF)", "ENC (e- rms)", "Dynamic range"], body))
     return "\n".join(lines) + "\n"
 
 
