@@ -4,7 +4,11 @@
 CONFIG  := signoff/ibas.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
+
+# Benches and their post scripts call python3, so the environment comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: pulse test unit signoff levels results crossings curves bench spectrum dr-sweep clean layout layout-png
 DEPS := build/python.stamp
@@ -12,8 +16,11 @@ DEPS := build/python.stamp
 # ------------------------------------------------------------------------------
 # Python packages of the measurement code
 # ------------------------------------------------------------------------------
+# Debian's python3 refuses packages installed beside its own, so they go into
+# a virtual environment under build/
 $(DEPS): requirements.txt
 	mkdir -p build
+	test -x $(PYTHON) || python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
@@ -52,7 +59,7 @@ levels: $(DEPS) layout
 	  cp build/signoff/ibas.sim.levels/spec/levels/$$corner/run.log build/levels.$$corner.log || exit 1; done
 	$(PYTHON) scripts/levels_table.py $(foreach c,$(CORNERS),build/levels.$(c).log) > doc/levels.rst
 
-results:
+results: $(DEPS)
 	$(PYTHON) scripts/results_table.py
 
 crossings: $(DEPS) layout
