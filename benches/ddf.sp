@@ -5,6 +5,8 @@
 .include cells/ibas.spice
 
 .param vddi_offset = 0
+.param mode_ddf3  = 0
+.param mode_tlong = 0
 
 * ------------------------------------------------------------------------------
 * Channel, detector and load
@@ -16,8 +18,15 @@ Lsup  vsupl vdd   1n
 Vsupi vsupi 0 {vdd + vddi_offset}
 Rsupi vsupi vsupil 0.1
 Lsupi vsupil vddi 1n
-Xdut  in out vddi vdd 0 ibas
-Cdet  in 0 5p
+
+* Mode inputs from a driver through 1 kOhm
+Vddf3  ddf3_drive  0 {mode_ddf3 * vdd}
+Rddf3  ddf3_drive  ddf3  1k
+Vtlong tlong_drive 0 {mode_tlong * vdd}
+Rtlong tlong_drive tlong 1k
+Xdut  in out ddf3 tlong vddi vdd 0 ibas
+* The detector returns to the quiet supply, as its bias network does
+Cdet  in vddi 5p
 Cload out 0 2p
 
 * Test current into the virtual ground of stage 1, beside the coupling network

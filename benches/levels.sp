@@ -6,6 +6,8 @@ IBAS operating levels and device margins
 .include cells/ibas.spice
 
 .param vddi_offset = 0
+.param mode_ddf3  = 0
+.param mode_tlong = 0
 
 
 * Supplies through the package and bond wire
@@ -15,8 +17,15 @@ Lsup  vsupl vdd   1n
 Vsupi vsupi 0 {vdd + vddi_offset}
 Rsupi vsupi vsupil 0.1
 Lsupi vsupil vddi 1n
-Xdut  in out gain gain s1 s1 av av ref ref vddi vdd 0 ibas_open
-Cdet  in 0 5p
+
+* Mode inputs from a driver through 1 kOhm
+Vddf3  ddf3_drive  0 {mode_ddf3 * vdd}
+Rddf3  ddf3_drive  ddf3  1k
+Vtlong tlong_drive 0 {mode_tlong * vdd}
+Rtlong tlong_drive tlong 1k
+Xdut  in out gain gain s1 s1 av av out ref ref ddf3 tlong vddi vdd 0 ibas_open
+* The detector returns to the quiet supply, as its bias network does
+Cdet  in vddi 5p
 Cload out 0 2p
 
 .control

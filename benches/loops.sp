@@ -1,5 +1,5 @@
 * ==============================================================================
-* loops.sp  Double-injection runs of the four feedback loops
+* loops.sp  Double-injection runs of the five feedback loops
 * ==============================================================================
 * Every loop pair of ibas_open is joined through a zero-volt probe, so the
 * channel is whole. Each loop in turn gets a series voltage, then a shunt
@@ -8,6 +8,8 @@
 .include cells/ibas.spice
 
 .param vddi_offset = 0
+.param mode_ddf3  = 0
+.param mode_tlong = 0
 
 * Supplies through the package and bond wire
 Vsup  vsup  0 {vdd}
@@ -16,9 +18,16 @@ Lsup  vsupl vdd   1n
 Vsupi vsupi 0 {vdd + vddi_offset}
 Rsupi vsupi vsupil 0.1
 Lsupi vsupil vddi 1n
-Xdut  in out csa_drive csa_load s1_drive s1_load av_drive av_load ref_drive ref_load vddi vdd 0 ibas_open
-Cdet  in 0 5p
-Cload out 0 2p
+
+* Mode inputs from a driver through 1 kOhm
+Vddf3  ddf3_drive  0 {mode_ddf3 * vdd}
+Rddf3  ddf3_drive  ddf3  1k
+Vtlong tlong_drive 0 {mode_tlong * vdd}
+Rtlong tlong_drive tlong 1k
+Xdut  in a3_load csa_drive csa_load s1_drive s1_load av_drive av_load a3_drive ref_drive ref_load ddf3 tlong vddi vdd 0 ibas_open
+* The detector returns to the quiet supply, as its bias network does
+Cdet  in vddi 5p
+Cload a3_load 0 2p
 
 * ------------------------------------------------------------------------------
 * Probes
@@ -31,10 +40,13 @@ Vav  av_load  av_drive  dc 0 ac 0
 Iav  0        av_drive  dc 0 ac 0
 Vref ref_load ref_drive dc 0 ac 0
 Iref 0        ref_drive dc 0 ac 0
+Va3  a3_load  a3_drive  dc 0 ac 0
+Ia3  0        a3_drive  dc 0 ac 0
 
 .control
 save v(csa_drive) v(csa_load) v(s1_drive) v(s1_load) v(av_drive) v(av_load) v(ref_drive) v(ref_load)
-save i(vcsa) i(vs1) i(vav) i(vref) v(xdut.vref)
+save v(a3_drive) v(a3_load)
+save i(vcsa) i(vs1) i(vav) i(vref) i(va3) v(xdut.vref)
 set wr_singlescale
 set wr_vecnames
 
@@ -47,7 +59,7 @@ if offset > 0.05
   quit 1
 end
 
-foreach loop csa s1 av ref
+foreach loop csa s1 av ref a3
   alter @v{$loop}[acmag] = 1
   ac dec 40 10 1e9
   wrdata {$loop}_v.dat v({$loop}_drive) v({$loop}_load)

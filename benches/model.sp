@@ -5,6 +5,8 @@
 * front of this deck and runs it in its own folder.
 
 .param vddi_offset = 0
+.param mode_ddf3  = 0
+.param mode_tlong = 0
 
 * KLU gives wrong .noise results, so the sparse solver is asked for by name.
 .option sparse
@@ -20,15 +22,22 @@ Vsupi vsupi 0 {vdd + vddi_offset}
 Rsupi vsupn vsupil 0.1
 Lsupi vsupil vddi 1n
 
+* Mode inputs from a driver through 1 kOhm
+Vddf3  ddf3_drive  0 {mode_ddf3 * vdd}
+Rddf3  ddf3_drive  ddf3  1k
+Vtlong tlong_drive 0 {mode_tlong * vdd}
+Rtlong tlong_drive tlong 1k
+
 * 2 nV/sqrt(Hz) on vddi, as in the noise bench
 Esupinoise vsupn vsupi vnoise 0 1
 Rsupinoise vnoise 0 60
-Xdut  in out vddi vdd 0 ibas
-Cdet  in 0 5p
+Xdut  in out ddf3 tlong vddi vdd 0 ibas
+* The detector returns to the quiet supply, as its bias network does
+Cdet  in vddi 5p
 Cload out 0 2p
 
 * Electrons leave the input: 2 uA for 20 ns (1 ns edges) is 40 fC
-Idet in 0 dc 0 ac 1 pulse(0 2u 2u 1n 1n 19n 1)
+Idet in vddi dc 0 ac 1 pulse(0 2u 2u 1n 1n 19n 1)
 
 * Test current into the virtual ground of stage 1, beside the coupling network
 Itest 0 xdut.xchannel.shin dc 0 ac 0

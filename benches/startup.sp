@@ -6,6 +6,8 @@ IBAS bias start-up and channel ready time
 .include cells/ibas.spice
 
 .param vddi_offset = 0
+.param mode_ddf3  = 0
+.param mode_tlong = 0
 
 * ------------------------------------------------------------------------------
 * Channel on ramped supplies
@@ -22,8 +24,15 @@ Lsup  vsupl vdd   1n
 Vsupi vsupi 0 pulse(0 {vdd + vddi_offset} {vddi_delay} {vddi_ramp} 1n 1 2)
 Rsupi vsupi vsupil 0.1
 Lsupi vsupil vddi 1n
-Xdut  in out vddi vdd 0 ibas
-Cdet  in  0 5p
+
+* Mode inputs from a driver through 1 kOhm
+Vddf3  ddf3_drive  0 {mode_ddf3 * vdd}
+Rddf3  ddf3_drive  ddf3  1k
+Vtlong tlong_drive 0 {mode_tlong * vdd}
+Rtlong tlong_drive tlong 1k
+Xdut  in out ddf3 tlong vddi vdd 0 ibas
+* The detector returns to the quiet supply, as its bias network does
+Cdet  in vddi 5p
 Cload out 0 2p
 
 * A save in the netlist outlives the reset between the runs

@@ -5,7 +5,7 @@
 * load side). ibas joins every pair. The loop benches use ibas_open and put
 * their probe between one pair.
 
-.subckt ibas_open in out csagain csafb s1out s1load avout avload refdrive refload vddi vdd vss
+.subckt ibas_open in out csagain csafb s1out s1load avout avload a3out refdrive refload ddf3 tlong vddi vdd vss
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -13,7 +13,7 @@
 Xbias vbn vcn vbp vcp vref refdrive refload vddi vdd vss ibas_bias
 Xcsa in csaout csagain csafb vbn vcn vbp vcp vddi vdd vss ibas_csa
 Xpz csaout shin vss ibas_pz
-Xshaper shin out vref s1out s1load avout avload vbn vbp vdd vss ibas_shaper
+Xshaper shin out ddf3 tlong vref s1out s1load avout avload a3out vbn vbp vdd vss ibas_shaper
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -29,6 +29,6 @@ Cwvcp    vcp    vss 30f
 
 .ends ibas_open
 
-.subckt ibas in out vddi vdd vss
-Xchannel in out gain gain s1 s1 av av ref ref vddi vdd vss ibas_open
+.subckt ibas in out ddf3 tlong vddi vdd vss
+Xchannel in out gain gain s1 s1 av av out ref ref ddf3 tlong vddi vdd vss ibas_open
 .ends ibas

@@ -1,10 +1,11 @@
 * ==============================================================================
-* ibas_core.spice  Drawn DDF shaper core and its two amplifiers
+* ibas_core.spice  Drawn DDF shaper core, its amplifiers and mode switches
 * ==============================================================================
 * The core is drawn as one cell (layout/ibas_core.tcl), so this file holds its
-* two amplifiers as well. The amplifier outputs leave the core and come back
-* on their own ports (s1out to s1load, avout to out). The level above joins
-* each pair, and the loop benches open one pair with their probe.
+* amplifiers, switches and drivers as well. Each amplifier output leaves the
+* core and comes back on its own port (s1out to s1load, avout to avload, a3out
+* to out). The level above joins each pair, and the loop benches open one
+* pair with their probe.
 
 * ------------------------------------------------------------------------------
 * Stage-1 amplifier
@@ -118,9 +119,94 @@ XRz out comp vss sky130_fd_pr__res_high_po w=0.69 l=20   $ about 10 kOhm, zero p
 .ends ibas_av2_amp
 
 * ------------------------------------------------------------------------------
+* Av3 amplifier (first cut)
+* ------------------------------------------------------------------------------
+* Same topology as ibas_stage1_amp at 80 uA. Cbat and Rbat make the output
+* PMOS gate quasi-floating, so the output pushes and pulls above about 60 kHz.
+
+.subckt ibas_av3_amp inp inn out vbn vbp vdd vss
+
+* ------------------------------------------------------------------------------
+* Input pair and tail
+* ------------------------------------------------------------------------------
+XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 24 uA at 2 uA/um
+XMinn fold1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ low density keeps the tail up at the lowest input
+XMinp fold2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* ------------------------------------------------------------------------------
+* Folded cascode
+* ------------------------------------------------------------------------------
+XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ 24 uA at 0.5 uA/um, 12 uA folds
+XMsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMcas1 mirror vcas fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ carries the 12 uA fold, near the Mcasb density
+XMcas2 gaten vcas fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMmir1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ long, low gm and flicker noise
+XMmir2 gaten mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* ------------------------------------------------------------------------------
+* Cascode bias
+* ------------------------------------------------------------------------------
+* Rcasb sets the drop across the current sources Msrc1 and Msrc2.
+XRcasb vdd casb vss sky130_fd_pr__res_high_po w=0.35 l=120   $ 120 kOhm x 3 uA = 0.36 V
+XMcasb vcas vcas casb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ replica of Mcas1
+XMcasi vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ 3 uA
+
+* ------------------------------------------------------------------------------
+* Output PMOS bias
+* ------------------------------------------------------------------------------
+XMref pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ wide enough to track Mop over corners
+XMrefi pref vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ 3 uA
+XRbat1 pref rbat1 vss sky130_fd_pr__res_high_po w=0.35 l=501.6   $ 4 x 500 kOhm, corner below the signal band
+XRbat2 rbat1 rbat2 vss sky130_fd_pr__res_high_po w=0.35 l=501.6
+XRbat3 rbat2 rbat3 vss sky130_fd_pr__res_high_po w=0.35 l=501.6
+XRbat4 rbat3 gatep vss sky130_fd_pr__res_high_po w=0.35 l=501.6
+XCbat gatep gaten sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1 pF, large against the Mop gate
+
+* ------------------------------------------------------------------------------
+* Output stage and compensation
+* ------------------------------------------------------------------------------
+XMop out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=1 ad=15.95 as=15.95 pd=110.58 ps=110.58   $ 11 x Mref
+XMon out gaten vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ carries the Mop current, sinks the R3 current
+XCc comp gaten sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3   $ 1.3 pF Miller
+XRz out comp vss sky130_fd_pr__res_high_po w=0.69 l=20   $ about 10 kOhm, zero placed on the output pole
+
+.ends ibas_av3_amp
+
+* ------------------------------------------------------------------------------
+* Transmission gate and mode driver
+* ------------------------------------------------------------------------------
+* Low-threshold devices, so the gate conducts across the whole signal range
+* at 1.62 V. The switches of the R1 strings sit at the virtual ground, where
+* the pfet alone is well on.
+.subckt ibas_switch a b on off vdd vss
+XMn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ on near vss and vref at ff_hot
+XMp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ about 1 kOhm at vref, under 1% of R1
+.ends ibas_switch
+
+* R3 carries the whole swing and sees 21 kOhm, so its bypass is wider.
+.subckt ibas_bypass a b on off vdd vss
+XMn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ below 200 Ohm across the swing
+XMp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.ends ibas_bypass
+
+* An open pin is held low, so it selects the default mode. The two inverters
+* give both gate levels of every switch.
+.subckt ibas_mode_driver pin low high vdd vss
+XMpull pin vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ a few uA, weak against any driver
+XMn1 low  pin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp1 low  pin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn2 high low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp2 high low vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends ibas_mode_driver
+
+* ------------------------------------------------------------------------------
 * DDF core
 * ------------------------------------------------------------------------------
-.subckt ibas_core in s1out s1load avout out vreff vref vbn vbp vdd vss
+.subckt ibas_core in s1out s1load avout avload a3out out ddf3 tlong vreff vref vbn vbp vdd vss
+
+* Mode drivers. tlong has no switch yet and only its driver is placed.
+Xdrv3 ddf3  ddf3_b  ddf3_d  vdd vss ibas_mode_driver
+Xdrvl tlong tlong_b tlong_d vdd vss ibas_mode_driver
 
 * Stage 1: transimpedance with C1 and R1
 Xstage1 vreff in s1out vbn vbp vdd vss ibas_stage1_amp
@@ -130,29 +216,64 @@ XC1b in s1load sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 XC1c in s1load sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 XC1d in s1load sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 
-* R1 is six units and R2 one unit of the same drawn segment. R1*C1/(R2*C2)
-* = 6 rather than 4*Av2 puts the poles of the loop, with its amplifier
-* delay, on top of each other. The unit is set on the extracted core, whose
-* wiring adds about 5% to C1 and C2.
-XR1a out r1a vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ 6 x 36.7 kOhm, R1*C1 = 639 ns
-XR1b r1a r1b vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1c r1b r1c vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1d r1c r1d vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1e r1d r1e vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1f r1e in  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+* R1a from the Av2 stage in the default mode and R1b from Av3 in ddf3, both of
+* the drawn unit. Each joins the virtual ground through its own switch, where
+* nothing swings. R1a*C1/(R2*C2) = 6 rather than 4*Av2 puts the poles of the
+* loop, with its amplifier delay, on top of each other.
+XR1a1 avload r1a1 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ 6 x 36.7 kOhm, R1a*C1 = 639 ns
+XR1a2 r1a1   r1a2 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1a3 r1a2   r1a3 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1a4 r1a3   r1a4 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1a5 r1a4   r1a5 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1a6 r1a5   r1a  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+Xsw1a r1a in ddf3_b ddf3_d vdd vss ibas_switch
 
-* Delay R2*C2
+XR1b1 out  r1b1 vss sky130_fd_pr__res_high_po w=0.69 l=76.76     $ 9 x 36.7 kOhm, R1b*C1 = 3*tau*Av2
+XR1b2 r1b1 r1b2 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b3 r1b2 r1b3 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b4 r1b3 r1b4 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b5 r1b4 r1b5 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b6 r1b5 r1b6 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b7 r1b6 r1b7 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b8 r1b7 r1b8 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b9 r1b8 r1b  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+Xsw1b r1b in ddf3_d ddf3_b vdd vss ibas_switch
+
+* Delay R2*C2. In ddf3 the fourth C2 unit is Cx, its bottom plate moved from
+* vss to the Av3 output, so alpha_x = Av2*Cx/(C2 + Cx) = 0.34.
 XR2 s1load v2 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ one unit, 36.7 kOhm, R2*C2 = 106 ns
 
 XC2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 4 units, same as C1
 XC2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 XC2c v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
-XC2d v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCx  v2 cxb sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+Xswxg cxb vss ddf3_b ddf3_d vdd vss ibas_switch
+Xswxo cxb out ddf3_d ddf3_b vdd vss ibas_switch
 
 * Av2 stage, gain 1 + Rfb/Rg
 Xav2 v2 avneg avout vbn vbp vdd vss ibas_av2_amp
 
-XRfb out avneg vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ one R1 unit, 36.7 kOhm, Av2 = 1.37 puts the extracted poles together
-XRg avneg vref vss sky130_fd_pr__res_high_po w=0.69 l=211.21  $ 100 kOhm, returns to the unfiltered vref
+XRfb avload avneg vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ one R1 unit, 36.7 kOhm, Av2 = 1.37 puts the extracted poles together
+XRg  avneg  vref  vss sky130_fd_pr__res_high_po w=0.69 l=211.21  $ 100 kOhm, returns to the unfiltered vref
+
+* Output pole R3*C3, and Av3. R3b is shorted in ddf3, where the pole moves
+* inside the loop at 2/3 of its passive value.
+XR3a avload r3  vss sky130_fd_pr__res_high_po w=0.69 l=34.6    $ 16.8 kOhm, R3*C3 = 146 ns in ddf3
+XR3b r3     v3  vss sky130_fd_pr__res_high_po w=0.69 l=14.8    $ 7.5 kOhm, R3*C3 = 211 ns in the default mode
+Xsw3 r3 v3 ddf3_d ddf3_b vdd vss ibas_bypass
+XC3a v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 12 x 0.726 pF = 8.71 pF, the C1 unit, sets the pole alone behind Av3
+XC3b v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XC3c v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XC3d v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XC3e v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XC3f v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XC3g v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XC3h v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XC3i v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XC3j v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XC3k v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XC3l v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+
+Xav3 v3 out a3out vbn vbp vdd vss ibas_av3_amp
 
 .ends ibas_core

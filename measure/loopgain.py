@@ -13,7 +13,7 @@ import numpy as np
 from measure import main_guard, parser, run_folder, MeasureError
 from measure import wrdata
 
-LOOPS = ("csa", "s1", "av", "ref")
+LOOPS = ("csa", "s1", "av", "ref", "a3")
 
 
 def loop_gain(voltage_drive, voltage_load, current):
