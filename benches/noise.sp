@@ -44,10 +44,10 @@ Idet in vddi dc 0 ac 1 pulse(0 2u 2u 1n 1n 19n 1)
 set wr_vecnames
 set wr_singlescale
 
-* 2 nV/sqrt(Hz) on vddi at every corner. Rsupinoise is set from the corner
+* 10 nV/sqrt(Hz) on vddi at every corner. Rsupinoise is set from the corner
 * temperature, which reads back only after an analysis.
 op
-let vddi_noise = 2e-9
+let vddi_noise = 10e-9
 let rsupinoise_kelvin = @rsupinoise[temp] + 273.15
 alter @rsupinoise[resistance] = vddi_noise^2 / (4 * 1.380649e-23 * rsupinoise_kelvin)
 

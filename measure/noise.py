@@ -21,6 +21,8 @@ SUM_TOLERANCE = 0.1
 BLOCKS = {"xcsa": "csa", "xpz": "pz", "xshaper": "shaper", "xbias": "bias"}
 SUPPLY = "supply"
 SUPPLY_PREFIXES = ("rsup", "xsupply")
+MODE = "mode_inputs"
+MODE_PREFIXES = ("rddf3", "rtlong")
 
 # Element groups by instance-name prefix
 ELEMENTS = {
@@ -38,8 +40,6 @@ ELEMENTS = {
     "shaper": [
         ("xrref", "vref_filter"),
         ("xcref", "vref_filter"),
-        ("xr3", "output_pole"),
-        ("xc3", "output_pole"),
     ],
 }
 
@@ -49,10 +49,14 @@ CORE = ("xcore", "core")
 CORE_PARTS = [
     ("xstage1", "stage1"),
     ("xav2", "av2"),
-    ("xr1[a-z]", "r1"),
+    ("xr1[ab][0-9]", "r1"),
     ("xr2", "r2"),
     ("xrfb", "rfb_rg"),
     ("xrg", "rfb_rg"),
+    ("xr3[ab]", "output_pole"),
+    ("xav3", "av3"),
+    ("xsw(1a|1b|xg|xo|3)", "switches"),
+    ("xdrv[3l]", "drivers"),
 ]
 
 
@@ -94,6 +98,8 @@ def group(device):
         path = path[1:]
     if path[0].startswith(SUPPLY_PREFIXES):
         return SUPPLY, None, None
+    if path[0].startswith(MODE_PREFIXES):
+        return MODE, None, None
 
     for index, part in enumerate(path[:-1]):
         if part not in BLOCKS:
@@ -121,7 +127,7 @@ def shares(frequency, spectrum, contributions):
     total = integrate(frequency, spectrum)
     if not total > 0:
         raise MeasureError("the output noise integrates to zero")
-    blocks = {label: 0.0 for label in [*BLOCKS.values(), SUPPLY]}
+    blocks = {label: 0.0 for label in [*BLOCKS.values(), SUPPLY, MODE]}
     elements = {label: 0.0 for groups in ELEMENTS.values() for _, label in groups}
     elements[CORE[1]] = 0.0
     parts = {label: 0.0 for _, label in CORE_PARTS}
@@ -147,7 +153,9 @@ def shares(frequency, spectrum, contributions):
 
     # The coupling network holds only poly resistors, so a silent block also
     # shows a model that makes no resistor noise.
-    silent = [label for label, share in blocks.items() if not share > 0 and (label != SUPPLY or supplies)]
+    # The mode inputs are static, so their source resistors may well be silent
+    silent = [label for label, share in blocks.items()
+              if not share > 0 and label != MODE and (label != SUPPLY or supplies)]
     if not elements[CORE[1]] > 0:
         silent.append(CORE[1])
     if silent:

@@ -1,0 +1,69 @@
+# ==============================================================================
+# modes.py  Mode-change settling and peaking time of each mode
+# ==============================================================================
+import sys
+
+import numpy as np
+
+from measure import main_guard, parser, run_folder, MeasureError
+from measure import waveform, wrdata
+from measure.startup import last_outside
+
+BAND = 1e-3
+PULSES = (10e-6, 60e-6, 110e-6)
+
+
+def edges(time, pin):
+    """Rising and falling crossings of half the pin's high level."""
+    high = float(np.max(pin))
+    if high <= 0:
+        raise MeasureError("the mode input never rises")
+    above = pin > high / 2
+    change = np.flatnonzero(above[1:] != above[:-1])
+    rising = [float(time[k + 1]) for k in change if above[k + 1]]
+    falling = [float(time[k + 1]) for k in change if not above[k + 1]]
+    return rising, falling
+
+
+def settling(time, value, step, settled_by):
+    """Time from a mode step until the output stays within BAND of its level before settled_by."""
+    window = (time > settled_by - waveform.BASELINE_WINDOW) & (time < settled_by)
+    if not window.any() or step >= settled_by - waveform.BASELINE_WINDOW:
+        raise MeasureError(f"no idle stretch between the step at {step * 1e6:.4g} us and {settled_by * 1e6:.4g} us")
+    final = float(np.mean(value[window]))
+    after = (time >= step) & (time < settled_by)
+    return last_outside(time[after], value[after], final, BAND) - step
+
+
+def measure(argv=None):
+    options = waveform.add_pulse_options(parser("Mode-change settling and the peaking time of both modes."))
+    arguments = options.parse_args(argv)
+    folder = run_folder(arguments)
+    drift = waveform.pulse_settings(arguments)[1]
+
+    table = wrdata.read(folder / "modes.dat", vectors=2)
+    time, output, pin = table.scale, table.vectors[0], table.vectors[1]
+    rising, falling = edges(time, pin)
+    if len(rising) != 1 or len(falling) != 1 or not PULSES[0] < rising[0] < PULSES[1] < falling[0] < PULSES[2]:
+        raise MeasureError(f"expected one rise between the first two pulses and one fall between the last two, "
+                           f"found rises {rising} and falls {falling}")
+
+    # each pulse's record stops before the next event
+    stops = (rising[0], falling[0], time[-1])
+    pulses = []
+    for t0, stop in zip(PULSES, stops):
+        inside = time <= stop
+        pulses.append(waveform.analyse(time[inside], output[inside], t0, drift))
+    default = 0.5 * (pulses[0].peaking_time + pulses[2].peaking_time)
+
+    return [
+        ("peaking_default_ns", default * 1e9),
+        ("peaking_ddf3_ns", pulses[1].peaking_time * 1e9),
+        ("peaking_ratio", pulses[1].peaking_time / default),
+        ("settle_rise_us", settling(time, output, rising[0], PULSES[1]) * 1e6),
+        ("settle_fall_us", settling(time, output, falling[0], PULSES[2]) * 1e6),
+    ]
+
+
+if __name__ == "__main__":
+    sys.exit(main_guard("measure.modes", measure))
