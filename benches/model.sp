@@ -47,7 +47,7 @@ set wr_singlescale
 set wr_vecnames
 
 op
-let vddi_noise = 2e-9
+let vddi_noise = 10e-9
 let rsupinoise_kelvin = @rsupinoise[temp] + 273.15
 alter @rsupinoise[resistance] = vddi_noise^2 / (4 * 1.380649e-23 * rsupinoise_kelvin)
 

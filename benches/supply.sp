@@ -16,7 +16,7 @@ IBAS supply rejection
 * Channel, detector and load
 * ------------------------------------------------------------------------------
 * Supplies through the package and bond wire. Each can step at
-* 2 us with a 20 ns edge, and vdd carries the 10 mV of the AC runs.
+* 2 us with a 20 ns edge, and each carries the 10 mV of its AC run.
 Vsup  vsup  0 dc {vdd} ac 10m pwl(0 {vdd} 2u {vdd} 2.02u {vdd + vdd_step})
 Rsup  vsup  vsupl 0.1
 Lsup  vsupl vdd   1n
@@ -79,20 +79,32 @@ let vddi_swing = max(abs(vddi_high - vddi_base), abs(vddi_low - vddi_base))
 let step_vddi_fc_per_mv = vddi_swing * 1000 / $gain
 echo "step_vddi_fc_per_mv = $&step_vddi_fc_per_mv"
 
-* 10 mV sines on vdd, as the peak of the small-signal response
+* 10 mV sines on vdd, then on vddi, as the peak of the small-signal response
 alterparam vddi_step = 0
 reset
 op
-ac dec 20 1k 10meg
-meas ac sine_10k  find vm(out) at=10k
-meas ac sine_100k find vm(out) at=100k
-meas ac sine_1m   find vm(out) at=1meg
-let sine_fc_10k  = sine_10k * 1000 / $gain
-let sine_fc_100k = sine_100k * 1000 / $gain
-let sine_fc_1m   = sine_1m * 1000 / $gain
-echo "sine_fc_10k = $&sine_fc_10k"
-echo "sine_fc_100k = $&sine_fc_100k"
-echo "sine_fc_1m = $&sine_fc_1m"
+foreach supply vdd vddi
+  if $supply eq vddi
+    alter @vsup[acmag] = 0
+    alter @vsupi[acmag] = 10m
+  end
+  ac dec 20 1k 10meg
+  meas ac sine_10k  find vm(out) at=10k
+  meas ac sine_100k find vm(out) at=100k
+  meas ac sine_1m   find vm(out) at=1meg
+  let sine_fc_10k  = sine_10k * 1000 / $gain
+  let sine_fc_100k = sine_100k * 1000 / $gain
+  let sine_fc_1m   = sine_1m * 1000 / $gain
+  if $supply eq vdd
+    echo "sine_fc_10k = $&sine_fc_10k"
+    echo "sine_fc_100k = $&sine_fc_100k"
+    echo "sine_fc_1m = $&sine_fc_1m"
+  else
+    echo "sine_vddi_fc_10k = $&sine_fc_10k"
+    echo "sine_vddi_fc_100k = $&sine_fc_100k"
+    echo "sine_vddi_fc_1m = $&sine_fc_1m"
+  end
+end
 .endc
 
 .end

@@ -28,8 +28,11 @@ NOISE_BAND = (1e4, 2e6)
 FIT_TOLERANCE = 0.2
 SPREAD_TOLERANCE = 0.05
 
-CORE_PORTS = ("in", "s1out", "s1load", "avout", "out", "vreff", "vref", "vbn", "vbp", "vdd", "vss")
-FRONT_END = ("csa", "pz", "bias", "supply")
+CORE_PORTS = ("in", "s1out", "s1load", "avout", "avload", "a3out", "out", "ddf3", "tlong",
+              "vreff", "vref", "vbn", "vbp", "vdd", "vss")
+MODE_NETS = ("ddf3_b", "ddf3_d", "tlong_b", "tlong_d")
+SWITCH_CELL = "ibas_switch"
+FRONT_END = ("csa", "pz", "bias", "supply", "mode_inputs")
 
 
 def _band(frequency, band):
@@ -128,26 +131,36 @@ def _core_lines(netlist):
 
 
 def network_devices(netlist):
-    """Instances of R1 (the resistor path from out to in) and R2 (s1load to v2).
+    """Instances of R1a (the resistor path from avload to in) and R2 (s1load to v2).
 
-    These are the resistors that equations (2) and (11) describe. Any other
-    resistor of the core (Rfb, Rg, the amplifiers' own) is left out.
+    These are the resistors that equations (2) and (11) describe. R1a joins
+    the virtual ground through a mode switch, which the path may cross as its
+    last step but which is no resistor of the network. Any other resistor of
+    the core (Rfb, Rg, R3, the amplifiers' own) is left out.
     """
-    edges = {}
+    edges, switches = {}, {}
     for words in _core_lines(netlist):
         model = next((word for word in words if word.startswith("sky130_fd_pr__")), "")
+        name = words[0].lower()
         if model.startswith("sky130_fd_pr__res_"):
-            edges[words[0].lower()] = (words[1], words[2])
+            edges[name] = (words[1], words[2])
+        elif model.startswith("sky130_fd_pr__") and "fet" in model and words[2] in MODE_NETS:
+            switches[name] = (words[1], words[3])
+        elif words[-1] == SWITCH_CELL:
+            switches[name] = (words[1], words[2])
 
     neighbours = collections.defaultdict(list)
     for name, (a, b) in edges.items():
         neighbours[a].append((name, b))
         neighbours[b].append((name, a))
+    into_input = {a if b == "in" else b for a, b in switches.values() if "in" in (a, b)}
 
-    # every path from out to in that passes no other port
-    paths, stack = [], [("out", [], {"out"})]
+    # every resistor path from avload to in, or to a switch into in, that passes no other port
+    paths, stack = [], [("avload", [], {"avload"})]
     while stack:
         net, path, seen = stack.pop()
+        if path and net in into_input:
+            paths.append(path)
         for name, other in neighbours[net]:
             if other in seen:
                 continue
@@ -156,7 +169,7 @@ def network_devices(netlist):
             elif other not in CORE_PORTS:
                 stack.append((other, path + [name], seen | {other}))
     if len(paths) != 1:
-        raise ModelError(f"{len(paths)} resistor paths from out to in in ibas_core, not the one of R1")
+        raise ModelError(f"{len(paths)} resistor paths from avload to in in ibas_core, not the one of R1a")
     r2 = [name for name, nets in edges.items() if set(nets) == {"s1load", "v2"}]
     if len(r2) != 1:
         raise ModelError(f"{len(r2)} resistors between s1load and v2 in ibas_core, not the one of R2")
@@ -164,14 +177,17 @@ def network_devices(netlist):
 
 
 def capacitance_ratio(netlist):
-    """C1/C2 from the drawn MIM areas (C1 from in to s1load, C2 from v2 to vss)."""
+    """C1/C2 from the drawn MIM areas (C1 from in to s1load, C2 from v2 to vss or to cxb).
+
+    In the default mode Cx, from v2 to cxb, is switched to vss and belongs to C2.
+    """
     areas = {"c1": 0.0, "c2": 0.0}
     for words in _core_lines(netlist):
         if not any(word.startswith("sky130_fd_pr__cap_mim") for word in words):
             continue
         values = dict(word.lower().split("=", 1) for word in words if "=" in word)
         nets = set(words[1:3])
-        key = "c1" if nets == {"in", "s1load"} else "c2" if nets == {"v2", "vss"} else None
+        key = "c1" if nets == {"in", "s1load"} else "c2" if nets in ({"v2", "vss"}, {"v2", "cxb"}) else None
         if key:
             areas[key] += float(values["w"]) * float(values["l"])
     if not (areas["c1"] > 0 and areas["c2"] > 0):

@@ -259,17 +259,21 @@ def test_input_capacitance_from_two_detectors():
 
 NETLIST = """\
 * ibas_core, extracted by Magic
-.subckt ibas_core in s1out s1load avout out vreff vref vbn vbp vdd vss
-X1 out n1 vss sky130_fd_pr__res_high_po_0p69 l=76.76
+.subckt ibas_core in s1out s1load avout avload a3out out ddf3 tlong vreff vref vbn vbp vdd vss
+X1 avload n1 vss sky130_fd_pr__res_high_po_0p69 l=76.76
 X2 n1 n2 vss sky130_fd_pr__res_high_po_0p69 l=76.76
 X3 n2 in vss sky130_fd_pr__res_high_po_0p69 l=76.76
 X4 s1load v2 vss sky130_fd_pr__res_high_po_0p69 l=76.76
-X5 out avneg vss sky130_fd_pr__res_high_po_0p69 l=76.76
+X5 avload avneg vss sky130_fd_pr__res_high_po_0p69 l=76.76
 X6 avneg vref vss sky130_fd_pr__res_high_po_0p69 l=211.21
 X7 vss vss vss sky130_fd_pr__res_high_po_0p69 l=76.76
 X8 in s1load sky130_fd_pr__cap_mim_m3_1 l=18.9 w=18.9
 X9 in s1load sky130_fd_pr__cap_mim_m3_1 l=18.9 w=18.9
 X10 v2 vss sky130_fd_pr__cap_mim_m3_1 l=18.9 w=18.9
+X13 out n5 vss sky130_fd_pr__res_high_po_0p69 l=76.76
+X14 n5 n6 vss sky130_fd_pr__res_high_po_0p69 l=76.76
+X15 n6 ddf3_b in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X16 in ddf3_d n6 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 X11 s1out xstage1_gaten vss vss sky130_fd_pr__nfet_01v8 w=10 l=1
 .ends
 """
@@ -281,7 +285,7 @@ def test_network_is_r1_path_and_r2():
 
 
 @pytest.mark.parametrize("line, message", [
-    ("X12 out in vss sky130_fd_pr__res_high_po_0p69 l=76.76", "2 resistor paths"),
+    ("X12 avload in vss sky130_fd_pr__res_high_po_0p69 l=76.76", "2 resistor paths"),
     ("", None),
 ])
 def test_network_refuses_a_second_r1_path_or_a_missing_r2(line, message):
@@ -291,6 +295,32 @@ def test_network_refuses_a_second_r1_path_or_a_missing_r2(line, message):
     else:
         with pytest.raises(ModelError, match="R2"):
             blocks.network_devices(NETLIST.replace("X4 s1load v2", "X4 s1load v3"))
+
+
+# R1a of the schematic: units in series, then the switch cell into in
+SCHEMATIC = """\
+.subckt ibas_core in s1out s1load avout avload a3out out ddf3 tlong vreff vref vbn vbp vdd vss
+XR1a1 avload r1a1 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1a2 r1a1 r1a vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+Xsw1a r1a in ddf3_b ddf3_d vdd vss ibas_switch
+XR1b1 out r1b vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+Xsw1b r1b in ddf3_d ddf3_b vdd vss ibas_switch
+XR2 s1load v2 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XC1a in s1load sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XC2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCx v2 cxb sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+.ends
+"""
+
+
+def test_network_crosses_the_switch_of_the_schematic():
+    assert blocks.network_devices(SCHEMATIC) == {"xr1a1", "xr1a2", "xr2"}
+    assert blocks.capacitance_ratio(SCHEMATIC) == pytest.approx(0.5)
+
+
+def test_network_without_a_path_into_in_refused():
+    with pytest.raises(ModelError, match="0 resistor paths"):
+        blocks.network_devices(SCHEMATIC.replace("Xsw1a r1a in", "Xsw1a r1a s1load"))
 
 
 def test_netlist_without_core_refused():
