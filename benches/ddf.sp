@@ -35,8 +35,9 @@ Itest 0 xdut.xchannel.shin dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.av) v(xdut.xchannel.xshaper.xcore.v2) v(out)
+save v(xdut.av) v(xdut.xchannel.xshaper.xcore.v2) v(out) v(ddf3) v(vdd)
 op
+wrdata mode.dat v(ddf3) v(vdd)
 ac dec 20 1k 10meg
 wrdata ddf.dat v(xdut.av) v(xdut.xchannel.xshaper.xcore.v2) v(out)
 .endc

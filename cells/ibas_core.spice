@@ -67,108 +67,135 @@ XRz out comp vss sky130_fd_pr__res_high_po w=0.69 l=6   $ about 3 kOhm, moves th
 * ------------------------------------------------------------------------------
 * Av2 amplifier
 * ------------------------------------------------------------------------------
-* Same topology as ibas_stage1_amp at 80 uA. Cbat and Rbat make the output
-* PMOS gate quasi-floating, so the output pushes and pulls above about 60 kHz.
+* The topology of ibas_av3_amp around today's Av2 devices. The PMOS pair
+* carries the input from vref - 0.65 V up to where the NMOS pair takes over.
 
 .subckt ibas_av2_amp inp inn out vbn vbp vdd vss
 
 * ------------------------------------------------------------------------------
-* Input pair and tail
+* NMOS input pair and tail
 * ------------------------------------------------------------------------------
-XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 24 uA at 2 uA/um
-XMinn fold1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ low density keeps the tail up at the lowest input
-XMinp fold2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMtailn tailn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58           $ 24 uA at 2 uA/um
+XMinn fold1 inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58    $ low density keeps the tail up at the lowest input
+XMinp fold2 inp tailn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* ------------------------------------------------------------------------------
+* PMOS input pair and tail
+* ------------------------------------------------------------------------------
+XMtailp tailp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58         $ 16 uA at 0.5 uA/um
+XMpinn mirror inn tailp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ body on vdd for drain headroom at ff_hot
+XMpinp gaten inp tailp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ------------------------------------------------------------------------------
 * Folded cascode
 * ------------------------------------------------------------------------------
-XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ 24 uA at 0.5 uA/um, 12 uA folds
+XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58        $ 24 uA at 0.5 uA/um, 12 uA folds
 XMsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMcas1 mirror vcas fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ carries the 12 uA fold, near the Mcasb density
+XMcas1 mirror vcas fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ carries the 12 uA fold, near the Mcasb density
 XMcas2 gaten vcas fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMmir1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ long, low gm and flicker noise
-XMmir2 gaten mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMmir1 mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ fold plus PMOS half tail, low Vt for the PMOS pair
+XMmir2 gaten mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * ------------------------------------------------------------------------------
 * Cascode bias
 * ------------------------------------------------------------------------------
-* Rcasb sets the drop across the current sources Msrc1 and Msrc2.
-XRcasb vdd casb vss sky130_fd_pr__res_high_po w=0.35 l=120   $ 120 kOhm x 3 uA = 0.36 V
-XMcasb vcas vcas casb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ replica of Mcas1
-XMcasi vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ 3 uA
+* Rcasb is sized at ss_cold, where the bias current is near half of typical.
+XRcasb vdd casb vss sky130_fd_pr__res_high_po w=0.35 l=185                                           $ 185 kOhm, Msrc margin at ss_cold
+XMcasb vcas vcas casb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ replica of Mcas1
+XMcasi vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58          $ 3 uA
 
 * ------------------------------------------------------------------------------
 * Output PMOS bias
 * ------------------------------------------------------------------------------
-XMref pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ wide enough to track Mop over corners
-XMrefi pref vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ 3 uA
-XRbat1 pref rbat1 vss sky130_fd_pr__res_high_po w=0.35 l=501.6   $ 4 x 500 kOhm, corner below the signal band
+XMref pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ wide enough to track Mop over corners
+XMrefi pref vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58          $ 3 uA
+XRbat1 pref rbat1 vss sky130_fd_pr__res_high_po w=0.35 l=501.6                                      $ 4 x 500 kOhm, corner below the signal band
 XRbat2 rbat1 rbat2 vss sky130_fd_pr__res_high_po w=0.35 l=501.6
 XRbat3 rbat2 rbat3 vss sky130_fd_pr__res_high_po w=0.35 l=501.6
 XRbat4 rbat3 gatep vss sky130_fd_pr__res_high_po w=0.35 l=501.6
-XCbat gatep gaten sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1 pF, large against the Mop gate
+XCbat gatep gaten sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                           $ 1 pF, large against the Mop gate
 
 * ------------------------------------------------------------------------------
 * Output stage and compensation
 * ------------------------------------------------------------------------------
-XMop out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=1 ad=15.95 as=15.95 pd=110.58 ps=110.58   $ 11 x Mref
-XMon out gaten vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ carries the Mop current, sinks the R3 current
-XCc comp gaten sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3   $ 1.3 pF Miller
-XRz out comp vss sky130_fd_pr__res_high_po w=0.69 l=20   $ about 10 kOhm, zero placed on the output pole
+XMop out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=1 ad=15.95 as=15.95 pd=110.58 ps=110.58    $ 11 x Mref
+XMon out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58        $ sinks the R3 current, saturated at vref - 0.89 V
+XCc1 comp gaten sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF and 0.65 pF, the PMOS pair adds gm
+XCc2 comp gaten sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XRz out comp vss sky130_fd_pr__res_high_po w=0.69 l=20                                               $ about 10 kOhm, best margin at ff_hot
 
 .ends ibas_av2_amp
 
 * ------------------------------------------------------------------------------
-* Av3 amplifier (first cut)
+* Av3 output buffer
 * ------------------------------------------------------------------------------
-* Same topology as ibas_stage1_amp at 80 uA. Cbat and Rbat make the output
-* PMOS gate quasi-floating, so the output pushes and pulls above about 60 kHz.
+* An NMOS and a PMOS input pair work side by side, so the follower covers
+* 0.42 V to vref + 0.05 V at every corner. The PMOS pair drains go straight
+* into the mirror nodes, so both pairs add. The tail of the pair that runs
+* out of headroom leaves saturation near each end of the range, as in any
+* complementary input. Cbat and Rbat make the output PMOS gate quasi-floating.
 
 .subckt ibas_av3_amp inp inn out vbn vbp vdd vss
 
 * ------------------------------------------------------------------------------
-* Input pair and tail
+* NMOS input pair and tail
 * ------------------------------------------------------------------------------
-XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 24 uA at 2 uA/um
-XMinn fold1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ low density keeps the tail up at the lowest input
-XMinp fold2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMtailn tailn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ 16 uA at 2 uA/um
+XMinn fold1 inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58    $ 80 um2 for the offset spread
+XMinp fold2 inp tailn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* ------------------------------------------------------------------------------
+* PMOS input pair and tail
+* ------------------------------------------------------------------------------
+* The bodies sit on vdd. The body effect raises Vsg, which keeps the drains of
+* the pair saturated at the lowest input at ff_hot.
+XMtailp tailp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58        $ 16 uA at 0.5 uA/um
+XMpinn mirror inn tailp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ same area as the NMOS pair
+XMpinp gaten inp tailp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ------------------------------------------------------------------------------
 * Folded cascode
 * ------------------------------------------------------------------------------
-XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ 24 uA at 0.5 uA/um, 12 uA folds
-XMsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMcas1 mirror vcas fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ carries the 12 uA fold, near the Mcasb density
-XMcas2 gaten vcas fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMmir1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ long, low gm and flicker noise
-XMmir2 gaten mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58          $ 12 uA, 4 uA folds with the NMOS pair on
+XMsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMcas1 mirror vcas fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ near the Mcasb density at mid range
+XMcas2 gaten vcas fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMmir1 mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ low Vt leaves the PMOS pair its drain headroom
+XMmir2 gaten mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ------------------------------------------------------------------------------
 * Cascode bias
 * ------------------------------------------------------------------------------
-* Rcasb sets the drop across the current sources Msrc1 and Msrc2.
-XRcasb vdd casb vss sky130_fd_pr__res_high_po w=0.35 l=120   $ 120 kOhm x 3 uA = 0.36 V
-XMcasb vcas vcas casb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ replica of Mcas1
-XMcasi vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ 3 uA
+* The bias current falls to about half at ss_cold, so Rcasb is sized there
+* for the Msrc margin. At ff_hot the larger drop still leaves the NMOS pair
+* saturated at the top of the range.
+XRcasb vdd casb vss sky130_fd_pr__res_high_po w=0.35 l=290                                          $ 290 kOhm
+XMcasb vcas vcas casb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ replica of Mcas1
+XMcasi vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ 2 uA
 
 * ------------------------------------------------------------------------------
 * Output PMOS bias
 * ------------------------------------------------------------------------------
-XMref pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ wide enough to track Mop over corners
-XMrefi pref vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ 3 uA
-XRbat1 pref rbat1 vss sky130_fd_pr__res_high_po w=0.35 l=501.6   $ 4 x 500 kOhm, corner below the signal band
+XMref pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ finger of Mop
+XMrefi pref vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ 2 uA
+XRbat1 pref rbat1 vss sky130_fd_pr__res_high_po w=0.35 l=501.6                                      $ 4 x 500 kOhm, corner below the signal band
 XRbat2 rbat1 rbat2 vss sky130_fd_pr__res_high_po w=0.35 l=501.6
 XRbat3 rbat2 rbat3 vss sky130_fd_pr__res_high_po w=0.35 l=501.6
 XRbat4 rbat3 gatep vss sky130_fd_pr__res_high_po w=0.35 l=501.6
-XCbat gatep gaten sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1 pF, large against the Mop gate
+XCbat gatep gaten sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                           $ 1 pF, large against the Mop gate
 
 * ------------------------------------------------------------------------------
 * Output stage and compensation
 * ------------------------------------------------------------------------------
-XMop out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=1 ad=15.95 as=15.95 pd=110.58 ps=110.58   $ 11 x Mref
-XMon out gaten vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ carries the Mop current, sinks the R3 current
-XCc comp gaten sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3   $ 1.3 pF Miller
-XRz out comp vss sky130_fd_pr__res_high_po w=0.69 l=20   $ about 10 kOhm, zero placed on the output pole
+* Cc is large because the integrated output noise of a Miller follower
+* falls with Cc, nearly whatever the input gm.
+XMop out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58       $ 10 x Mref
+XMon out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58          $ low Vt keeps gaten low for Mpinp
+XCc1 comp gaten sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2                                             $ 4 x 1.5 pF Miller
+XCc2 comp gaten sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+XCc3 comp gaten sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+XCc4 comp gaten sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+XRz out comp vss sky130_fd_pr__res_high_po w=0.69 l=10                                               $ about 5 kOhm, 60 degrees at 5 pF
 
 .ends ibas_av3_amp
 

@@ -140,3 +140,22 @@ def read(path, vectors=None, complex_values=False):
         raise MeasureError(f"{path}: the scale does not rise at row {where + 2} "
                            f"({scale[where]:g} then {scale[where + 1]:g})")
     return Table(scale, vectors_read, names)
+
+
+def read_point(path, names):
+    """Values of the named vectors in a one-row file from an operating point.
+
+    The file must carry its header (wr_vecnames) and one scale column
+    (wr_singlescale). After op the scale is just the plot's first vector,
+    so its column is passed over.
+    """
+    header, data = _rows(path)
+    if header is None:
+        raise MeasureError(f"{path}: no header line, so its vectors have no names")
+    if len(data) != 1:
+        raise MeasureError(f"{path}: {len(data)} data rows, an operating point has one")
+    values = dict(zip(header[1:], data[0, 1:]))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no vector {', '.join(missing)}")
+    return [float(values[name]) for name in names]

@@ -14,13 +14,13 @@ KELVIN = 300.15
 
 # Conductance share of each resistor in tests/cases/noise_rc.sp, in %
 RC_BLOCKS = {"csa": 60, "pz": 10, "shaper": 25, "bias": 4, "supply": 1}
-RC_ELEMENTS = {"m1": 10, "rf": 30, "sink": 20, "core": 20, "output_pole": 2, "vref_filter": 3}
-RC_CORE_PARTS = {"stage1": 5, "av2": 2, "r1": 6, "r2": 4, "rfb_rg": 3}
+RC_ELEMENTS = {"m1": 10, "rf": 30, "sink": 20, "core": 22, "vref_filter": 3}
+RC_CORE_PARTS = {"stage1": 5, "av2": 2, "r1": 6, "r2": 4, "rfb_rg": 3, "output_pole": 2}
 
 # Renumbered names for the core devices of that case, as after extraction
-RENUMBERED = {".xcore.xstage1.": ".xcore.x0.", ".xcore.xav2.": ".xcore.x1.", ".xcore.xr1a.": ".xcore.x2.",
-              ".xcore.xr1b.": ".xcore.x3.", ".xcore.xr2.": ".xcore.x4.", ".xcore.xrfb.": ".xcore.x5.",
-              ".xcore.xrg.": ".xcore.x6."}
+RENUMBERED = {".xcore.xstage1.": ".xcore.x0.", ".xcore.xav2.": ".xcore.x1.", ".xcore.xr1a1.": ".xcore.x2.",
+              ".xcore.xr1b1.": ".xcore.x3.", ".xcore.xr2.": ".xcore.x4.", ".xcore.xrfb.": ".xcore.x5.",
+              ".xcore.xrg.": ".xcore.x6.", ".xcore.xr3a.": ".xcore.x7."}
 
 
 def one_pole_power(resistance, capacitance, low, high):
@@ -46,10 +46,10 @@ NAMES = [
     "onoise.m.xdut.xchannel.xcsa.xm1.msky130_fd_pr__pfet_01v8",
     "onoise.m.xdut.xchannel.xcsa.xm1.msky130_fd_pr__pfet_01v8.1overf",
     "onoise.m.xdut.xchannel.xcsa.xm1.msky130_fd_pr__pfet_01v8.id",
-    "onoise_r.xdut.xchannel.xshaper.xcore.xr1a.rbody",
-    "onoise_r.xdut.xchannel.xshaper.xcore.xr1a.rbody_thermal",
-    "onoise_r.xdut.xchannel.xshaper.xcore.xr1a.rhead",
-    "onoise_r.xdut.xchannel.xshaper.xcore.xr1a.rhead_1overf",
+    "onoise_r.xdut.xchannel.xshaper.xcore.xr1a1.rbody",
+    "onoise_r.xdut.xchannel.xshaper.xcore.xr1a1.rbody_thermal",
+    "onoise_r.xdut.xchannel.xshaper.xcore.xr1a1.rhead",
+    "onoise_r.xdut.xchannel.xshaper.xcore.xr1a1.rhead_1overf",
     "onoise_r.xdut.xchannel.xpz.xrx.rbody",
     "onoise_rsupi",
     "onoise_rsupi_thermal",
@@ -60,8 +60,8 @@ def test_device_totals_leave_out_generators():
     assert sorted(noise.device_totals(NAMES)) == [
         "m.xdut.xchannel.xcsa.xm1.msky130_fd_pr__pfet_01v8",
         "r.xdut.xchannel.xpz.xrx.rbody",
-        "r.xdut.xchannel.xshaper.xcore.xr1a.rbody",
-        "r.xdut.xchannel.xshaper.xcore.xr1a.rhead",
+        "r.xdut.xchannel.xshaper.xcore.xr1a1.rbody",
+        "r.xdut.xchannel.xshaper.xcore.xr1a1.rhead",
         "rsupi",
     ]
 
@@ -79,7 +79,7 @@ def test_no_device_vectors_fails():
     ("r.xdut.xchannel.xcsa.xrcn.rbody", ("csa", "csa_filters", None)),
     ("r.xdut.xchannel.xpz.xrpz1.rbody", ("pz", None, None)),
     ("m.xdut.xchannel.xbias.xm3.msky130_fd_pr__nfet_01v8", ("bias", None, None)),
-    ("r.xdut.xchannel.xshaper.xr3.rbody", ("shaper", "output_pole", None)),
+    ("r.xdut.xchannel.xshaper.xcore.xr3a.rbody", ("shaper", "core", "output_pole")),
     ("r.xdut.xchannel.xshaper.xrref2.rbody", ("shaper", "vref_filter", None)),
     ("r.xdut.xshaper.xrref1.rhead", ("shaper", "vref_filter", None)),
 ])
@@ -91,8 +91,8 @@ def test_groups(device, expected):
     ("m.xdut.xchannel.xshaper.xcore.xstage1.xminn.msky130_fd_pr__nfet_01v8_lvt", "stage1"),
     ("r.xdut.xchannel.xshaper.xcore.xstage1.xrbat4.rbody", "stage1"),
     ("m.xdut.xchannel.xshaper.xcore.xav2.xmop.msky130_fd_pr__pfet_01v8_lvt", "av2"),
-    ("r.xdut.xchannel.xshaper.xcore.xr1a.rbody", "r1"),
-    ("r.xdut.xchannel.xshaper.xcore.xr1f.rhead", "r1"),
+    ("r.xdut.xchannel.xshaper.xcore.xr1a1.rbody", "r1"),
+    ("r.xdut.xchannel.xshaper.xcore.xr1b9.rhead", "r1"),
     ("r.xdut.xchannel.xshaper.xcore.xr2.rbody", "r2"),
     ("r.xdut.xchannel.xshaper.xcore.xrfb.rbody", "rfb_rg"),
     ("r.xdut.xchannel.xshaper.xcore.xrg.rhead", "rfb_rg"),
@@ -135,7 +135,7 @@ SHAPE = 1 / np.sqrt(1 + (FREQUENCY / 1e6) ** 2)
 DEVICES = {
     "r.xdut.xchannel.xcsa.xrf1.rbody": 0.6,
     "r.xdut.xchannel.xpz.xrpz1.rbody": 0.1,
-    "r.xdut.xchannel.xshaper.xcore.xr1a.rbody": 0.2,
+    "r.xdut.xchannel.xshaper.xcore.xr1a1.rbody": 0.2,
     "r.xdut.xchannel.xshaper.xcore.xstage1.xm1.m1": 0.05,
     "r.xdut.xchannel.xbias.xr1.rbody": 0.05,
 }
@@ -146,7 +146,7 @@ EXTRACTED = {
     "r.xdut.xchannel.xpz.xrpz1.rbody": 0.1,
     "r.xdut.xchannel.xshaper.xcore.x0.rbody": 0.12,
     "m.xdut.xchannel.xshaper.xcore.x7.msky130_fd_pr__nfet_01v8": 0.08,
-    "r.xdut.xchannel.xshaper.xr3.rbody": 0.03,
+    "r.xdut.xchannel.xshaper.xcore.x9.rbody": 0.03,
     "r.xdut.xchannel.xshaper.xrref1.rbody": 0.02,
     "r.xdut.xchannel.xbias.xr1.rbody": 0.04,
     "rsupi": 0.01,
@@ -163,7 +163,8 @@ def total_of(powers):
 
 def test_known_shares():
     blocks, elements = noise.shares(FREQUENCY, total_of(DEVICES), contributions(DEVICES))
-    assert blocks == pytest.approx({"csa": 60, "pz": 10, "shaper": 25, "bias": 5, "supply": 0}, abs=1e-9)
+    assert blocks == pytest.approx({"csa": 60, "pz": 10, "shaper": 25, "bias": 5, "supply": 0,
+                                   "mode_inputs": 0}, abs=1e-9)
     assert elements["core"] == pytest.approx(25, abs=1e-9)
     assert elements["r1"] == pytest.approx(20, abs=1e-9)
     assert elements["rf"] == pytest.approx(60, abs=1e-9)
@@ -174,11 +175,11 @@ def test_known_shares():
 
 def test_extracted_core_shares():
     blocks, elements = noise.shares(FREQUENCY, total_of(EXTRACTED), contributions(EXTRACTED))
-    assert blocks == pytest.approx({"csa": 60, "pz": 10, "shaper": 25, "bias": 4, "supply": 1}, abs=1e-9)
-    assert elements["core"] == pytest.approx(20, abs=1e-9)
-    assert elements["output_pole"] == pytest.approx(3, abs=1e-9)
+    assert blocks == pytest.approx({"csa": 60, "pz": 10, "shaper": 25, "bias": 4, "supply": 1,
+                                   "mode_inputs": 0}, abs=1e-9)
+    assert elements["core"] == pytest.approx(23, abs=1e-9)
     assert elements["vref_filter"] == pytest.approx(2, abs=1e-9)
-    assert not {"stage1", "av2", "r1", "r2", "rfb_rg"} & set(elements)
+    assert not {"stage1", "av2", "r1", "r2", "rfb_rg", "output_pole", "av3"} & set(elements)
 
 
 @pytest.mark.parametrize("supply", ["rsupi", "rsup", "r.xsupply.rnoise"])
@@ -199,6 +200,14 @@ def test_mixed_core_fails(first):
         noise.shares(FREQUENCY, total_of(powers), contributions(powers))
 
 
+def test_mode_input_resistors_are_a_group_of_their_own():
+    powers = {**DEVICES, "rddf3": 0.0, "rtlong": 0.01}
+    powers["r.xdut.xchannel.xbias.xr1.rbody"] = 0.04
+    blocks, _ = noise.shares(FREQUENCY, total_of(powers), contributions(powers))
+    assert blocks["mode_inputs"] == pytest.approx(1, abs=1e-9)
+    assert blocks["bias"] == pytest.approx(4, abs=1e-9)
+
+
 def test_unknown_top_level_device_fails():
     powers = {**DEVICES, "rdet": 0.01}
     with pytest.raises(MeasureError, match="rdet lies in no block"):
@@ -207,7 +216,7 @@ def test_unknown_top_level_device_fails():
 
 def test_missing_contribution_fails():
     partial = dict(DEVICES)
-    del partial["r.xdut.xchannel.xshaper.xcore.xr1a.rbody"]
+    del partial["r.xdut.xchannel.xshaper.xcore.xr1a1.rbody"]
     with pytest.raises(MeasureError, match="add up"):
         noise.shares(FREQUENCY, total_of(DEVICES), contributions(partial))
 

@@ -26,16 +26,16 @@ Rinput a vss {value}
 .subckt core_part a vss
 Xstage1 a vss amp_part value=200k
 Xav2    a vss amp_part value=500k
-Xr1a    a vss resistor value=333.333k
-Xr1b    a vss resistor value=333.333k
+Xr1a1   a vss resistor value=333.333k
+Xr1b1   a vss resistor value=333.333k
 Xr2     a vss resistor value=250k
 Xrfb    a vss resistor value=500k
 Xrg     a vss resistor value=1meg
+Xr3a    a vss resistor value=500k
 .ends core_part
 
 .subckt shaper_part a vss
 Xcore   a vss core_part
-Xr3     a vss resistor value=500k
 Xrref1  a vss resistor value=333.333k
 .ends shaper_part
 
