@@ -24,20 +24,24 @@ Vddf3  ddf3_drive  0 {mode_ddf3 * vdd}
 Rddf3  ddf3_drive  ddf3  1k
 Vtlong tlong_drive 0 {mode_tlong * vdd}
 Rtlong tlong_drive tlong 1k
-Xdut  in a3_load csa_drive csa_load s1_drive s1_load av_drive av_load a3_drive ref_drive ref_load ddf3 tlong vddi vdd 0 ibas_open
+Xdut  in a3_drive csa_drive csa_load s1_drive s1_load av_drive av_load a3_load ref_drive ref_load ddf3 tlong vddi vdd 0 ibas_open
 * The detector returns to the quiet supply, as its bias network does
 Cdet  in vddi 5p
-Cload a3_load 0 2p
+Cload a3_drive 0 2p
 
 * ------------------------------------------------------------------------------
 * Probes
 * ------------------------------------------------------------------------------
 Vcsa csa_load csa_drive dc 0 ac 0
 Icsa 0        csa_drive dc 0 ac 0
-Vs1  s1_load  s1_drive  dc 0 ac 0
+Vs1  s1_load  s1_open   dc 0 ac 0
 Is1  0        s1_drive  dc 0 ac 0
-Vav  av_load  av_drive  dc 0 ac 0
+Ls1  s1_open  s1_drive  1p
+Cs1  s1_load  0         1a
+Vav  av_load  av_open   dc 0 ac 0
 Iav  0        av_drive  dc 0 ac 0
+Lav  av_open  av_drive  1p
+Cav  av_load  0         1a
 Vref ref_load ref_drive dc 0 ac 0
 Iref 0        ref_drive dc 0 ac 0
 Va3  a3_load  a3_drive  dc 0 ac 0
@@ -59,7 +63,7 @@ if offset > 0.05
   quit 1
 end
 
-foreach loop csa s1 av ref a3
+foreach loop csa s1 av ref
   alter @v{$loop}[acmag] = 1
   ac dec 40 10 1e9
   wrdata {$loop}_v.dat v({$loop}_drive) v({$loop}_load)
@@ -70,6 +74,22 @@ foreach loop csa s1 av ref a3
   wrdata {$loop}_i.dat i(v{$loop})
   alter @i{$loop}[acmag] = 0
 end
+
+* In ddf3 the Av3 loop sits inside the DDF loop, and Cx closes a loop of its
+* own through Av2. For the Av3 runs the inductors open both at the stage-1
+* and Av2 outputs for AC, and s1load and avload are held at AC ground, so Av3
+* sees R1b and Cx as loads only.
+alter @ls1[inductance] = 1e6
+alter @cs1[capacitance] = 1
+alter @lav[inductance] = 1e6
+alter @cav[capacitance] = 1
+alter @va3[acmag] = 1
+ac dec 40 10 1e9
+wrdata a3_v.dat v(a3_drive) v(a3_load)
+alter @va3[acmag] = 0
+alter @ia3[acmag] = 1
+ac dec 40 10 1e9
+wrdata a3_i.dat i(va3)
 .endc
 
 .end

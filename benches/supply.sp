@@ -79,32 +79,34 @@ let vddi_swing = max(abs(vddi_high - vddi_base), abs(vddi_low - vddi_base))
 let step_vddi_fc_per_mv = vddi_swing * 1000 / $gain
 echo "step_vddi_fc_per_mv = $&step_vddi_fc_per_mv"
 
-* 10 mV sines on vdd, then on vddi, as the peak of the small-signal response
+* 10 mV sines on vdd, as the peak of the small-signal response
 alterparam vddi_step = 0
 reset
 op
-foreach supply vdd vddi
-  if $supply eq vddi
-    alter @vsup[acmag] = 0
-    alter @vsupi[acmag] = 10m
-  end
-  ac dec 20 1k 10meg
-  meas ac sine_10k  find vm(out) at=10k
-  meas ac sine_100k find vm(out) at=100k
-  meas ac sine_1m   find vm(out) at=1meg
-  let sine_fc_10k  = sine_10k * 1000 / $gain
-  let sine_fc_100k = sine_100k * 1000 / $gain
-  let sine_fc_1m   = sine_1m * 1000 / $gain
-  if $supply eq vdd
-    echo "sine_fc_10k = $&sine_fc_10k"
-    echo "sine_fc_100k = $&sine_fc_100k"
-    echo "sine_fc_1m = $&sine_fc_1m"
-  else
-    echo "sine_vddi_fc_10k = $&sine_fc_10k"
-    echo "sine_vddi_fc_100k = $&sine_fc_100k"
-    echo "sine_vddi_fc_1m = $&sine_fc_1m"
-  end
-end
+ac dec 20 1k 10meg
+meas ac sine_10k  find vm(out) at=10k
+meas ac sine_100k find vm(out) at=100k
+meas ac sine_1m   find vm(out) at=1meg
+let sine_fc_10k  = sine_10k * 1000 / $gain
+let sine_fc_100k = sine_100k * 1000 / $gain
+let sine_fc_1m   = sine_1m * 1000 / $gain
+echo "sine_fc_10k = $&sine_fc_10k"
+echo "sine_fc_100k = $&sine_fc_100k"
+echo "sine_fc_1m = $&sine_fc_1m"
+
+* The same on vddi
+alter @vsup[acmag] = 0
+alter @vsupi[acmag] = 10m
+ac dec 20 1k 10meg
+meas ac sine_vddi_10k  find vm(out) at=10k
+meas ac sine_vddi_100k find vm(out) at=100k
+meas ac sine_vddi_1m   find vm(out) at=1meg
+let sine_vddi_fc_10k  = sine_vddi_10k * 1000 / $gain
+let sine_vddi_fc_100k = sine_vddi_100k * 1000 / $gain
+let sine_vddi_fc_1m   = sine_vddi_1m * 1000 / $gain
+echo "sine_vddi_fc_10k = $&sine_vddi_fc_10k"
+echo "sine_vddi_fc_100k = $&sine_vddi_fc_100k"
+echo "sine_vddi_fc_1m = $&sine_vddi_fc_1m"
 .endc
 
 .end

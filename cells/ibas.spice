@@ -5,7 +5,7 @@
 * load side). ibas joins every pair. The loop benches use ibas_open and put
 * their probe between one pair.
 
-.subckt ibas_open in out csagain csafb s1out s1load avout avload a3out refdrive refload ddf3 tlong vddi vdd vss
+.subckt ibas_open in out csagain csafb s1out s1load avout avload a3fb refdrive refload ddf3 tlong vddi vdd vss
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -13,7 +13,7 @@
 Xbias vbn vcn vbp vcp vref refdrive refload vddi vdd vss ibas_bias
 Xcsa in csaout csagain csafb vbn vcn vbp vcp vddi vdd vss ibas_csa
 Xpz csaout shin vss ibas_pz
-Xshaper shin out ddf3 tlong vref s1out s1load avout avload a3out vbn vbp vdd vss ibas_shaper
+Xshaper shin out ddf3 tlong vref s1out s1load avout avload a3fb vbn vbp vdd vss ibas_shaper
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -2,10 +2,10 @@
 * ibas_core.spice  Drawn DDF shaper core, its amplifiers and mode switches
 * ==============================================================================
 * The core is drawn as one cell (layout/ibas_core.tcl), so this file holds its
-* amplifiers, switches and drivers as well. Each amplifier output leaves the
-* core and comes back on its own port (s1out to s1load, avout to avload, a3out
-* to out). The level above joins each pair, and the loop benches open one
-* pair with their probe.
+* amplifiers, switches and drivers as well. Each loop leaves the core and
+* comes back on its own port (s1out to s1load, avout to avload, out to the
+* Av3 feedback input a3fb). The level above joins each pair, and the loop
+* benches open one pair with their probe.
 
 * ------------------------------------------------------------------------------
 * Stage-1 amplifier
@@ -229,7 +229,7 @@ XMp2 high low vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * ------------------------------------------------------------------------------
 * DDF core
 * ------------------------------------------------------------------------------
-.subckt ibas_core in s1out s1load avout avload a3out out ddf3 tlong vreff vref vbn vbp vdd vss
+.subckt ibas_core in s1out s1load avout avload a3fb out ddf3 tlong vreff vref vbn vbp vdd vss
 
 * Mode drivers. tlong has no switch yet and only its driver is placed.
 Xdrv3 ddf3  ddf3_b  ddf3_d  vdd vss ibas_mode_driver
@@ -301,6 +301,6 @@ XC3j v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 XC3k v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 XC3l v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 
-Xav3 v3 out a3out vbn vbp vdd vss ibas_av3_amp
+Xav3 v3 a3fb out vbn vbp vdd vss ibas_av3_amp
 
 .ends ibas_core
