@@ -3,9 +3,11 @@
 # ==============================================================================
 # Every device is a generator cell, and most pins drop on m3 to an m2 track
 # of their net in one channel along the core. Left to right the core holds the
-# stage-1 amplifier, the C1/C2 array, the resistor bank and the Av2
-# amplifier. Each amplifier has its n row under the channel and its p row,
-# capacitors and resistors over it, so its own nets stay inside its span.
+# stage-1 amplifier, the C1/C2 array, the resistor bank, the Av2 amplifier,
+# R3, the C3 array and the Av3 amplifier. Each amplifier has its n row under
+# the channel and its p row, capacitors and resistors over it, so its own
+# nets stay inside its span. The switches and mode drivers stand in rows
+# under the channel, each switch beside the resistors it serves.
 
 units internal
 snap internal
@@ -17,6 +19,8 @@ set generated {}
 set tracks {}
 set track_x {}
 set drops {}
+set amp ""
+set map {}
 
 # ------------------------------------------------------------------------------
 # Painting
@@ -51,19 +55,26 @@ proc place {device x y args} {
     getcell [dict get $::generated $key] child 0 0 parent [u $x] [u $y]
 }
 
+proc label_box {name layer x y} {
+    box values [u [expr {$x - 0.2}]] [u [expr {$y - 0.2}]] [u [expr {$x + 0.2}]] [u [expr {$y + 0.2}]]
+    label $name c $layer
+}
+
 # ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
-# One track a net, 1 um apart. The low band is reached from the n rows, the
-# high band from above, and the amplifier band between them is shared by the
-# two amplifiers, whose spans do not overlap. Tracks named vss.* are vss
-# shields: vreff lies between two of them, vss.mid parts in from v2, each
-# amplifier output has one on either side, and vss.hi separates the
-# amplifier nets from the high band.
+# One track a net, 1 um apart. The low band is reached from the switch rows
+# and the n rows, the high band from above, and the amplifier band between
+# them is shared by the three amplifiers, whose spans do not overlap. Tracks
+# named vss.* are vss shields: vreff lies between two of them, vss.mid parts
+# in from v2, each amplifier output has one on either side, and vss.hi
+# separates the amplifier nets from the high band. vss and vdd lie at the
+# two edges, under m4 rails.
 set track_pitch 1.0
-set low  {vss vreff vss.ref in vss.mid v2 avneg vbn}
-set band {tail fold1 fold2 mirror vcas pref gaten vss.a out vss.b casb gatep comp}
-set high {vss.hi s1load r1c vref vdd vbp}
+set low  {vss vreff vss.ref ddf3 ddf3_b ddf3_d tlong tlong_b tlong_d
+          in vss.mid v2 avneg vbn r1a r1b cxb v3 r3 out a3fb}
+set band {tail tailp fold1 fold2 mirror vcas pref gaten vss.a out vss.b casb gatep comp}
+set high {vss.hi s1load avload vref vbp vdd}
 
 set y 0.0
 foreach key $low {
@@ -71,7 +82,7 @@ foreach key $low {
     set y [expr {$y + $track_pitch}]
 }
 foreach key $band {
-    foreach amp {s1 av} { dict set tracks $amp.$key $y }
+    foreach name {s1 av av3} { dict set tracks $name.$key $y }
     set y [expr {$y + $track_pitch}]
 }
 foreach key $high {
@@ -140,17 +151,58 @@ proc draw_tracks {} {
     }
 }
 
+# m4 rail over a supply track, on a via3 at every riser that lands on it
+proc rail {key width} {
+    set y [dict get $::tracks $key]
+    set xs {}
+    foreach d $::drops {
+        lassign $d x ylo yhi
+        if {$x in [dict get $::track_x $key] && $ylo <= $y && $yhi >= $y} {
+            via3 $x $y
+            lappend xs $x
+        }
+    }
+    set xs [lsort -real $xs]
+    set h [expr {$width / 2.0}]
+    rect m4 [expr {[lindex $xs 0] - 0.25}] [expr {$y - $h}] [expr {[lindex $xs end] + 0.25}] [expr {$y + $h}]
+}
+
+# A loop-break pair: the amplifier output labelled on its track, the load
+# net brought on an m3 riser to the same height 1.2 um to the right, so the
+# join one level up is short
+proc break_pair {drive load x0 x1} {
+    set yd [dict get $::tracks $drive]
+    set yl [dict get $::tracks $load]
+    set xd [free_x $x0 $x1 $yd $yl]
+    vertical $xd [expr {$yd - 0.35}] [expr {$yd + 0.35}]
+    via2 $xd $yd
+    dict lappend ::track_x $drive $xd
+    label_box $drive m3 $xd $yd
+    set x [free_x [expr {$xd + 1.2}] $x1 $yd $yl]
+    vertical $x $yd $yl
+    via2 $x $yl
+    square m3 $x $yd 0.4
+    dict lappend ::track_x $load $x
+    label_box $load m3 $x $yd
+}
+
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-# MOS: gate contacts joined on m1, sources and drains on m2 straps. The gate
-# strap runs 0.21 to 0.39 um off the diffusion, inside the contact pads of
-# both the nfet and the pfet generator.
+# MOS: gate contacts joined on m1 on one side, sources and drains on
+# m2 straps. The gate strap runs 0.21 to 0.39 um off the diffusion, inside
+# the contact pads of both the nfet and the pfet generator. Source and drain
+# straps keep 0.6 um apart in y; on a device narrower than 1 um (one finger)
+# both sit on the centre line.
 proc mos {type x y w l nf d g s side} {
     place $type $x $y w $w l $l nf $nf guard 0
     set p [expr {$l + 0.29}]
-    set ys [grid [expr {$y - $w / 4.0}]]
-    set yd [grid [expr {$y + $w / 4.0}]]
+    set ys [grid [expr {$y - max($w / 4.0, 0.3)}]]
+    set yd [grid [expr {$y + max($w / 4.0, 0.3)}]]
+    if {$w < 1.0} {
+        set ys $y
+        set yd $y
+    }
     set sx {}
     set dx {}
     for {set k 0} {$k <= $nf} {incr k} {
@@ -171,6 +223,15 @@ proc mos {type x y w l nf d g s side} {
     set xg [drop $g m1 [expr {$gx0 - 1.2}] [expr {$gx1 + 1.2}] [expr {$yg + $sign * 0.05}]]
     rect m1 [expr {min($gx0, $xg - 0.16)}] [expr {$yg - 0.09}] \
         [expr {max($gx1, $xg + 0.16)}] [expr {$yg + 0.09}]
+
+    # The unused contact pads of a short gate are under the m1 minimum area
+    if {$l < 0.5} {
+        set yb [expr {$y - $sign * ($w / 2.0 + 0.275)}]
+        for {set k 0} {$k < $nf} {incr k} {
+            set xk [expr {$x + ($k - $nf / 2.0 + 0.5) * $p}]
+            rect m1 [expr {$xk - 0.145}] [expr {$yb + $sign * 0.05}] [expr {$xk + 0.145}] [expr {$yb - $sign * 0.3}]
+        }
+    }
 }
 
 proc row_end {x list} {
@@ -179,6 +240,12 @@ proc row_end {x list} {
         set x [expr {$x + $nf * ($l + 0.29) + 0.29 + 3.0}]
     }
     return [expr {$x - 3.0}]
+}
+
+proc net {name} {
+    if {[dict exists $::map $name]} { return [dict get $::map $name] }
+    if {$::amp eq "" || $name in {vdd vss vbn vbp}} { return $name }
+    return $::amp.$name
 }
 
 # A row of MOS from x, diffusions centred on y, 3 um apart
@@ -235,6 +302,13 @@ proc bridge {xa xb y} {
     rect m1 [expr {min($xa, $xb) - 0.16}] [expr {$y - 0.16}] [expr {max($xa, $xb) + 0.16}] [expr {$y + 0.16}]
 }
 
+# A straight dummy segment tied to the ring above and below on m1
+proc dummy {x y l ring_bottom ring_top} {
+    place res_high_po_0p69 $x $y l $l nx 1 guard 0
+    rect m1 [expr {$x - 0.16}] [expr {$y + $l / 2.0 + 1.0}] [expr {$x + 0.16}] $ring_top
+    rect m1 [expr {$x - 0.16}] [expr {$y - $l / 2.0 - 1.0}] [expr {$x + 0.16}] $ring_bottom
+}
+
 # MIM with its plates taken down: the top plate on m4 to a via3, the bottom
 # plate on m3 from its contact side. The via3 landing keeps 1.34 um from the
 # capm. Without track heights both plates drop to the channel.
@@ -269,32 +343,93 @@ proc ring {type x0 y0 x1 y1} {
     }
 }
 
+# A row under the channel in its own tap ring, tied to vss (n devices) or
+# vdd (p devices) on its left side; returns the ring's right edge
+proc mos_group {x y h type list} {
+    mos_row $x $y top $list
+    set x0 [expr {$x - 3.5}]
+    set x1 [expr {[row_end $x $list] + 1.5}]
+    if {$type eq "n"} { set tap p; set supply vss } else { set tap n; set supply vdd }
+    ring $tap $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
+    drop $supply m1 [expr {$x0 + 0.5}] [expr {$x0 + 2.0}] [expr {$y + $h}]
+    return $x1
+}
+
+# Common-centroid MIM array, top row first. Each row takes its plates to m2
+# tracks below it at the levels given, and one m3 riser a net at the left
+# side joins the rows to the channel track named in risers.
+proc mim_array {xa pattern plates levels risers pitch} {
+    set ya [expr {$::channel_top + 17.0 + $pitch * ([llength $pattern] - 1)}]
+    set local {}
+    foreach line $pattern {
+        set xu $xa
+        foreach unit $line {
+            lassign [dict get $plates $unit] top bottom
+            set ytop [expr {$ya - 11.2 - 0.9 * [dict get $levels $top]}]
+            set ybottom [expr {$ya - 11.2 - 0.9 * [dict get $levels $bottom]}]
+            mim $xu $ya 18.9 $top $bottom $ytop $ybottom
+            dict lappend local [list $top $ytop] $xu
+            dict lappend local [list $bottom $ybottom] [expr {$xu + 9.8}]
+            set xu [expr {$xu + 24.8}]
+        }
+        set ya [expr {$ya - $pitch}]
+    }
+    set xe [expr {$xa - 15.5}]
+    foreach {net key} $risers {
+        set ys {}
+        dict for {k xs} $local {
+            lassign $k name y
+            if {$name eq $net} { lappend ys $y }
+        }
+        set yt [dict get $::tracks $key]
+        set ymax [tcl::mathfunc::max {*}$ys]
+        set x [free_x $xe [expr {$xe + 3.0}] $yt $ymax]
+        vertical $x $yt $ymax
+        via2 $x $yt
+        dict lappend ::track_x $key $x
+        dict for {k xs} $local {
+            lassign $k name y
+            if {$name ne $net} { continue }
+            via2 $x $y
+            rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]
+        }
+        set xe [expr {$x + 0.8}]
+    }
+    return [expr {$xu - 24.8 + 15.0}]
+}
+
 # ------------------------------------------------------------------------------
 # Amplifiers
 # ------------------------------------------------------------------------------
-# Input pair units in a row pattern: A is Minn, B is Minp, D a dummy tied off
-proc pair {type w l nf pattern} {
+# Input pair units in a row pattern: A is the inn device, B the inp device,
+# D a dummy tied off to the rail of its row. The Av2 and Av3 amplifiers have
+# an NMOS pair in the n row and a PMOS pair at the end of the p row, past
+# the n row's pair, so that the PMOS gate drops to the low band clear the
+# n row's drops.
+proc pair {type w l nf pattern a b rail} {
     set list {}
     foreach unit [split $pattern ""] {
         switch $unit {
-            A { lappend list [list $type $w $l $nf fold1 inn tail] }
-            B { lappend list [list $type $w $l $nf fold2 inp tail] }
-            D { lappend list [list $type $w $l 2 vss vss vss] }
+            A { lappend list [concat $type $w $l $nf $a] }
+            B { lappend list [concat $type $w $l $nf $b] }
+            D { lappend list [list $type $w $l 2 $rail $rail $rail] }
         }
     }
     return $list
 }
-
-proc net {name} {
-    if {[dict exists $::map $name]} { return [dict get $::map $name] }
-    if {$name in {vdd vss vbn vbp}} { return $name }
-    return $::amp.$name
+proc npair {w l nf pattern} {
+    return [pair nfet_01v8_lvt $w $l $nf $pattern {fold1 inn tail} {fold2 inp tail} vss]
+}
+proc ppair {w l nf pattern} {
+    return [pair pfet_01v8_lvt $w $l $nf $pattern {mirror inn tailp} {gaten inp tailp} vdd]
 }
 
 # n row under the channel and p row over it, each in its own tap ring; then
-# Cbat, Cc and a ringed group of Rz, Rbat4 to Rbat1 and Rcasb right of the
-# p row, all ending just over the channel
-proc amplifier {name x inp inn out nrow prow passives} {
+# Cbat and the Cc units, and a ringed group of Rz, Rbat4 to Rbat1 and Rcasb
+# right of the p row, all ending just over the channel. caps holds the
+# width and top plate of each MIM over gaten, and rcasb the segment length
+# and count of its snake.
+proc amplifier {name x inp inn out nrow prow caps lz rcasb} {
     set ::amp $name
     set ::map [dict create inp $inp inn $inn out $out]
     set top $::channel_top
@@ -307,9 +442,8 @@ proc amplifier {name x inp inn out nrow prow passives} {
     set xp1 [expr {$xp + 1.5}]
 
     # Cbat and Cc
-    lassign $passives wbat wcc lz lcasb
     set xc [expr {$xp1 + 2.0}]
-    foreach {w plate} [list $wbat gatep $wcc comp] {
+    foreach {w plate} $caps {
         set xc [expr {$xc + $w / 2.0 + 1.0}]
         mim $xc [expr {$top + 3.0 + $w / 2.0 + 1.8}] $w $name.$plate $name.gaten
         set xc [expr {$xc + $w / 2.0 + 3.0}]
@@ -335,10 +469,11 @@ proc amplifier {name x inp inn out nrow prow passives} {
         set last $ends
         set xr [expr {$xr + 6.5}]
     }
-    set xr [expr {$xr - 1.5}]
-    res 0p35 $xr [expr {$ye + $lcasb / 2.0 - 1.08}] $lcasb 2 $name.casb vdd
-    set xg1 [expr {$xr + 3.0}]
-    ring p $xg0 [expr {$top + 1.5}] $xg1 [expr {$ybat + 44.0}]
+    lassign $rcasb lcasb ncasb
+    set xr [expr {$xr - 1.5 + ($ncasb - 2) * 0.415}]
+    res 0p35 $xr [expr {$ye + $lcasb / 2.0 - 1.08}] $lcasb $ncasb $name.casb vdd
+    set xg1 [expr {$xr + ($ncasb - 1) * 0.415 + 2.6}]
+    ring p $xg0 [expr {$top + 1.5}] $xg1 [expr {max($ybat + 44.0, $ye + $lcasb + 2.0)}]
     drop vss.hi m1 [expr {$xg0 + 1.0}] [expr {$xg0 + 3.0}] [expr {$top + 1.5}]
 
     # Rows last, so their drops move round the fixed drops of the passives
@@ -359,14 +494,16 @@ proc amplifier {name x inp inn out nrow prow passives} {
         dict lappend ::track_x $name.$side [expr {[lindex $xs end] + 1.0}]
         link $name.$side vss.hi [expr {$x0 - 2.4}] $x0
     }
-    return [list $x0 $xn1 [expr {$xg1 + 0.2}]]
+    set ::amp ""
+    set ::map {}
+    return [list $x0 $xn1 [expr {$xg1 + 0.2}] [lindex $xs end]]
 }
 
 # ------------------------------------------------------------------------------
 # Stage-1 amplifier
 # ------------------------------------------------------------------------------
 lassign [amplifier s1 1.5 vreff in s1out [concat \
-    [pair nfet_01v8_lvt 10 1 6 DABBAABBAD] {
+    [npair 10 1 6 DABBAABBAD] {
     {nfet_01v8    10 4 3 tail   vbn    vss}
     {nfet_01v8     6 8 2 mirror mirror vss}
     {nfet_01v8     6 8 2 gaten  mirror vss}
@@ -381,7 +518,8 @@ lassign [amplifier s1 1.5 vreff in s1out [concat \
     {pfet_01v8_lvt     4 0.5  2 vcas   vcas  casb}
     {pfet_01v8_lvt     5   1  1 pref   pref  vdd}
     {pfet_01v8_lvt 10.25   1  4 out    gatep vdd}
-} {22.2 27.2 6 37.01}] s1_x0 s1_xn s1_x1
+} {22.2 gatep 27.2 comp} 6 {37.01 2}] s1_x0 s1_xn s1_x1 s1_xout
+break_pair s1out s1load [expr {$s1_xout + 1.0}] [expr {$s1_xout + 8.0}]
 
 # vreff between vss and vss.ref over the span of its drops
 set xs [lsort -real [dict get $track_x vreff]]
@@ -392,62 +530,22 @@ dict lappend track_x vss [expr {[lindex $xs end] + 2.0}]
 # ------------------------------------------------------------------------------
 # C1 and C2 array
 # ------------------------------------------------------------------------------
-# Common centroid with a ring of dummies, top row first. A is a C1 unit
-# (in over s1load), B a C2 unit (v2 over vss), D a dummy with both plates on
-# vss. Each row takes its plates to four m2 tracks below it, and one m3 riser
-# a net at the left side joins the rows to the channel.
-set pattern {{D D D D D D} {D A B B A D} {D B A A B D} {D D D D D D}}
-set plates {A {in s1load} B {v2 vss} D {vss vss}}
-set level {in 0 s1load 1 v2 3 vss 2}
-set riser {in in s1load s1load v2 v2 vss vss.hi}
+# A is a C1 unit (in over s1load), B a C2 unit (v2 over vss), X the Cx unit
+# (v2 over cxb) and D a dummy with both plates on vss. Five plate nets meet
+# in the top row, so the rows are 0.9 um further apart than the C3 array's.
 set xa [expr {$s1_x1 + 16.0}]
-set ya [expr {$channel_top + 17.0 + 25.3 * ([llength $pattern] - 1)}]
-set local {}
-foreach line $pattern {
-    set xu $xa
-    foreach unit $line {
-        lassign [dict get $plates $unit] top bottom
-        set ytop [expr {$ya - 11.2 - 0.9 * [dict get $level $top]}]
-        set ybottom [expr {$ya - 11.2 - 0.9 * [dict get $level $bottom]}]
-        mim $xu $ya 18.9 $top $bottom $ytop $ybottom
-        dict lappend local [list $top $ytop] $xu
-        dict lappend local [list $bottom $ybottom] [expr {$xu + 9.8}]
-        set xu [expr {$xu + 24.8}]
-    }
-    set ya [expr {$ya - 25.3}]
-}
-set xe [expr {$xa - 14.5}]
-foreach net {in s1load vss v2} {
-    set ys {}
-    dict for {key xs} $local {
-        lassign $key name y
-        if {$name eq $net} { lappend ys $y }
-    }
-    set key [dict get $riser $net]
-    set yt [dict get $tracks $key]
-    set ymax [tcl::mathfunc::max {*}$ys]
-    set x [free_x $xe [expr {$xe + 3.0}] $yt $ymax]
-    vertical $x $yt $ymax
-    via2 $x $yt
-    dict lappend track_x $key $x
-    dict for {k xs} $local {
-        lassign $k name y
-        if {$name ne $net} { continue }
-        via2 $x $y
-        rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]
-    }
-    set xe [expr {$x + 0.8}]
-}
-set xb [expr {$xu - 24.8 + 15.0}]
+set xb [mim_array $xa {{D D D D D D} {D A B X A D} {D B A A B D} {D D D D D D}} \
+    {A {in s1load} B {v2 vss} X {v2 cxb} D {vss vss}} \
+    {in 0 s1load 1 vss 2 v2 3 cxb 4} \
+    {in in s1load s1load v2 v2 vss vss.hi cxb cxb} 26.2]
 
 # ------------------------------------------------------------------------------
 # Resistor bank
 # ------------------------------------------------------------------------------
-# R1, R2 and Rfb are equal segments with a dummy at each end, R2 among the R1
-# units. R1 units in series meet on m1 bridges, except at r1c, which passes
-# R2 in the channel. Only in, r1c, s1load, v2 and avneg reach the channel,
-# and out is the bridge between R1a and Rfb. The dummies are tied to the ring
-# on m1, and Rg follows as a snake.
+# R1a, R2, R1b and Rfb are equal segments with a dummy at each end. The
+# strings meet on m1 bridges and end at the virtual-ground side of R2, where
+# r1a and r1b drop to their switches. R1b starts at out on top, Rfb runs
+# from avload to avneg, and Rg follows as a snake.
 set lunit 76.76
 set yr [expr {$channel_top + 5.5 + $lunit / 2.0 + 1.0}]
 set ytop [expr {$yr + $lunit / 2.0 + 1.0}]
@@ -458,34 +556,40 @@ set ring_top [expr {$yr + 43.5}]
 set ring_bottom [expr {$channel_top + 1.5}]
 set segments {
     vss     vss
-    -       in
+    -       avload
     -       -
-    r1c     -
+    -       -
+    -       -
+    -       -
+    -       r1a
     s1load  v2
-    -       r1c
+    -       r1b
     -       -
     -       -
-    -       avneg
+    -       -
+    -       -
+    -       -
+    -       -
+    -       -
+    out     -
+    avload  avneg
     vss     vss
 }
 set xs {}
 foreach {top bottom} $segments {
     if {$top eq "vss"} {
-        place res_high_po_0p69 $xr $yr l $lunit nx 1 guard 0
-        rect m1 [expr {$xr - 0.16}] $ytop [expr {$xr + 0.16}] $ring_top
-        rect m1 [expr {$xr - 0.16}] $ybot [expr {$xr + 0.16}] $ring_bottom
+        dummy $xr $yr $lunit $ring_bottom $ring_top
     } else {
         res 0p69 $xr $yr $lunit 1 $top $bottom
     }
     lappend xs $xr
     set xr [expr {$xr + 2.0}]
 }
-foreach {k y} [list 1 $ytop 2 $ybot 5 $ytop 6 $ybot 7 $ytop] {
-    bridge [lindex $xs $k] [lindex $xs [expr {$k + 1}]] $y
-}
+foreach k {1 3 5 8 10 12 14} { bridge [lindex $xs $k] [lindex $xs [expr {$k + 1}]] $ytop }
+foreach k {2 4 9 11 13 15} { bridge [lindex $xs $k] [lindex $xs [expr {$k + 1}]] $ybot }
+set x_r2 [lindex $xs 7]
 link vss.mid vss [expr {$s1_x1 - 1.6}] [expr {$s1_x1 + 0.6}]
 dict lappend track_x vss.mid [expr {[lindex [lsort -real [dict get $track_x in]] end] + 1.5}]
-set out_x [expr {([lindex $xs 7] + [lindex $xs 8]) / 2.0}]
 set xr [expr {$xr + 2.0}]
 set lg 52.66
 res 0p69 $xr [expr {$channel_top + 5.5 + $lg / 2.0 + 0.26}] $lg 4 avneg vref
@@ -493,18 +597,67 @@ set xr1 [expr {$xr + 4.5}]
 ring p $xr0 $ring_bottom $xr1 $ring_top
 drop vss.hi m1 [expr {$xr0 + 0.5}] [expr {$xr0 + 2.5}] $ring_bottom
 
+# The 1 us mode adds a second string of each R1, a second R2 and their
+# switches. Their 16 units and dummies go right of this ring, and their
+# switches under the channel below them.
+set spare_bank 36.0
+
+# ------------------------------------------------------------------------------
+# Switches and mode drivers
+# ------------------------------------------------------------------------------
+# Rows under the channel, each in its own tap ring. The R1 switches stand
+# under the left end of the bank, beside the ends of both strings, because
+# nothing there drops from above into the low band. The Cx switches and the
+# drivers stand under the C1/C2 array. Each switch is a transmission gate,
+# each driver a weak pull-down and two inverters.
+set string_n {
+    {nfet_01v8_lvt    2 0.15 1 r1a     ddf3_b  in}
+    {nfet_01v8_lvt    2 0.15 1 r1b     ddf3_d  in}
+}
+set string_p {
+    {pfet_01v8_lvt    4 0.35 1 r1a     ddf3_d  in}
+    {pfet_01v8_lvt    4 0.35 1 r1b     ddf3_b  in}
+}
+set mode_n {
+    {nfet_01v8     0.42 10   1 ddf3    vdd     vss}
+    {nfet_01v8        1 0.15 1 ddf3_b  ddf3    vss}
+    {nfet_01v8        1 0.15 1 ddf3_d  ddf3_b  vss}
+    {nfet_01v8     0.42 10   1 tlong   vdd     vss}
+    {nfet_01v8        1 0.15 1 tlong_b tlong   vss}
+    {nfet_01v8        1 0.15 1 tlong_d tlong_b vss}
+    {nfet_01v8_lvt    2 0.15 1 cxb     ddf3_b  vss}
+    {nfet_01v8_lvt    2 0.15 1 cxb     ddf3_d  out}
+}
+set mode_p {
+    {pfet_01v8_lvt    4 0.35 1 cxb     ddf3_b  out}
+    {pfet_01v8_lvt    4 0.35 1 cxb     ddf3_d  vss}
+    {pfet_01v8        2 0.15 1 ddf3_b  ddf3    vdd}
+    {pfet_01v8        2 0.15 1 ddf3_d  ddf3_b  vdd}
+    {pfet_01v8        2 0.15 1 tlong_b tlong   vdd}
+    {pfet_01v8        2 0.15 1 tlong_d tlong_b vdd}
+}
+set ysw -7.5
+set x_r1 [lindex $xs 6]
+set xn [expr {$x_r1 - 21.0}]
+set xn1 [mos_group $xn $ysw 5.0 n $string_n]
+mos_group [expr {$xn1 + 7.0}] $ysw 5.0 p $string_p
+set xn [expr {$xn - 10.0 - [row_end 0 $mode_p] - 7.0 - [row_end 0 $mode_n]}]
+set xn1 [mos_group $xn $ysw 5.0 n $mode_n]
+mos_group [expr {$xn1 + 7.0}] $ysw 5.0 p $mode_p
+
 # ------------------------------------------------------------------------------
 # Av2 amplifier
 # ------------------------------------------------------------------------------
-lassign [amplifier av [expr {$xr1 + 6.0}] v2 avneg avout [concat \
-    [pair nfet_01v8_lvt 10 1.5 2 DABBAD] {
-    {nfet_01v8     6 4 2 tail   vbn    vss}
-    {nfet_01v8     6 6 1 mirror mirror vss}
-    {nfet_01v8     6 6 1 gaten  mirror vss}
-    {nfet_01v8   1.5 4 1 vcas   vbn    vss}
-    {nfet_01v8   1.5 4 1 pref   vbn    vss}
-    {nfet_01v8   7.5 1 2 out    gaten  vss}
-}] {
+lassign [amplifier av [expr {$xr1 + $spare_bank + 6.0}] v2 avneg avout [concat \
+    [npair 10 1.5 2 DABBAD] {
+    {nfet_01v8       6 4 2 tail   vbn    vss}
+    {nfet_01v8_lvt   6 6 2 mirror mirror vss}
+    {nfet_01v8_lvt   6 6 2 gaten  mirror vss}
+    {nfet_01v8     1.5 4 1 vcas   vbn    vss}
+    {nfet_01v8     1.5 4 1 pref   vbn    vss}
+    {nfet_01v8_lvt 7.5 1 2 out    gaten  vss}
+}] [concat {
+    {pfet_01v8       8   2 4 tailp  vbp   vdd}
     {pfet_01v8       8   2 6 fold1  vbp   vdd}
     {pfet_01v8       8   2 6 fold2  vbp   vdd}
     {pfet_01v8_lvt  10 0.5 2 mirror vcas  fold1}
@@ -512,22 +665,93 @@ lassign [amplifier av [expr {$xr1 + 6.0}] v2 avneg avout [concat \
     {pfet_01v8_lvt   3 0.5 2 vcas   vcas  casb}
     {pfet_01v8_lvt   5   1 1 pref   pref  vdd}
     {pfet_01v8_lvt  11   1 5 out    gatep vdd}
-} {22.2 25.3 20 62.01}] av_x0 av_xn av_x1
+} [ppair 10 1.5 2 DABBAD]] {22.2 gatep 30 comp 18 comp} 20 {47.19 4}] av_x0 av_xn av_x1 av_xout
+break_pair avout avload [expr {$av_xout + 1.0}] [expr {$av_xout + 8.0}]
 
 # ------------------------------------------------------------------------------
-# Tracks and port labels
+# R3 and its bypass
 # ------------------------------------------------------------------------------
-link vss vss.hi [expr {$s1_x0 - 4.4}] [expr {$s1_x0 - 1.0}]
-link vss vss.hi [expr {$av_x1 + 0.5}] [expr {$av_x1 + 3.0}]
+# R3a from avload and R3b to v3 stand side by side between dummies of their
+# own lengths. Both r3 ends drop to the channel, where the bypass switch
+# under the channel joins them.
+set xr0 [expr {$av_x1 + 4.0}]
+set ye [expr {$channel_top + 5.5}]
+set r3 {
+    34.6 vss    vss
+    34.6 avload r3
+    14.8 v3     r3
+    14.8 vss    vss
+}
+set xr [expr {$xr0 + 3.0}]
+foreach {l bottom top} $r3 {
+    set y [expr {$ye + $l / 2.0 + 1.0}]
+    if {$bottom eq "vss"} {
+        dummy $xr $y $l [expr {$channel_top + 1.5}] [expr {$ye + 41.6}]
+    } else {
+        res 0p69 $xr $y $l 1 $top $bottom
+    }
+    set xr [expr {$xr + 2.0}]
+}
+set xr1 [expr {$xr + 1.0}]
+ring p $xr0 [expr {$channel_top + 1.5}] $xr1 [expr {$ye + 41.6}]
+drop vss.hi m1 [expr {$xr0 + 0.5}] [expr {$xr0 + 2.5}] [expr {$channel_top + 1.5}]
+
+# Room for the second R3a and R3b of the 1 us mode, switches under C3
+set spare_r3 8.0
+
+# The bypass rows stand left of R3, clear of its drops
+set bypass_n {{nfet_01v8_lvt 10 0.15 1 r3 ddf3_d v3}}
+set bypass_p {{pfet_01v8_lvt 10 0.35 2 r3 ddf3_b v3}}
+set xp [expr {$xr0 - 2.0 - [row_end 0 $bypass_n] - 7.0 - [row_end 0 $bypass_p]}]
+set xp1 [mos_group $xp -9.5 7.0 p $bypass_p]
+mos_group [expr {$xp1 + 7.0}] -9.5 7.0 n $bypass_n
+
+# ------------------------------------------------------------------------------
+# C3 array
+# ------------------------------------------------------------------------------
+# Twelve units of v3 over vss in two rows inside a ring of dummies
+set xa [expr {$xr1 + $spare_r3 + 16.0}]
+set xc3 [mim_array $xa {{D D D D D D D D} {D C C C C C C D} {D C C C C C C D} {D D D D D D D D}} \
+    {C {v3 vss} D {vss vss}} {v3 0 vss 1} {v3 v3 vss vss.hi} 25.3]
+
+# ------------------------------------------------------------------------------
+# Av3 amplifier
+# ------------------------------------------------------------------------------
+lassign [amplifier av3 [expr {$xc3 + 6.0}] v3 a3fb out [concat \
+    [npair 10 2 2 DABBAD] {
+    {nfet_01v8       4 4 2 tail   vbn    vss}
+    {nfet_01v8_lvt   8 4 2 mirror mirror vss}
+    {nfet_01v8_lvt   8 4 2 gaten  mirror vss}
+    {nfet_01v8       1 4 1 vcas   vbn    vss}
+    {nfet_01v8       1 4 1 pref   vbn    vss}
+    {nfet_01v8_lvt   5 1 2 out    gaten  vss}
+}] [concat {
+    {pfet_01v8       8   2 4 tailp  vbp   vdd}
+    {pfet_01v8       8   2 3 fold1  vbp   vdd}
+    {pfet_01v8       8   2 3 fold2  vbp   vdd}
+    {pfet_01v8_lvt   8 0.5 2 mirror vcas  fold1}
+    {pfet_01v8_lvt   8 0.5 2 gaten  vcas  fold2}
+    {pfet_01v8_lvt   4 0.5 1 vcas   vcas  casb}
+    {pfet_01v8_lvt   4   1 1 pref   pref  vdd}
+    {pfet_01v8_lvt  10   1 4 out    gatep vdd}
+} [ppair 10 2 2 DABBAD]] {22.2 gatep 27.2 comp 27.2 comp 27.2 comp 27.2 comp} 10 {73.44 4}] av3_x0 av3_xn av3_x1 av3_xout
+break_pair out a3fb [expr {$av3_xout + 1.0}] [expr {$av3_xout + 8.0}]
+
+# ------------------------------------------------------------------------------
+# Tracks, rails and port labels
+# ------------------------------------------------------------------------------
+foreach {x0 x1} [list [expr {$s1_x0 - 4.4}] [expr {$s1_x0 - 1.0}] \
+    [expr {$av3_x1 + 0.5}] [expr {$av3_x1 + 3.0}]] {
+    link vss vss.hi $x0 $x1
+}
 draw_tracks
-foreach net {in s1out s1load avout vreff vref vbn vbp vdd vss v2} {
+rail vss 4.4
+rail vdd 4.4
+foreach net {in vreff vref vbn vbp vdd vss ddf3 tlong v2 v3} {
     set y [dict get $tracks $net]
     set x [lindex [lsort -real [dict get $track_x $net]] 0]
-    box values [u [expr {$x - 0.2}]] [u [expr {$y - 0.2}]] [u [expr {$x + 0.2}]] [u [expr {$y + 0.2}]]
-    label $net c m2
+    label_box $net m2 $x $y
 }
-box values [u [expr {$out_x - 0.2}]] [u [expr {$ytop - 0.16}]] [u [expr {$out_x + 0.2}]] [u [expr {$ytop + 0.16}]]
-label out c m1
 
 # ------------------------------------------------------------------------------
 # Writing
