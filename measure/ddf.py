@@ -9,7 +9,8 @@
 #
 # In ddf3 the loop also holds R3C3 and Av3, and the transimpedance to the
 # channel output is
-#   H(s) = -R1 / (1 + s*b1 + s^2*b2 + s^3*b3)
+#   H(s) = -R1 / ((1 + s*b1 + s^2*b2 + s^3*b3) * (1 + s*tx))
+# with tx again the amplifier delays, here chiefly the Av3 follower's.
 # b1^2/(3*b2) and b2^2/(3*b1*b3) are both one for three coincident real poles
 # and both above one for any split of three real poles. The time constant
 # printed for the triple is their geometric mean, the cube root of b3.
@@ -83,13 +84,13 @@ def fit(frequency, response):
     return gain, b1, b2, extra, worst
 
 
-def triple_pole(frequency, gain, b1, b2, b3):
+def triple_pole(frequency, gain, b1, b2, b3, extra=0.0):
     s = 2j * np.pi * np.asarray(frequency)
-    return -gain / (1 + s * b1 + s * s * b2 + s ** 3 * b3)
+    return -gain / ((1 + s * b1 + s * s * b2 + s ** 3 * b3) * (1 + s * extra))
 
 
 def fit_third_order(frequency, response):
-    """(R1, b1, b2, b3, worst relative residual) of H over the fit band."""
+    """(R1, b1, b2, b3, tx, worst relative residual) of H over the fit band."""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
     inside = band(frequency)
@@ -117,19 +118,22 @@ def fit_third_order(frequency, response):
         raise MeasureError(f"the linear fit finds no stable triple pole (b1 {start[1]:.4g}, "
                            f"b2 {start[2]:.4g}, b3 {start[3]:.4g})")
 
+    # the delay starts at a twentieth of the mean pole
+    start = np.append(start, np.cbrt(start[3]) / 20)
+
     def residual(unit):
         error = triple_pole(frequency, *(unit * start)) / response - 1
         return np.concatenate([error.real, error.imag])
 
-    solution = least_squares(residual, np.ones(4), bounds=(0, np.inf))
-    gain, b1, b2, b3 = solution.x * start
+    solution = least_squares(residual, np.ones(5), bounds=(0, np.inf), xtol=1e-14, ftol=1e-14, gtol=1e-14)
+    gain, b1, b2, b3, extra = solution.x * start
     if not solution.success or not (gain > 0 and b1 > 0 and b2 > 0 and b3 > 0 and b1 * b2 > b3):
         raise MeasureError(f"the fit found no stable triple pole (R1 {gain:.4g}, b1 {b1:.4g}, "
                            f"b2 {b2:.4g}, b3 {b3:.4g})")
-    worst = float(np.max(np.abs(triple_pole(frequency, gain, b1, b2, b3) / response - 1)))
+    worst = float(np.max(np.abs(triple_pole(frequency, gain, b1, b2, b3, extra) / response - 1)))
     if worst > MAX_RESIDUAL:
         raise MeasureError(f"the triple pole misses the response by {worst * 100:.2f}% in the fit band")
-    return gain, b1, b2, b3, worst
+    return gain, b1, b2, b3, extra, worst
 
 
 def third_order_mode(path):
@@ -177,13 +181,14 @@ def measure(argv=None):
 
     # third order: the loop ends at the channel output
     if third_order:
-        gain, b1, b2, b3, worst = fit_third_order(table.scale, channel)
+        gain, b1, b2, b3, extra, worst = fit_third_order(table.scale, channel)
         return [
             ("av2", av2.real),
             ("r1_kohm", gain / 1e3),
             ("tau_ns", np.cbrt(b3) * 1e9),
             ("spread_low", b1 * b1 / (3 * b2)),
             ("spread_high", b2 * b2 / (3 * b1 * b3)),
+            ("extra_pole_ns", extra * 1e9),
             ("fit_residual_pct", worst * 100),
         ]
 

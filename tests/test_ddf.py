@@ -145,7 +145,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_three_coincident_poles():
-    gain, b1, b2, b3, worst = ddf.fit_third_order(FREQUENCY, triple(250e-9, 250e-9, 250e-9))
+    gain, b1, b2, b3, _, worst = ddf.fit_third_order(FREQUENCY, triple(250e-9, 250e-9, 250e-9))
     assert gain == pytest.approx(340e3, rel=1e-6)
     assert np.cbrt(b3) == pytest.approx(250e-9, rel=1e-6)
     assert b1 * b1 / (3 * b2) == pytest.approx(1.0, abs=1e-6)
@@ -153,9 +153,20 @@ def test_three_coincident_poles():
     assert worst < 1e-6
 
 
+def test_three_coincident_poles_behind_a_delay():
+    s = 2j * np.pi * FREQUENCY
+    gain, b1, b2, b3, extra, worst = ddf.fit_third_order(FREQUENCY, triple(250e-9, 250e-9, 250e-9) / (1 + s * 40e-9))
+    assert gain == pytest.approx(340e3, rel=1e-6)
+    assert extra == pytest.approx(40e-9, rel=1e-4)
+    assert np.cbrt(b3) == pytest.approx(250e-9, rel=1e-5)
+    assert b1 * b1 / (3 * b2) == pytest.approx(1.0, abs=1e-5)
+    assert b2 * b2 / (3 * b1 * b3) == pytest.approx(1.0, abs=1e-5)
+    assert worst < 1e-5
+
+
 @pytest.mark.parametrize("taus", [(200e-9, 250e-9, 300e-9), (300e-9, 250e-9, 200e-9)])
 def test_split_triple_in_both_orders(taus):
-    _, b1, b2, b3, _ = ddf.fit_third_order(FREQUENCY, triple(*taus))
+    _, b1, b2, b3, _, _ = ddf.fit_third_order(FREQUENCY, triple(*taus))
     low, high = spreads(*taus)
     assert b1 * b1 / (3 * b2) == pytest.approx(low, rel=1e-6)
     assert b2 * b2 / (3 * b1 * b3) == pytest.approx(high, rel=1e-6)
@@ -169,21 +180,21 @@ def test_complex_pair_and_real_pole_read_below_one():
     s = 2j * np.pi * FREQUENCY
     tau = 250e-9
     shape = -340e3 / ((1 + s * 1.8 * tau + s * s * tau * tau) * (1 + s * tau))
-    _, b1, b2, b3, _ = ddf.fit_third_order(FREQUENCY, shape)
+    _, b1, b2, b3, _, _ = ddf.fit_third_order(FREQUENCY, shape)
     # b1 = 2.8 tau, b2 = 2.8 tau^2, b3 = tau^3, so both spreads are 7.84/8.4
     assert b1 * b1 / (3 * b2) == pytest.approx(7.84 / 8.4, rel=1e-6)
     assert b2 * b2 / (3 * b1 * b3) == pytest.approx(7.84 / 8.4, rel=1e-6)
 
 
 def test_triple_time_constant_and_gain_not_halved():
-    gain, _, _, b3, _ = ddf.fit_third_order(FREQUENCY, triple(500e-9, 500e-9, 500e-9, gain=680e3))
+    gain, _, _, b3, _, _ = ddf.fit_third_order(FREQUENCY, triple(500e-9, 500e-9, 500e-9, gain=680e3))
     assert gain == pytest.approx(680e3, rel=1e-6)
     assert np.cbrt(b3) == pytest.approx(500e-9, rel=1e-6)
 
 
 def test_octave_split_far_outside_the_window():
     low, high = spreads(125e-9, 250e-9, 500e-9)
-    _, b1, b2, b3, _ = ddf.fit_third_order(FREQUENCY, triple(125e-9, 250e-9, 500e-9))
+    _, b1, b2, b3, _, _ = ddf.fit_third_order(FREQUENCY, triple(125e-9, 250e-9, 500e-9))
     assert b1 * b1 / (3 * b2) == pytest.approx(low, rel=1e-6)
     assert b2 * b2 / (3 * b1 * b3) == pytest.approx(high, rel=1e-6)
     assert low > 1.1 and high > 1.1
@@ -249,12 +260,17 @@ def test_mode_low_keeps_the_double_pole_fit(tmp_path):
     assert "spread_low" not in figures
 
 
-def test_double_pole_in_ddf3_refused(tmp_path):
+def test_default_response_read_in_ddf3_as_its_three_slow_poles(tmp_path):
+    # the double pole, the output pole and the 15 ns delay: the delay stays
+    # out of the spreads, which are those of 250, 250 and 215 ns
     s = 2j * np.pi * FREQUENCY
     output = response(250e-9, 250e-9)
     write_run(tmp_path, output, output / 1.359, output / (1 + s * 215e-9), level=1.8)
-    with pytest.raises(MeasureError, match="misses the response"):
-        ddf.measure(["--dir", str(tmp_path)])
+    figures = dict(ddf.measure(["--dir", str(tmp_path)]))
+    low, high = spreads(250e-9, 250e-9, 215e-9)
+    assert figures["spread_low"] == pytest.approx(low, rel=1e-5)
+    assert figures["spread_high"] == pytest.approx(high, rel=1e-5)
+    assert figures["extra_pole_ns"] == pytest.approx(15, rel=1e-4)
 
 
 @pytest.mark.parametrize("level, high", [(0.0, False), (0.3, False), (1.5, True), (1.8, True)])
