@@ -50,6 +50,8 @@ op
 let vddi_noise = 10e-9
 let rsupinoise_kelvin = @rsupinoise[temp] + 273.15
 alter @rsupinoise[resistance] = vddi_noise^2 / (4 * 1.380649e-23 * rsupinoise_kelvin)
+let vddi_noise_nv = vddi_noise * 1e9
+echo "vddi_noise_nv = $&vddi_noise_nv"
 
 * Output noise, with every device's contribution at every point
 noise v(out) Idet dec 50 1 100meg 1

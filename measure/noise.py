@@ -55,9 +55,20 @@ CORE_PARTS = [
     ("xrg", "rfb_rg"),
     ("xr3[ab]", "output_pole"),
     ("xav3", "av3"),
-    ("xsw(1a|1b|xg|xo|3)", "switches"),
+    ("xsw(1a|1b|3)", "switches"),
+    ("xsw(xg|xo)", "cx_path"),
     ("xdrv[3l]", "drivers"),
 ]
+
+# Parts added with the output buffer and the modes, whose sum is held by a row
+ADDED = ("av3", "switches", "cx_path")
+
+# An extracted core keeps the schematic's net names, so these parts are found
+# from the nets that each device touches
+DRIVER_NETS = ("ddf3_b", "ddf3_d", "tlong_b", "tlong_d")
+MODE_NETS = ("ddf3", "tlong") + DRIVER_NETS
+VDDI_SOURCE = "rsupinoise"
+SCHEMATIC_CORE = re.compile(r"\.xcore\.x(stage1|av[23])\.")
 
 
 def integrate(frequency, density):
@@ -118,11 +129,37 @@ def group(device):
     raise MeasureError(f"device {device} lies in no block of the channel and is no supply of the bench")
 
 
-def shares(frequency, spectrum, contributions):
+def extracted_parts(netlist):
+    """{instance: part} of the added parts of an extracted ibas_core, from its nets."""
+    found = re.search(r"^\.subckt ibas_core .*?^\.ends", netlist, flags=re.S | re.M | re.I)
+    if not found:
+        raise MeasureError("the netlist holds no subcircuit ibas_core")
+    parts = {}
+    for line in found.group(0).splitlines()[1:]:
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            continue
+        nets = words[1:words.index(model)]
+        if any(net.startswith("xav3_") for net in nets):
+            parts[words[0].lower()] = "av3"
+        elif "cxb" in nets:
+            parts[words[0].lower()] = "cx_path"
+        elif "fet" in model and nets[1] in DRIVER_NETS and not {nets[0], nets[2]} & set(MODE_NETS):
+            parts[words[0].lower()] = "switches"
+    if not any(part == "av3" for part in parts.values()):
+        raise MeasureError("no device of the core touches a net of Av3 (xav3_*)")
+    return parts
+
+
+def shares(frequency, spectrum, contributions, extracted=None):
     """Shares in % of the output noise power: ({block: %}, {element group: %}).
 
     The parts of the core are element groups only while its devices carry
-    their schematic names, and are left out for an extracted core.
+    their schematic names. For an extracted core only the added parts are
+    given, from extracted ({instance: part}, see extracted_parts).
     """
     total = integrate(frequency, spectrum)
     if not total > 0:
@@ -143,6 +180,11 @@ def shares(frequency, spectrum, contributions):
             named.append(device)
         elif element == CORE[1]:
             renumbered.append(device)
+            if extracted is not None:
+                path = device.split(".")
+                instance = path[path.index(CORE[0]) + 1]
+                if instance in extracted:
+                    parts[extracted[instance]] += power
         if block == SUPPLY:
             supplies.append(device)
 
@@ -164,7 +206,22 @@ def shares(frequency, spectrum, contributions):
         raise MeasureError(f"the block shares add up to {sum(blocks.values()):.3f}%, not 100%")
     if named:
         elements.update(parts)
+    elif renumbered:
+        if extracted is None:
+            raise MeasureError("the core is extracted and no netlist gives its parts")
+        elements.update({label: parts[label] for label in ADDED})
     return blocks, elements
+
+
+def vddi_density(log):
+    """The vddi noise density in nV/sqrt(Hz) that the deck echoes into its log."""
+    values = re.findall(r"^vddi_noise_nv = (\S+)$", log, flags=re.M)
+    if len(values) != 1:
+        raise MeasureError(f"the run log gives {len(values)} vddi_noise_nv lines, not one")
+    density = float(values[0])
+    if not density > 0:
+        raise MeasureError(f"the vddi noise density reads {density:g} nV/sqrt(Hz)")
+    return density
 
 
 def check_band(frequency):
@@ -202,13 +259,37 @@ def measure(argv=None):
     electrons = arguments.charge_fc * FEMTO / ELECTRON_CHARGE
     enc = noise / (pulse.amplitude / electrons)
 
-    blocks, elements = shares(frequency, spectrum, contributions)
+    extracted = None
+    if not any(SCHEMATIC_CORE.search(device) for device in contributions):
+        netlist = folder / "cells.spice"
+        if not netlist.is_file():
+            raise MeasureError(f"{netlist} is missing, and the extracted core's parts come from it")
+        extracted = extracted_parts(netlist.read_text())
+    blocks, elements = shares(frequency, spectrum, contributions, extracted)
+    missing = [label for label in ADDED if label not in elements]
+    if missing:
+        raise MeasureError(f"no share for {', '.join(missing)}")
+
+    # quiet-supply term: the vddi source alone
+    if VDDI_SOURCE not in contributions:
+        raise MeasureError(f"the noise file holds no {VDDI_SOURCE}, the vddi noise source")
+    per_electron = pulse.amplitude / electrons
+    enc_vddi = math.sqrt(integrate(frequency, contributions[VDDI_SOURCE])) / per_electron
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing, and the vddi noise density comes from it")
+    density = vddi_density(log.read_text(errors="replace"))
+
     figures = [
         ("enc_e", enc),
         ("dr", FULL_SCALE / (enc * ELECTRON_CHARGE)),
         ("noise_uv", noise * 1e6),
         ("shaper_share_pct", blocks["shaper"]),
     ]
+    figures += [(f"{label}_share_pct", elements[label]) for label in ADDED]
+    figures += [("added_share_pct", sum(elements[label] for label in ADDED)),
+                ("enc_vddi_e", enc_vddi),
+                ("enc_per_nv_vddi", enc_vddi / density)]
     figures += [(f"share_{label}_pct", value) for label, value in blocks.items()]
     figures += [(f"share_{label}_pct", value) for label, value in elements.items()]
     return figures

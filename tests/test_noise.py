@@ -13,14 +13,28 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
 
 # Conductance share of each resistor in tests/cases/noise_rc.sp, in %
-RC_BLOCKS = {"csa": 60, "pz": 10, "shaper": 25, "bias": 4, "supply": 1}
-RC_ELEMENTS = {"m1": 10, "rf": 30, "sink": 20, "core": 22, "vref_filter": 3}
-RC_CORE_PARTS = {"stage1": 5, "av2": 2, "r1": 6, "r2": 4, "rfb_rg": 3, "output_pole": 2}
+RC_BLOCKS = {"csa": 58, "pz": 10, "shaper": 27, "bias": 4, "supply": 1}
+RC_ELEMENTS = {"m1": 10, "rf": 28, "sink": 20, "core": 24, "vref_filter": 3}
+RC_CORE_PARTS = {"stage1": 5, "av2": 2, "r1": 6, "r2": 4, "rfb_rg": 3, "output_pole": 2, "av3": 1,
+                 "switches": 0.5, "cx_path": 0.5}
+RC_ADDED = {"av3": 1, "switches": 0.5, "cx_path": 0.5}
 
 # Renumbered names for the core devices of that case, as after extraction
 RENUMBERED = {".xcore.xstage1.": ".xcore.x0.", ".xcore.xav2.": ".xcore.x1.", ".xcore.xr1a1.": ".xcore.x2.",
               ".xcore.xr1b1.": ".xcore.x3.", ".xcore.xr2.": ".xcore.x4.", ".xcore.xrfb.": ".xcore.x5.",
-              ".xcore.xrg.": ".xcore.x6.", ".xcore.xr3a.": ".xcore.x7."}
+              ".xcore.xrg.": ".xcore.x6.", ".xcore.xr3a.": ".xcore.x7.", ".xcore.xav3.": ".xcore.x8.",
+              ".xcore.xsw1a.": ".xcore.x9.", ".xcore.xswxg.": ".xcore.x10."}
+
+# The extracted core's netlist, as far as the parts are found from its nets
+EXTRACTED_CORE = """\
+.subckt ibas_core in out ddf3 vdd vss
+X8 xav3_fold1 in xav3_tailn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2
+X9 r1a ddf3_b in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X10 cxb ddf3_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X11 ddf3_b ddf3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X2 in r1 vss sky130_fd_pr__res_high_po_0p69 l=76.76
+.ends
+"""
 
 
 def one_pole_power(resistance, capacitance, low, high):
@@ -174,12 +188,24 @@ def test_known_shares():
 
 
 def test_extracted_core_shares():
-    blocks, elements = noise.shares(FREQUENCY, total_of(EXTRACTED), contributions(EXTRACTED))
+    blocks, elements = noise.shares(FREQUENCY, total_of(EXTRACTED), contributions(EXTRACTED), {"x7": "av3"})
+    assert elements["av3"] == pytest.approx(8, abs=1e-9)
+    assert elements["switches"] == 0 and elements["cx_path"] == 0
     assert blocks == pytest.approx({"csa": 60, "pz": 10, "shaper": 25, "bias": 4, "supply": 1,
                                    "mode_inputs": 0}, abs=1e-9)
     assert elements["core"] == pytest.approx(23, abs=1e-9)
     assert elements["vref_filter"] == pytest.approx(2, abs=1e-9)
-    assert not {"stage1", "av2", "r1", "r2", "rfb_rg", "output_pole", "av3"} & set(elements)
+    assert not {"stage1", "av2", "r1", "r2", "rfb_rg", "output_pole"} & set(elements)
+
+
+def test_extracted_core_without_its_parts_fails():
+    with pytest.raises(MeasureError, match="no netlist gives its parts"):
+        noise.shares(FREQUENCY, total_of(EXTRACTED), contributions(EXTRACTED))
+
+
+def test_parts_found_from_the_nets():
+    parts = noise.extracted_parts(EXTRACTED_CORE)
+    assert parts == {"x8": "av3", "x9": "switches", "x10": "cx_path"}
 
 
 @pytest.mark.parametrize("supply", ["rsupi", "rsup", "r.xsupply.rnoise"])
@@ -257,8 +283,15 @@ def test_band_and_density_checked(frequency, message):
 # ------------------------------------------------------------------------------
 
 
-def test_rc_network(ngspice):
+def run_rc(ngspice):
+    """The RC case run, with its log where the bench's would be."""
     folder, log = ngspice("noise_rc.sp")
+    (folder / "run.log").write_text(log)
+    return folder, log
+
+
+def test_rc_network(ngspice):
+    folder, log = run_rc(ngspice)
     figures = dict(noise.measure(["--dir", str(folder)]))
 
     power = one_pole_power(10e3, 10e-12, 1, 100e6)
@@ -270,6 +303,13 @@ def test_rc_network(ngspice):
     assert figures["shaper_share_pct"] == figures["share_shaper_pct"]
     for label, share in {**RC_BLOCKS, **RC_ELEMENTS, **RC_CORE_PARTS}.items():
         assert figures[f"share_{label}_pct"] == pytest.approx(share, abs=0.01), label
+    for label, share in RC_ADDED.items():
+        assert figures[f"{label}_share_pct"] == pytest.approx(share, abs=0.01), label
+    assert figures["added_share_pct"] == pytest.approx(2, abs=0.01)
+
+    # the vddi source carries half a percent of the power, at 10 nV/sqrt(Hz)
+    assert figures["enc_vddi_e"] == pytest.approx(enc * math.sqrt(0.005), rel=5e-3)
+    assert figures["enc_per_nv_vddi"] == pytest.approx(enc * math.sqrt(0.005) / 10, rel=5e-3)
 
     # ngspice's own integral of the same spectrum
     ngspice_total = float(log.split("onoise_total = ")[1].split()[0])
@@ -278,7 +318,7 @@ def test_rc_network(ngspice):
 
 @pytest.mark.parametrize("damage", ["no noise file", "no pulse file", "positive pulse", "spectrum only"])
 def test_broken_run_prints_nothing(ngspice, capsys, damage):
-    folder, _ = ngspice("noise_rc.sp")
+    folder, _ = run_rc(ngspice)
     if damage == "no noise file":
         (folder / "noise.dat").unlink()
     elif damage == "no pulse file":
@@ -304,18 +344,36 @@ def rename_core(folder, renames):
 
 
 def test_rc_network_extracted_core(ngspice, capsys):
-    folder, _ = ngspice("noise_rc.sp")
+    folder, _ = run_rc(ngspice)
     rename_core(folder, RENUMBERED)
+    (folder / "cells.spice").write_text(EXTRACTED_CORE)
     assert main_guard("measure.noise", noise.measure, ["--dir", str(folder)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     for label, share in {**RC_BLOCKS, **RC_ELEMENTS}.items():
         assert float(printed[f"share_{label}_pct"]) == pytest.approx(share, abs=0.01), label
-    assert float(printed["shaper_share_pct"]) == pytest.approx(25, abs=0.01)
-    assert not {f"share_{label}_pct" for label in RC_CORE_PARTS} & set(printed)
+    assert float(printed["shaper_share_pct"]) == pytest.approx(27, abs=0.01)
+    assert not {f"share_{label}_pct" for label in RC_CORE_PARTS if label not in RC_ADDED} & set(printed)
+    for label, share in RC_ADDED.items():
+        assert float(printed[f"{label}_share_pct"]) == pytest.approx(share, abs=0.01), label
+
+
+@pytest.mark.parametrize("damage", ["no netlist", "no av3 net", "no run log", "two densities"])
+def test_rc_network_extracted_core_without_its_parts_fails(ngspice, capsys, damage):
+    folder, log = run_rc(ngspice)
+    rename_core(folder, RENUMBERED)
+    if damage != "no netlist":
+        (folder / "cells.spice").write_text(EXTRACTED_CORE.replace("xav3_", "xav2_") if damage == "no av3 net"
+                                            else EXTRACTED_CORE)
+    if damage == "no run log":
+        (folder / "run.log").unlink()
+    elif damage == "two densities":
+        (folder / "run.log").write_text(log + "vddi_noise_nv = 2\n")
+    assert main_guard("measure.noise", noise.measure, ["--dir", str(folder)]) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_rc_network_mixed_core_prints_nothing(ngspice, capsys):
-    folder, _ = ngspice("noise_rc.sp")
+    folder, _ = run_rc(ngspice)
     rename_core(folder, {".xcore.xstage1.": ".xcore.x0."})
     assert main_guard("measure.noise", noise.measure, ["--dir", str(folder)]) == 1
     assert capsys.readouterr().out == ""

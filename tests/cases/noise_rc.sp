@@ -3,7 +3,8 @@
 * ==============================================================================
 * Every resistor ties the output to ground, so its share of the output noise
 * power is its conductance over the total (10 k in parallel, 100 ns with 10 pF).
-* Rsupi stands for the supply resistor of a bench, outside the channel.
+* Rsupi stands for the supply resistor of a bench, outside the channel, and
+* Rsupinoise for its vddi noise source, said to be 10 nV/sqrt(Hz).
 
 .subckt resistor a vss value=1k
 R1 a vss {value}
@@ -11,7 +12,7 @@ R1 a vss {value}
 
 .subckt csa_part a vss
 Xm1     a vss resistor value=100k
-Xrf1    a vss resistor value=33.3333k
+Xrf1    a vss resistor value=35.7143k
 Xmsink  a vss resistor value=50k
 .ends csa_part
 
@@ -32,6 +33,9 @@ Xr2     a vss resistor value=250k
 Xrfb    a vss resistor value=500k
 Xrg     a vss resistor value=1meg
 Xr3a    a vss resistor value=500k
+Xav3    a vss amp_part value=1meg
+Xsw1a   a vss resistor value=2meg
+Xswxg   a vss resistor value=2meg
 .ends core_part
 
 .subckt shaper_part a vss
@@ -57,7 +61,8 @@ Xchannel in out vss ibas_open
 .ends ibas
 
 Xdut  in out 0 ibas
-Rsupi out 0 1meg
+Rsupi out 0 2meg
+Rsupinoise out 0 2meg
 
 * 2 uA for 20 ns leaves the input: 40 fC of electrons
 Idet in 0 dc 0 ac 1 pulse(0 2u 2u 1p 1p 20n 1)
@@ -65,6 +70,7 @@ Idet in 0 dc 0 ac 1 pulse(0 2u 2u 1p 1p 20n 1)
 .control
 set wr_vecnames
 set wr_singlescale
+echo "vddi_noise_nv = 10"
 noise v(out) Idet dec 50 1 100meg 1
 print onoise_total
 setplot noise1
