@@ -57,7 +57,7 @@ wrdata detector.dat v(out)
 alter @idet[acmag] = 0
 alter @itest[acmag] = 1
 ac dec 20 1 100meg
-wrdata core.dat v(out) v(xdut.av) v(xdut.s1) v(xdut.xchannel.xshaper.xcore.v2) v(xdut.xchannel.shin)
+wrdata core.dat v(out) v(xdut.av) v(xdut.s1) v(xdut.xchannel.xshaper.xcore.v2) v(xdut.xchannel.shin) v(xdut.xchannel.xshaper.xcore.v3)
 alter @itest[acmag] = 0
 alter @idet[acmag] = 1
 

@@ -33,6 +33,7 @@ CORE = {
     "s1": "v(xdut.s1)",
     "v2": "v(xdut.xchannel.xshaper.xcore.v2)",
     "shin": "v(xdut.xchannel.shin)",
+    "v3": "v(xdut.xchannel.xshaper.xcore.v3)",
 }
 
 
@@ -127,6 +128,7 @@ def figures(parameters, transistor_peak):
         ("r1c1_ns", parameters.r1c1 * 1e9),
         ("r2c2_ns", parameters.r2c2 * 1e9),
         ("output_tau_ns", parameters.output_tau * 1e9),
+        ("buffer_tau_ns", parameters.buffer_tau * 1e9),
         ("coincidence", transfer.coincidence(parameters)),
         ("series_white_nv", math.sqrt(parameters.charge_amplifier.series_white) * 1e9),
         ("input_capacitance_pf", parameters.charge_amplifier.input_capacitance * 1e12),

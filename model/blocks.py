@@ -80,13 +80,13 @@ def charge_gain(frequency, detector, test):
 # ------------------------------------------------------------------------------
 # Core elements
 # ------------------------------------------------------------------------------
-def core_elements(frequency, out, av, s1, v2, shin):
-    """R1, C1, R2C2, Av2 and the output pole from the test-current run.
+def core_elements(frequency, out, av, s1, v2, shin, v3):
+    """R1, C1, R2C2, Av2, the output pole and the follower from the test-current run.
 
     The test current is 1 A, so node voltages are transimpedances.
     """
     frequency = np.asarray(frequency, float)
-    out, av, s1, v2, shin = (np.asarray(vector, complex) for vector in (out, av, s1, v2, shin))
+    out, av, s1, v2, shin, v3 = (np.asarray(vector, complex) for vector in (out, av, s1, v2, shin, v3))
     omega = 2 * np.pi * frequency
     inside = _band(frequency, ELEMENT_BAND)
 
@@ -106,9 +106,10 @@ def core_elements(frequency, out, av, s1, v2, shin):
     # R2C2 from the delay section, s1 = v2 (1 + s R2C2)
     r2c2 = _steady("R2C2", ((s1 / v2).imag / omega)[inside], 1e9, "ns")
 
-    # output pole, av = out (1 + s tau)
-    output_tau = _steady("output pole", ((av / out).imag / omega)[inside], 1e9, "ns")
-    return {"r1": r1, "c1": c1, "r2c2": r2c2, "av2": av2, "output_tau": output_tau}
+    # output pole, av = v3 (1 + s tau), then the follower, v3 = out (1 + s tau_buf)
+    output_tau = _steady("output pole", ((av / v3).imag / omega)[inside], 1e9, "ns")
+    buffer_tau = _steady("Av3 follower", ((v3 / out).imag / omega)[inside], 1e9, "ns")
+    return {"r1": r1, "c1": c1, "r2c2": r2c2, "av2": av2, "output_tau": output_tau, "buffer_tau": buffer_tau}
 
 
 # ------------------------------------------------------------------------------

@@ -84,7 +84,8 @@ class Parameters:
     c1: float                           # F
     r2c2: float                         # s
     av2: float
-    output_tau: float                   # R3 * (C3 + load), s
+    output_tau: float                   # R3 * C3, s
+    buffer_tau: float                   # Av3 follower taken as one pole, s
     c1_over_c2: float
     temperature: float                  # C
     charge_amplifier: ChargeAmplifierNoise
@@ -93,7 +94,7 @@ class Parameters:
     full_scale: float = 80 * FEMTO
 
     def __post_init__(self):
-        check_numbers(self, ("charge_gain_tau",))
+        check_numbers(self, ("charge_gain_tau", "buffer_tau"))
         check_numbers(self, ("charge_gain", "r1", "c1", "r2c2", "output_tau", "c1_over_c2", "detector_capacitance",
                              "full_scale"), positive=True)
         if not (isinstance(self.av2, (int, float)) and math.isfinite(self.av2)):

@@ -3,10 +3,10 @@
 # ==============================================================================
 """Equation (20) of De Geronimo and Li, "Shaper Design in CMOS for High
 Dynamic Range" (Section IV), with the charge gain in front and the output
-pole behind.
+pole and the Av3 follower behind.
 
     Vo/Is = R1 / (1 + s R1C1/Av2 + s^2 R1C1 R2C2/Av2)
-    Vout/Ii = Ac / (1 + s tau_ca) * Vo/Is / (1 + s tau_out)
+    Vout/Ii = Ac / (1 + s tau_ca) * Vo/Is / ((1 + s tau_out) (1 + s tau_buf))
 
 tau_ca is the rise of the charge amplifier and coupling network. Section II
 of the paper neglects it; here it is near 15% of the peaking time, and
@@ -49,15 +49,22 @@ def coincidence(parameters):
     return b1 ** 2 / (4 * b2)
 
 
+def shaper_denominator(parameters):
+    """The DDF poles, the output pole and the follower, highest power first."""
+    denominator = np.polymul(ddf_denominator(parameters), [parameters.output_tau, 1.0])
+    if parameters.buffer_tau > 0:
+        denominator = np.polymul(denominator, [parameters.buffer_tau, 1.0])
+    return denominator
+
+
 def shaper(parameters):
     """Shaper input current to output voltage (V/A), as an LTI system."""
-    denominator = np.polymul(ddf_denominator(parameters), [parameters.output_tau, 1.0])
-    return signal.lti([parameters.r1], denominator)
+    return signal.lti([parameters.r1], shaper_denominator(parameters))
 
 
 def channel(parameters):
     """Detector current to output voltage (V/A), as an LTI system."""
-    denominator = np.polymul(ddf_denominator(parameters), [parameters.output_tau, 1.0])
+    denominator = shaper_denominator(parameters)
     if parameters.charge_gain_tau > 0:
         denominator = np.polymul(denominator, [parameters.charge_gain_tau, 1.0])
     return signal.lti([parameters.charge_gain * parameters.r1], denominator)

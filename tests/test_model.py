@@ -30,6 +30,7 @@ def parameters(**changes):
         r2c2=TAU / 2,
         av2=AV2,
         output_tau=1e-12,
+        buffer_tau=0.0,
         c1_over_c2=1.0,
         temperature=27.0,
         charge_amplifier=ChargeAmplifierNoise(series_white=(3e-9) ** 2, flicker=1e-12, parallel=(40e-15) ** 2,
@@ -203,22 +204,32 @@ def test_dynamic_range_is_full_scale_over_enc():
 # Block parameters from known responses
 # ------------------------------------------------------------------------------
 FREQUENCY = 1e3 * 10 ** (np.arange(81) / 20)
-KNOWN = dict(r1=236e3, c1=3.05e-12, r2c2=116e-9, av2=1.362, output_tau=211e-9)
+KNOWN = dict(r1=236e3, c1=3.05e-12, r2c2=116e-9, av2=1.362, output_tau=211e-9, buffer_tau=40e-9)
 
 
-def core_run(r1, c1, r2c2, av2, output_tau, frequency=FREQUENCY):
+def core_run(r1, c1, r2c2, av2, output_tau, buffer_tau, frequency=FREQUENCY):
     s = 2j * np.pi * frequency
     av = -r1 / (1 + s * r1 * c1 / av2 + s * s * r1 * c1 * r2c2 / av2)
     v2 = av / av2
     s1 = v2 * (1 + s * r2c2)
-    out = av / (1 + s * output_tau)
-    return {"out": out, "av": av, "s1": s1, "v2": v2, "shin": np.zeros_like(out)}
+    v3 = av / (1 + s * output_tau)
+    out = v3 / (1 + s * buffer_tau)
+    return {"out": out, "av": av, "s1": s1, "v2": v2, "shin": np.zeros_like(out), "v3": v3}
 
 
 def test_core_elements_known_answer():
     found = blocks.core_elements(FREQUENCY, **core_run(**KNOWN))
     for name, value in KNOWN.items():
         assert found[name] == pytest.approx(value, rel=0.01), name
+
+
+def test_follower_pole_follows_the_output_pole():
+    s = 2j * np.pi * FREQUENCY
+    plain = transfer.response(parameters(output_tau=TAU), FREQUENCY)
+    buffered = transfer.response(parameters(output_tau=TAU, buffer_tau=40e-9), FREQUENCY)
+    assert np.allclose(buffered, plain / (1 + s * 40e-9), rtol=1e-9, atol=0)
+    with pytest.raises(ModelError, match="buffer_tau"):
+        parameters(buffer_tau=-1e-9)
 
 
 def test_core_with_inverting_av2_is_refused():
