@@ -70,7 +70,7 @@ curves: $(DEPS)
 	$(PYTHON) scripts/datasheet_curves.py curves --runs build/signoff/ibas/spec --out doc
 
 bench: $(DEPS) layout
-	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt) $(if $(AT),--at $(AT))
 
 # ------------------------------------------------------------------------------
 # Records through the behavioural model, on fresh model bench parameters

@@ -156,3 +156,64 @@ M3     With the rise time in the model, an Rx one    serious   The fault rx_deca
        0.32% of the transistors, so model_peak                 against at most 100 ns)
        could not catch that slip
 =====  ============================================  ========  ============================================  ====================================
+
+7. Findings of the review of revision 4
+=======================================
+
+Revision 4 adds the output buffer Av3 and the third-order DDF mode ddf3. It
+was reviewed by reading it against the specification, the reference's
+Section IV and the drawn core of revision 3, with hand and numpy calculations
+of the third-order denominator. The table below lists each finding.
+
+=====  ============================================  ========  ============================================  ====================================
+ID     Failing case                                  Severity  Fix                                           Covered by
+=====  ============================================  ========  ============================================  ====================================
+B1     80 fC in ddf3 at ss_cold puts the Av3 input   serious   Av2 and Av3 take a complementary input (an    signoff run: margins bench, rows
+       near 0.48 V and the Av2 input 0.55 V below              nfet_01v8_lvt and a pfet_01v8_lvt pair        least_core_vds_margin and
+       vref, under the 0.68 V floor of the NMOS                into one folded cascode), because a PMOS      least_core_vds_margin_ddf3
+       input pair                                              pair alone cannot reach vref at ss_cold
+                                                               (Vsg 0.705 V at 10 uA). Every saturated core
+                                                               device is judged on the 80 fC transient in
+                                                               both modes
+B2     alpha_x was written Av3*Cx/C2. Driven from    serious   Cx is one of the four C2 units, its bottom    signoff run: ddf bench, rows
+       the Av3 output it is Av2*Av3*Cx/(C2 + Cx),              plate switched from vss to the Av3 output     pole_spread_low_ddf3 and
+       and a Cx beside C2 gives 0.27 or 0.46 with              (alpha_x = 0.34). Av2 is never switched       pole_spread_high_ddf3; faults
+       split poles                                                                                           check (cx_driver_swapped)
+B3     A 5% noise allowance for Av3 would take the   moderate  Av3, the switches and the Cx path together    signoff run: noise bench, row
+       dynamic range at tt under the 1,600 goal                at most 3% of the output noise power, each    added_noise_share
+                                                               printed
+B4     A copy of the stage-1 amplifier draws         moderate  Av3 is a design of its own, budgeted at       signoff run: power bench, rows power
+       159 uA and puts the channel at 1.90 mW                  60 uA                                         and power_ddf3
+=====  ============================================  ========  ============================================  ====================================
+
+8. Findings of the post-layout review
+=====================================
+
+The drawn core of revision 3, its extraction and every bench were read, and
+single benches were run at tt (noise four ways, startup, pulse, an 80 fC
+device-margin probe at three corners). The fixes were made on the redrawn
+core of revision 4.
+
+=====  ============================================  ========  ============================================  ====================================
+ID     Failing case                                  Severity  Fix                                           Covered by
+=====  ============================================  ========  ============================================  ====================================
+L1     Magic counts the m4-over-m3 overlap above     serious   One unit extracted alone: 32.2 fF, 4.4% of    doc/failures.rst Section 7.8;
+       each MIM unit as wiring capacitance beside              the kit model's 0.727 pF. The design is       scripts/mim_corrected.py; a 'tool:'
+       the device model (35.5 fF a unit), and the              centred on the extraction with that overlap   row in signoff/pending for each
+       R unit was centred on it                                removed                                       centring row judged on the raw
+                                                                                                             extraction
+L2     ENC included 2 nV/sqrt(Hz) on vddi at 46 e-   serious   The detector returns to vddi in every bench.  signoff run: noise bench, rows enc
+       per nV/sqrt(Hz), and a 10 mV, 1 MHz sine on             The noise bench carries 10 nV/sqrt(Hz) and    and dynamic_range; supply bench
+       vddi equalled 51 fC                                     prints enc_per_nv_vddi; the supply bench      figures sine_vddi_fc_*
+                                                               prints 10 mV sines on vddi
+L3     At 80 fC the Av2 tail reached -28 mV of       serious   Margins of every saturated core device on     signoff run: margins bench, rows
+       Vds - Vdsat at ff_hot, and no row judged the            the 80 fC transient of the extracted core,    least_core_vds_margin and
+       core devices                                            in both modes, as rows                        least_core_vds_margin_ddf3
+L4     The loop-break joins were 100 um and more     moderate  Each pair labelled side by side at its        core run: drc, lvs, core_phase_margin;
+       apart, and vdd was one 0.4 um track 531 um              amplifier output (1.2 to 2.0 um), vdd and     one extraction with resistance at
+       long                                                    vss on 4.4 um m4 rails                        tt, doc/verification.rst Section 6
+L5     Two causes were given for the ready time      minor     The 200 us filter on the folding-sink gate    doc/datasheet.rst, doc/verification.rst;
+                                                               is named as the cause everywhere, and the     signoff run: startup bench, figure
+                                                               ready time stays a printed figure             ready_us
+=====  ============================================  ========  ============================================  ====================================
+

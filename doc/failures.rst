@@ -345,6 +345,35 @@ temperature to 300.15 + X K, not X degrees Celsius, while dtemp behaves as
 documented. The vddi noise source of the noise bench is therefore set from
 the corner temperature by an alter of its resistance.
 
+4.7 A string test in an ngspice if
+----------------------------------
+
+The first supply deck chose between its vdd and vddi sines with
+`if $supply eq vddi`. ngspice took both words as vectors, the node voltages
+of vdd and vddi, so the test compared two voltages and only happened to give
+the right branch. The deck now runs the two AC sweeps one after the other.
+
+4.8 The Av3 loop inside the DDF loop
+------------------------------------
+
+In ddf3, the loop bench first broke Av3 at its output, which also opens the
+DDF loop through R1b and the loop through Cx. The loop gain read -4.9e5 at
+10 Hz and the post refused it (schematic, tt). With the break at the Av3
+feedback input a3fb alone, the Cx loop (out, Cx, v2, Av2, R3, Av3) stayed
+closed round the follower and the phase climbed 270 degrees. The Av3 runs
+now open the stage-1 and Av2 outputs for AC (1 MH in series, 1 F to
+ground), so Av3 sees R1b and Cx as loads only. The DDF loop with Cx is
+measured on its own at the Av2 output (row ddf3_loop_phase_margin).
+
+4.9 Handover tails of a complementary input
+-------------------------------------------
+
+The margins bench first judged the tails of the two input pairs of Av2 and
+Av3, which leave saturation by design as their pair runs out of common-mode
+range (-115 mV for the Av3 PMOS tail at rest, schematic, tt). Devices from a
+tail net (tailn, tailp) to a rail are now left out, with a test, and the pair
+devices themselves stay judged.
+
 5. Stretch goal on the shaper noise share
 =========================================
 
@@ -419,3 +448,14 @@ gain from the block runs, it followed the slip, and its peak stayed within
 corners), while both lost 18% of their peak. The fault is caught by the row
 charge_amplifier_rise instead, whose time constant moves from 41 to 69 ns to
 195 to 319 ns.
+
+
+6.5 The follower behind the output pole
+---------------------------------------
+
+On the redrawn core the model took the output pole from the Av2 output to
+the channel output as one pole, which lumped Av3 into it (261 ns at tt), and
+its 40 fC peak came out 3.16% under the transistors (model bench, extracted
+core). The model now reads R3C3 from the Av2 output to v3 and Av3 from v3 to
+the output, each as a pole (232 ns and 29 ns at tt), and the error is 0.21%.
+

@@ -4,9 +4,13 @@ IBAS is a charge-sensitive readout channel for an industrial gamma-spectroscopy
 chip, built on SKY130 at 1.8 V. It takes the negative charge of one CdZnTe
 detector pixel (2 fC to 80 fC on 5 pF) and gives a negative-going
 semi-Gaussian pulse whose height is proportional to the charge, at 500 ns
-peaking time. The shaper is a second-order delayed dissipative feedback (DDF)
-stage, whose resistive feedback is taken after a delay and a gain of e/2, so its
-own thermal noise stays small for the capacitance it uses.
+peaking time. The shaper is a delayed dissipative feedback (DDF) stage, whose
+resistive feedback is taken after a delay and a gain of e/2, so its own
+thermal noise stays small for the capacitance it uses. It runs as a
+second-order DDF with a passive output pole (the default mode) or, with the
+input ddf3 high, as a third-order DDF with the output pole and a small
+positive-feedback capacitor Cx inside the loop. A unity-gain buffer Av3
+drives the output in both modes.
 
 ## 1. Blocks
 
@@ -14,13 +18,14 @@ The channel contains five blocks. Each is a hand-written SPICE subcircuit
 under cells/, and the DDF shaper core is also drawn (layout/ibas_core.tcl).
 
 ```
-          Cf, Rf (10 segments)
-      +-----||---/\/\/\-----+                        C1
-      |                     |             +----------||----------+
-in ---+--[M1 folded cascode]+--[follower]-+-Cc||Rpz--Rx--+--[stage 1]--R2--+--[Av2]--+--R3--+-- out
-      |   (M1 on vddi)                                   |                 C2        |      C3
-    5 pF                                                 +--------------R1-----------+
-  detector                                               \_________ ibas_core (drawn) ________/
+          Cf, Rf (10 segments)                                       C1       R1a (default) / R1b (ddf3)
+      +-----||---/\/\/\-----+                        +--------------||--------------+
+      |                     |                         |                              |
+in ---+--[M1 folded cascode]+--[follower]-Cc||Rpz--Rx-+-[stage 1]-R2-+-[Av2]-R3a-R3b-+-[Av3]--+-- out
+      |   (M1 on vddi)                                               |               |        |
+    5 pF                                                       C2 + Cx (Cx to out   C3       |
+  detector (returns to vddi)                                    in ddf3)                      |
+                                                                      \___ ibas_core (drawn) __/
              [ibas_bias: beta multiplier, start-up, bias lines, vref replica (M1 copy on vddi)] --> every block
 ```
 
@@ -30,8 +35,8 @@ The cells are listed in the table below.
 |-------------|-------------------------------------------------------------------------------|
 | ibas_csa    | PMOS-input folded-cascode charge amplifier (M1 on vddi), Cf, segmented Rf, low-Vt follower |
 | ibas_pz     | Cc with Rpz across it, series Rx                                              |
-| ibas_core   | drawn DDF core: stage-1 and Av2 class-AB amplifiers, C1, C2, R1, R2, Rfb, Rg  |
-| ibas_shaper | ibas_core with the vref filter and the output pole R3, C3                     |
+| ibas_core   | drawn DDF core: stage-1, Av2 and Av3 amplifiers, C1, C2 with Cx, R1a, R1b, R2, Rfb, Rg, R3, C3, mode switches and drivers |
+| ibas_shaper | ibas_core with the vref filter                                                |
 | ibas_bias   | beta multiplier with start-up, bias lines, vref replica                       |
 | ibas        | the channel (ibas_open with its loop break pairs joined)                      |
 
@@ -39,22 +44,32 @@ The ports of the channel cell ibas are listed below.
 
 | Port | Direction | Description                                              |
 |------|-----------|----------------------------------------------------------|
-| in   | input     | detector anode, at vddi - Vsg(M1) (doc/levels.rst)       |
-| out  | output    | shaped pulse, negative-going from its baseline (doc/levels.rst), for a 2 pF load |
-| vddi | supply    | quiet supply of M1 and its replica, vdd - 0.1 V to vdd + 0.1 V within 1.62 V to 1.98 V, at most 2 nV/sqrt(Hz) in the shaper band |
-| vdd  | supply    | 1.62 V to 1.98 V                                         |
-| vss  | ground    | substrate and ground                                     |
+| in    | input     | detector anode, at vddi - Vsg(M1) (doc/levels.rst) |
+| out   | output    | shaped pulse from Av3, negative-going from its baseline (doc/levels.rst), for a 1 pF to 5 pF load |
+| ddf3  | input     | CMOS level on vdd, high selects the third-order DDF; a weak pull-down holds an open pin low |
+| tlong | input     | CMOS level on vdd, reserved for the second peaking time; held low by a weak pull-down, it selects nothing yet |
+| vddi  | supply    | quiet supply of M1 and its replica, vdd - 0.1 V to vdd + 0.1 V within 1.62 V to 1.98 V |
+| vdd   | supply    | 1.62 V to 1.98 V |
+| vss   | ground    | substrate and ground |
 
 vddi feeds only M1 and the replica of M1 in the bias, sources and n-wells.
-The charge amplifier holds M1's gate-source voltage, so a step on vddi reaches
-the input as charge (about 5.7 fC per mV, supply bench). vddi must be decoupled
-to the detector's return.
+The charge amplifier holds M1's gate-source voltage, so the detector must
+return to vddi, as its bias network does in every testbench. A step on vddi
+then reaches the input as charge through Cf only (SUPPLY_VDDI_STEP fC per mV at tt,
+supply bench), and noise on vddi adds SUPPLY_ENC_PER_NV e- of ENC per nV/sqrt(Hz)
+(noise bench, which carries 10 nV/sqrt(Hz) on vddi).
+
+The mode inputs are static and are set before acquisition. The ports keep
+their list when the second peaking time is added.
 
 ## 2. Set-up and use
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, Netgen
-and KLayout, Python 3 with the packages of requirements.txt, and `signoff`,
-the project's sign-off tool. Only the last line of a `signoff run`, when it
+and KLayout, Python 3 with its venv module, and `signoff`, the project's
+sign-off tool. Every make target first installs the packages of
+requirements.txt into a virtual environment under build/venv, because
+Debian's own python3 refuses packages installed beside it, and runs the
+benches' scripts from there. Only the last line of a `signoff run`, when it
 reads SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that every failing item
 is on signoff/pending. The layout of the core is built from its script by
 `make layout`, which every target below runs first, and no layout or
@@ -74,7 +89,8 @@ in signoff/ at three corners):
 corner crossings doc/crossings.rst, `make layout-png` the layout picture
 doc/ibas_core_layout.png, `make curves` the typical curves doc/curve_*.png
 from the bench folders of the last `make test`, and
-`make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner.
+`make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner (add
+`AT=mode_ddf3=1` for the third-order mode).
 `make spectrum` and `make dr-sweep` rerun the model bench at the three
 corners and record a Cs-137 and Am-241 spectrum through the model
 (doc/spectrum.rst) and its dynamic range against shaper capacitance and
