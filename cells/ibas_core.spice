@@ -268,7 +268,7 @@ Xsw1b r1b in ddf3_d ddf3_b vdd vss ibas_switch
 
 * Delay R2*C2. In ddf3 the fourth C2 unit is Cx, its bottom plate moved from
 * vss to the Av3 output, so alpha_x = Av2*Cx/(C2 + Cx) = 0.34.
-XR2 s1load v2 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ one unit, 36.7 kOhm, R2*C2 = 106 ns
+XR2 s1load v2 vss sky130_fd_pr__res_high_po w=0.69 l=74.43   $ 35.6 kOhm, 3% under the unit, keeps the DDF poles real at ss_cold, where Av2 is slowest
 
 XC2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 4 units, same as C1
 XC2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9

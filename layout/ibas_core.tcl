@@ -542,11 +542,13 @@ set xb [mim_array $xa {{D D D D D D} {D A B X A D} {D B A A B D} {D D D D D D}} 
 # ------------------------------------------------------------------------------
 # Resistor bank
 # ------------------------------------------------------------------------------
-# R1a, R2, R1b and Rfb are equal segments with a dummy at each end. The
+# R1a, R2, R1b and Rfb are segments of one width with a dummy at each end,
+# R2 3% shorter than the others. The
 # strings meet on m1 bridges and end at the virtual-ground side of R2, where
 # r1a and r1b drop to their switches. R1b starts at out on top, Rfb runs
 # from avload to avneg, and Rg follows as a snake.
 set lunit 76.76
+set lr2 74.43
 set yr [expr {$channel_top + 5.5 + $lunit / 2.0 + 1.0}]
 set ytop [expr {$yr + $lunit / 2.0 + 1.0}]
 set ybot [expr {$yr - $lunit / 2.0 - 1.0}]
@@ -579,6 +581,8 @@ set xs {}
 foreach {top bottom} $segments {
     if {$top eq "vss"} {
         dummy $xr $yr $lunit $ring_bottom $ring_top
+    } elseif {$top eq "s1load"} {
+        res 0p69 $xr $yr $lr2 1 $top $bottom
     } else {
         res 0p69 $xr $yr $lunit 1 $top $bottom
     }
