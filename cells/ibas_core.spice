@@ -67,8 +67,10 @@ XRz out comp vss sky130_fd_pr__res_high_po w=0.69 l=6   $ about 3 kOhm, moves th
 * ------------------------------------------------------------------------------
 * Av2 amplifier
 * ------------------------------------------------------------------------------
-* The topology of ibas_av3_amp around today's Av2 devices. The PMOS pair
-* carries the input from vref - 0.65 V up to where the NMOS pair takes over.
+* The stage-1 topology with a second input pair. An NMOS and a PMOS pair
+* work side by side, the PMOS pair's drains going straight into the mirror
+* nodes, so the input reaches vref - 0.65 V at every corner. Cbat and Rbat
+* make the output PMOS gate quasi-floating.
 
 .subckt ibas_av2_amp inp inn out vbn vbp vdd vss
 
@@ -129,73 +131,49 @@ XRz out comp vss sky130_fd_pr__res_high_po w=0.69 l=20                          
 * ------------------------------------------------------------------------------
 * Av3 output buffer
 * ------------------------------------------------------------------------------
-* An NMOS and a PMOS input pair work side by side, so the follower covers
-* 0.42 V to vref + 0.05 V at every corner. The PMOS pair drains go straight
-* into the mirror nodes, so both pairs add. The tail of the pair that runs
-* out of headroom leaves saturation near each end of the range, as in any
-* complementary input. Cbat and Rbat make the output PMOS gate quasi-floating.
+* Two simple OTAs share the output, an NMOS pair with a PMOS mirror and a PMOS
+* pair with an NMOS mirror, so the follower covers 0.42 V to vref + 0.05 V.
+* The mirror nodes are low impedance, so the output is the only
+* high-impedance node and Co alone sets the pole and the noise. The NMOS pair
+* carries the signal near vref, where the PMOS tail runs out of headroom, and
+* the PMOS pair takes over towards the bottom of the swing.
 
 .subckt ibas_av3_amp inp inn out vbn vbp vdd vss
 
 * ------------------------------------------------------------------------------
-* NMOS input pair and tail
+* NMOS pair and PMOS mirror
 * ------------------------------------------------------------------------------
-XMtailn tailn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ 16 uA at 2 uA/um
-XMinn fold1 inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58    $ 80 um2 for the offset spread
-XMinp fold2 inp tailn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMtailn tailn   vbn     vss  vss sky130_fd_pr__nfet_01v8     w=26 l=4 ad=7.54 as=7.54 pd=52.58 ps=52.58   $ 52 uA at 2 uA/um, sets gm/Co
+XMinp   mirrorp inp     tailn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 120 um2 for the offset spread
+XMinn   out     inn     tailn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMmirp1 mirrorp mirrorp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ low Vsg leaves Minp its drain margin
+XMmirp2 out     mirrorp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ------------------------------------------------------------------------------
-* PMOS input pair and tail
+* PMOS pair and NMOS mirror
 * ------------------------------------------------------------------------------
-* The bodies sit on vdd. The body effect raises Vsg, which keeps the drains of
-* the pair saturated at the lowest input at ff_hot.
-XMtailp tailp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58        $ 16 uA at 0.5 uA/um
-XMpinn mirror inn tailp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ same area as the NMOS pair
-XMpinp gaten inp tailp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* The bodies sit on tailp. The lower Vsg keeps some of the pair on at vref.
+XMtailp tailp   vbp     vdd   vdd   sky130_fd_pr__pfet_01v8     w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 32 uA at 0.5 uA/um, gm at the bottom against R1b
+XMpinp  mirrorn inp     tailp tailp sky130_fd_pr__pfet_01v8_lvt w=40 l=3 ad=11.6  as=11.6  pd=80.58  ps=80.58   $ same area as the NMOS pair
+XMpinn  out     inn     tailp tailp sky130_fd_pr__pfet_01v8_lvt w=40 l=3 ad=11.6  as=11.6  pd=80.58  ps=80.58
+XMmirn1 mirrorn mirrorn vss   vss   sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64  as=4.64  pd=32.58  ps=32.58   $ long for its noise, wide so Mpinp keeps its drain margin at ff_hot
+XMmirn2 out     mirrorn vss   vss   sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 * ------------------------------------------------------------------------------
-* Folded cascode
+* Output capacitor
 * ------------------------------------------------------------------------------
-XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58          $ 12 uA, 4 uA folds with the NMOS pair on
-XMsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMcas1 mirror vcas fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ near the Mcasb density at mid range
-XMcas2 gaten vcas fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMmir1 mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ low Vt leaves the PMOS pair its drain headroom
-XMmir2 gaten mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* ------------------------------------------------------------------------------
-* Cascode bias
-* ------------------------------------------------------------------------------
-* The bias current falls to about half at ss_cold, so Rcasb is sized there
-* for the Msrc margin. At ff_hot the larger drop still leaves the NMOS pair
-* saturated at the top of the range.
-XRcasb vdd casb vss sky130_fd_pr__res_high_po w=0.35 l=290                                          $ 290 kOhm
-XMcasb vcas vcas casb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ replica of Mcas1
-XMcasi vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ 2 uA
-
-* ------------------------------------------------------------------------------
-* Output PMOS bias
-* ------------------------------------------------------------------------------
-XMref pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ finger of Mop
-XMrefi pref vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ 2 uA
-XRbat1 pref rbat1 vss sky130_fd_pr__res_high_po w=0.35 l=501.6                                      $ 4 x 500 kOhm, corner below the signal band
-XRbat2 rbat1 rbat2 vss sky130_fd_pr__res_high_po w=0.35 l=501.6
-XRbat3 rbat2 rbat3 vss sky130_fd_pr__res_high_po w=0.35 l=501.6
-XRbat4 rbat3 gatep vss sky130_fd_pr__res_high_po w=0.35 l=501.6
-XCbat gatep gaten sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                           $ 1 pF, large against the Mop gate
-
-* ------------------------------------------------------------------------------
-* Output stage and compensation
-* ------------------------------------------------------------------------------
-* Cc is large because the integrated output noise of a Miller follower
-* falls with Cc, nearly whatever the input gm.
-XMop out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58       $ 10 x Mref
-XMon out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58          $ low Vt keeps gaten low for Mpinp
-XCc1 comp gaten sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2                                             $ 4 x 1.5 pF Miller
-XCc2 comp gaten sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-XCc3 comp gaten sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-XCc4 comp gaten sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-XRz out comp vss sky130_fd_pr__res_high_po w=0.69 l=10                                               $ about 5 kOhm, 60 degrees at 5 pF
+* Co is sized for noise. The output noise is near n*kT/(Co + load), whatever
+* the pair gm, and the loop bandwidth is gm/(Co + load).
+XCo1  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 10 x 0.726 pF = 7.26 pF, the C1 unit
+XCo2  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo3  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo4  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo5  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo6  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo7  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo8  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo9  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo10 out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 
 .ends ibas_av3_amp
 
