@@ -55,7 +55,7 @@ CORE_PARTS = [
     ("xrg", "rfb_rg"),
     ("xr3[ab]", "output_pole"),
     ("xav3", "av3"),
-    ("xsw(1a|1b|3)", "switches"),
+    ("xsw(1a|1b|2|3)", "switches"),
     ("xsw(xg|xo)", "cx_path"),
     ("xdrv[3l]", "drivers"),
 ]
