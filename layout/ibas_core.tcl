@@ -4,10 +4,10 @@
 # Every device is a generator cell, and most pins drop on m3 to an m2 track
 # of their net in one channel along the core. Left to right the core holds the
 # stage-1 amplifier, the C1/C2 array, the resistor bank, the Av2 amplifier,
-# R3, the C3 array and the Av3 amplifier. Each amplifier has its n row under
-# the channel and its p row, capacitors and resistors over it, so its own
-# nets stay inside its span. The switches and mode drivers stand in rows
-# under the channel, each switch beside the resistors it serves.
+# R3, the C3 array, the Av3 amplifier and its Co array. Each amplifier has
+# its n row under the channel and its p row, capacitors and resistors over
+# it, so its own nets stay inside its span. The switches and mode drivers
+# stand in rows under the channel, each switch beside the resistors it serves.
 
 units internal
 snap internal
@@ -72,7 +72,7 @@ proc label_box {name layer x y} {
 # two edges, under m4 rails.
 set track_pitch 1.0
 set low  {vss vreff vss.ref ddf3 ddf3_b ddf3_d tlong tlong_b tlong_d
-          in vss.mid v2 avneg vbn r1a r1b cxb v3 r3 out a3fb}
+          in vss.mid v2 avneg vbn r1a r1b r2 cxb v3 r3 out a3fb}
 set band {tail tailp fold1 fold2 mirror vcas pref gaten vss.a out vss.b casb gatep comp}
 set high {vss.hi s1load avload vref vbp vdd}
 
@@ -92,6 +92,11 @@ foreach key $high {
 set channel_top [expr {$y - $track_pitch}]
 dict set tracks s1out [dict get $tracks s1.out]
 dict set tracks avout [dict get $tracks av.out]
+
+# Av3 has no fold, so its nets take the band tracks of the fold nets
+foreach {alias key} {tailn tail mirrorp fold1 mirrorn fold2} {
+    dict set tracks av3.$alias [dict get $tracks av3.$key]
+}
 
 # Drops overlapping in y keep 0.8 um apart in x
 proc free_x {x0 x1 y0 y1} {
@@ -402,10 +407,10 @@ proc mim_array {xa pattern plates levels risers pitch} {
 # Amplifiers
 # ------------------------------------------------------------------------------
 # Input pair units in a row pattern: A is the inn device, B the inp device,
-# D a dummy tied off to the rail of its row. The Av2 and Av3 amplifiers have
-# an NMOS pair in the n row and a PMOS pair at the end of the p row, past
-# the n row's pair, so that the PMOS gate drops to the low band clear the
-# n row's drops.
+# D a dummy tied off to the rail of its row. The Av2 amplifier has an NMOS
+# pair in the n row and a PMOS pair at the end of the p row, past the n
+# row's pair, so that the PMOS gate drops to the low band clear the n row's
+# drops.
 proc pair {type w l nf pattern a b rail} {
     set list {}
     foreach unit [split $pattern ""] {
@@ -499,6 +504,45 @@ proc amplifier {name x inp inn out nrow prow caps lz rcasb} {
     return [list $x0 $xn1 [expr {$xg1 + 0.2}] [lindex $xs end]]
 }
 
+# Two simple OTAs on one output: the n row under the channel, the p row over
+# it, and right of the p row the PMOS pair in a well of its own. The pair's
+# bodies sit on tailp, so its ring is tied to tailp, and the two n-wells keep
+# 2.3 um apart. The pair's dummies are tied to tailp as well, because a
+# dummy source on vdd would forward-bias the junction to its well.
+proc two_pair {name x inp inn out nrow prow pair} {
+    set ::amp $name
+    set ::map [dict create inp $inp inn $inn out $out]
+    set yn -9.5
+    set yp [expr {$::channel_top + 9.5}]
+    set x0 [expr {$x - 1.5}]
+    set xn1 [expr {[row_end $x $nrow] + 1.5}]
+    set xp1 [expr {[row_end $x $prow] + 1.5}]
+    set xw [expr {$xp1 + 5.0}]
+    set xw0 [expr {$xw - 1.5}]
+    set xw1 [expr {[row_end $xw $pair] + 1.5}]
+
+    mos_row $x $yn top $nrow
+    mos_row $x $yp bottom $prow
+    mos_row $xw $yp bottom $pair
+    ring p $x0 [expr {$yn - 7.0}] $xn1 [expr {$yn + 7.0}]
+    ring n $x0 [expr {$yp - 7.5}] $xp1 [expr {$yp + 7.5}]
+    ring n $xw0 [expr {$yp - 7.5}] $xw1 [expr {$yp + 7.5}]
+
+    # Ring ties
+    foreach f {0.25 0.75} {
+        set xt [expr {$x0 + $f * ($xn1 - $x0)}]
+        drop vss m1 $xt [expr {$xt + 8.0}] [expr {$yn + 7.0}]
+        set xt [expr {$x0 + $f * ($xp1 - $x0)}]
+        drop vdd m1 $xt [expr {$xt + 8.0}] [expr {$yp - 7.5}]
+        set xt [expr {$xw0 + $f * ($xw1 - $xw0)}]
+        drop $name.tailp m1 $xt [expr {$xt + 8.0}] [expr {$yp - 7.5}]
+    }
+    set ::amp ""
+    set ::map {}
+    set xs [lsort -real [dict get $::track_x $out]]
+    return [list [expr {max($xn1, $xw1)}] [lindex $xs end]]
+}
+
 # ------------------------------------------------------------------------------
 # Stage-1 amplifier
 # ------------------------------------------------------------------------------
@@ -542,13 +586,14 @@ set xb [mim_array $xa {{D D D D D D} {D A B X A D} {D B A A B D} {D D D D D D}} 
 # ------------------------------------------------------------------------------
 # Resistor bank
 # ------------------------------------------------------------------------------
-# R1a, R2, R1b and Rfb are segments of one width with a dummy at each end,
-# R2 3% shorter than the others. The
-# strings meet on m1 bridges and end at the virtual-ground side of R2, where
-# r1a and r1b drop to their switches. R1b starts at out on top, Rfb runs
-# from avload to avneg, and Rg follows as a snake.
+# R1a, R2a, R2b, R1b and Rfb are segments of one width with a dummy at each
+# end. The strings meet on m1 bridges and end at the virtual-ground side of
+# R2, where r1a and r1b drop to their switches. R2b, short, stands low beside
+# R2a so both its ends drop straight to the channel. R1b starts at out on top,
+# Rfb runs from avload to avneg, and Rg follows as a snake.
 set lunit 76.76
-set lr2 74.43
+set lr2a 65.5
+set lr2b 8.9
 set yr [expr {$channel_top + 5.5 + $lunit / 2.0 + 1.0}]
 set ytop [expr {$yr + $lunit / 2.0 + 1.0}]
 set ybot [expr {$yr - $lunit / 2.0 - 1.0}]
@@ -564,7 +609,8 @@ set segments {
     -       -
     -       -
     -       r1a
-    s1load  v2
+    s1load  r2
+    r2      v2
     -       r1b
     -       -
     -       -
@@ -582,16 +628,17 @@ foreach {top bottom} $segments {
     if {$top eq "vss"} {
         dummy $xr $yr $lunit $ring_bottom $ring_top
     } elseif {$top eq "s1load"} {
-        res 0p69 $xr $yr $lr2 1 $top $bottom
+        res 0p69 $xr $yr $lr2a 1 $top $bottom
+    } elseif {$top eq "r2"} {
+        res 0p69 $xr [expr {$channel_top + 5.5 + $lr2b / 2.0 + 1.0}] $lr2b 1 $top $bottom
     } else {
         res 0p69 $xr $yr $lunit 1 $top $bottom
     }
     lappend xs $xr
     set xr [expr {$xr + 2.0}]
 }
-foreach k {1 3 5 8 10 12 14} { bridge [lindex $xs $k] [lindex $xs [expr {$k + 1}]] $ytop }
-foreach k {2 4 9 11 13 15} { bridge [lindex $xs $k] [lindex $xs [expr {$k + 1}]] $ybot }
-set x_r2 [lindex $xs 7]
+foreach k {1 3 5 9 11 13 15} { bridge [lindex $xs $k] [lindex $xs [expr {$k + 1}]] $ytop }
+foreach k {2 4 10 12 14 16} { bridge [lindex $xs $k] [lindex $xs [expr {$k + 1}]] $ybot }
 link vss.mid vss [expr {$s1_x1 - 1.6}] [expr {$s1_x1 + 0.6}]
 dict lappend track_x vss.mid [expr {[lindex [lsort -real [dict get $track_x in]] end] + 1.5}]
 set xr [expr {$xr + 2.0}]
@@ -681,10 +728,10 @@ break_pair avout avload [expr {$av_xout + 1.0}] [expr {$av_xout + 8.0}]
 set xr0 [expr {$av_x1 + 4.0}]
 set ye [expr {$channel_top + 5.5}]
 set r3 {
-    34.6 vss    vss
-    34.6 avload r3
-    14.8 v3     r3
-    14.8 vss    vss
+    32.2 vss    vss
+    32.2 avload r3
+    17.2 v3     r3
+    17.2 vss    vss
 }
 set xr [expr {$xr0 + 3.0}]
 foreach {l bottom top} $r3 {
@@ -703,7 +750,13 @@ drop vss.hi m1 [expr {$xr0 + 0.5}] [expr {$xr0 + 2.5}] [expr {$channel_top + 1.5
 # Room for the second R3a and R3b of the 1 us mode, switches under C3
 set spare_r3 8.0
 
-# The bypass rows stand left of R3, clear of its drops
+# The R2b bypass rows stand under the channel right of R3
+set bypass_n {{nfet_01v8_lvt 10 0.15 1 r2 ddf3_d v2}}
+set bypass_p {{pfet_01v8_lvt 10 0.35 2 r2 ddf3_b v2}}
+set xp1 [mos_group [expr {$xr1 + 4.0}] -9.5 7.0 p $bypass_p]
+mos_group [expr {$xp1 + 7.0}] -9.5 7.0 n $bypass_n
+
+# The R3 bypass rows stand left of R3, clear of its drops
 set bypass_n {{nfet_01v8_lvt 10 0.15 1 r3 ddf3_d v3}}
 set bypass_p {{pfet_01v8_lvt 10 0.35 2 r3 ddf3_b v3}}
 set xp [expr {$xr0 - 2.0 - [row_end 0 $bypass_n] - 7.0 - [row_end 0 $bypass_p]}]
@@ -721,25 +774,23 @@ set xc3 [mim_array $xa {{D D D D D D D D} {D C C C C C C D} {D C C C C C C D} {D
 # ------------------------------------------------------------------------------
 # Av3 amplifier
 # ------------------------------------------------------------------------------
-lassign [amplifier av3 [expr {$xc3 + 6.0}] v3 a3fb out [concat \
-    [npair 10 2 2 DABBAD] {
-    {nfet_01v8       4 4 2 tail   vbn    vss}
-    {nfet_01v8_lvt   8 4 2 mirror mirror vss}
-    {nfet_01v8_lvt   8 4 2 gaten  mirror vss}
-    {nfet_01v8       1 4 1 vcas   vbn    vss}
-    {nfet_01v8       1 4 1 pref   vbn    vss}
-    {nfet_01v8_lvt   5 1 2 out    gaten  vss}
-}] [concat {
-    {pfet_01v8       8   2 4 tailp  vbp   vdd}
-    {pfet_01v8       8   2 3 fold1  vbp   vdd}
-    {pfet_01v8       8   2 3 fold2  vbp   vdd}
-    {pfet_01v8_lvt   8 0.5 2 mirror vcas  fold1}
-    {pfet_01v8_lvt   8 0.5 2 gaten  vcas  fold2}
-    {pfet_01v8_lvt   4 0.5 1 vcas   vcas  casb}
-    {pfet_01v8_lvt   4   1 1 pref   pref  vdd}
-    {pfet_01v8_lvt  10   1 4 out    gatep vdd}
-} [ppair 10 2 2 DABBAD]] {22.2 gatep 27.2 comp 27.2 comp 27.2 comp 27.2 comp} 10 {73.44 4}] av3_x0 av3_xn av3_x1 av3_xout
+lassign [two_pair av3 [expr {$xc3 + 6.0}] v3 a3fb out [concat \
+    [pair nfet_01v8_lvt 10 3 2 DABBAD {out inn tailn} {mirrorp inp tailn} vss] {
+    {nfet_01v8      6.5 4 4 tailn   vbn     vss}
+    {nfet_01v8_lvt    8 4 2 mirrorn mirrorn vss}
+    {nfet_01v8_lvt    8 4 2 out     mirrorn vss}
+}] {
+    {pfet_01v8        8 2 8 tailp   vbp     vdd}
+    {pfet_01v8_lvt   10 2 4 mirrorp mirrorp vdd}
+    {pfet_01v8_lvt   10 2 4 out     mirrorp vdd}
+} [pair pfet_01v8_lvt 10 3 2 DABBAD {out inn tailp} {mirrorn inp tailp} tailp]] \
+    av3_xrows av3_xout
 break_pair out a3fb [expr {$av3_xout + 1.0}] [expr {$av3_xout + 8.0}]
+
+# Co, ten units of out over vss inside a ring of dummies
+set xa [expr {$av3_xrows + 16.0}]
+set av3_x1 [mim_array $xa {{D D D D D D D} {D C C C C C D} {D C C C C C D} {D D D D D D D}} \
+    {C {out vss} D {vss vss}} {out 0 vss 1} {out out vss vss.hi} 25.3]
 
 # ------------------------------------------------------------------------------
 # Tracks, rails and port labels
