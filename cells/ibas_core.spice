@@ -248,8 +248,8 @@ Xsw1b r1b in ddf3_d ddf3_b vdd vss ibas_switch
 * vss to the Av3 output, so alpha_x = Av2*Cx/(C2 + Cx) = 0.34, and R2b is
 * shorted. With the amplifier delays in the loop, the R2 that holds the two
 * default poles together is 12% too long for three coincident poles.
-XR2a s1load r2 vss sky130_fd_pr__res_high_po w=0.69 l=65.5   $ 31.4 kOhm, R2*C2 of ddf3
-XR2b r2     v2 vss sky130_fd_pr__res_high_po w=0.69 l=8.9    $ 4.7 kOhm, R2 = 35.6 kOhm of the default mode
+XR2a s1load r2 vss sky130_fd_pr__res_high_po w=0.69 l=62.1   $ 29.8 kOhm, R2*C2 of ddf3
+XR2b r2     v2 vss sky130_fd_pr__res_high_po w=0.69 l=9.87   $ 5.2 kOhm, R2 = 35.0 kOhm of the default mode
 Xsw2 r2 v2 ddf3_d ddf3_b vdd vss ibas_bypass
 
 XC2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 4 units, same as C1
@@ -267,8 +267,8 @@ XRg  avneg  vref  vss sky130_fd_pr__res_high_po w=0.69 l=211.21  $ 100 kOhm, ret
 
 * Output pole R3*C3, and Av3. R3b is shorted in ddf3, where the pole moves
 * inside the loop at 2/3 of its passive value.
-XR3a avload r3  vss sky130_fd_pr__res_high_po w=0.69 l=32.2    $ 15.7 kOhm, R3*C3 = 137 ns in ddf3
-XR3b r3     v3  vss sky130_fd_pr__res_high_po w=0.69 l=17.2    $ 8.6 kOhm, R3*C3 = 211 ns in the default mode
+XR3a avload r3  vss sky130_fd_pr__res_high_po w=0.69 l=30.4    $ 14.8 kOhm, R3*C3 = 129 ns in ddf3
+XR3b r3     v3  vss sky130_fd_pr__res_high_po w=0.69 l=16.9    $ 8.5 kOhm, R3*C3 = 203 ns in the default mode
 Xsw3 r3 v3 ddf3_d ddf3_b vdd vss ibas_bypass
 XC3a v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 12 x 0.726 pF = 8.71 pF, the C1 unit, sets the pole alone behind Av3
 XC3b v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9

@@ -592,8 +592,8 @@ set xb [mim_array $xa {{D D D D D D} {D A B X A D} {D B A A B D} {D D D D D D}} 
 # R2a so both its ends drop straight to the channel. R1b starts at out on top,
 # Rfb runs from avload to avneg, and Rg follows as a snake.
 set lunit 76.76
-set lr2a 65.5
-set lr2b 8.9
+set lr2a 62.1
+set lr2b 9.87
 set yr [expr {$channel_top + 5.5 + $lunit / 2.0 + 1.0}]
 set ytop [expr {$yr + $lunit / 2.0 + 1.0}]
 set ybot [expr {$yr - $lunit / 2.0 - 1.0}]
@@ -728,10 +728,10 @@ break_pair avout avload [expr {$av_xout + 1.0}] [expr {$av_xout + 8.0}]
 set xr0 [expr {$av_x1 + 4.0}]
 set ye [expr {$channel_top + 5.5}]
 set r3 {
-    32.2 vss    vss
-    32.2 avload r3
-    17.2 v3     r3
-    17.2 vss    vss
+    30.4 vss    vss
+    30.4 avload r3
+    16.9 v3     r3
+    16.9 vss    vss
 }
 set xr [expr {$xr0 + 3.0}]
 foreach {l bottom top} $r3 {

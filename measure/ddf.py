@@ -31,6 +31,9 @@ MODE_LOW = 0.2
 MODE_HIGH = 0.8
 MODE_VECTORS = ("v(ddf3)", "v(vdd)")
 
+# Low-frequency gain from the Av2 output to the channel output in the default mode
+FOLLOWER_GAIN = (0.95, 1.01)
+
 
 def band(frequency):
     """Mask of the fit band, after checking that the sweep covers it."""
@@ -147,19 +150,25 @@ def third_order_mode(path):
 
 
 def one_pole(frequency, ratio):
-    """Time constant of a single real pole from the ratio of two nodes."""
+    """(time constant, low-frequency gain) of a single real pole from the ratio of two nodes.
+
+    The output passes Av3, a follower whose gain sits a little under one.
+    """
     frequency = np.asarray(frequency, dtype=float)
     ratio = np.asarray(ratio, dtype=complex)
     inside = band(frequency)
     frequency, ratio = frequency[inside], ratio[inside]
-    if not abs(ratio[0] - 1) < 0.01:
-        raise MeasureError(f"the output pole passes {ratio[0]:.4g} at low frequency, not one")
-    # 1/H - 1 = s*tau for one pole; the least-squares slope over the band
-    slope = (1 / ratio - 1) / (2j * np.pi * frequency)
-    tau = float(np.median(slope.real))
-    if not tau > 0 or np.max(np.abs(slope.real / tau - 1)) > 0.05:
+    if not (FOLLOWER_GAIN[0] <= ratio[0].real <= FOLLOWER_GAIN[1] and abs(ratio[0].imag) < 0.01 * ratio[0].real):
+        raise MeasureError(f"the output stage passes {ratio[0]:.4g} at low frequency, "
+                           f"not a gain of {FOLLOWER_GAIN[0]:g} to {FOLLOWER_GAIN[1]:g}")
+    # 1/H = (1 + s*tau)/gain for one pole: the real part gives the gain, the imaginary part tau
+    inverse = 1 / ratio
+    gain = float(1 / np.median(inverse.real))
+    slope = inverse.imag * gain / (2 * np.pi * frequency)
+    tau = float(np.median(slope))
+    if not tau > 0 or np.max(np.abs(slope / tau - 1)) > 0.05 or np.max(np.abs(inverse.real * gain - 1)) > 0.05:
         raise MeasureError("the output stage is no single real pole in the fit band")
-    return tau
+    return tau, gain
 
 
 def measure(argv=None):
@@ -194,6 +203,7 @@ def measure(argv=None):
 
     # second order
     gain, b1, b2, extra, worst = fit(table.scale, output)
+    output_tau, output_gain = one_pole(table.scale, channel / output)
     return [
         ("av2", av2.real),
         ("r1_kohm", gain / 1e3),
@@ -201,7 +211,8 @@ def measure(argv=None):
         ("coincidence", b1 * b1 / (4 * b2)),
         ("extra_pole_ns", extra * 1e9),
         ("fit_residual_pct", worst * 100),
-        ("output_tau_ns", one_pole(table.scale, channel / output) * 1e9),
+        ("output_tau_ns", output_tau * 1e9),
+        ("output_gain", output_gain),
     ]
 
 

@@ -80,7 +80,23 @@ def test_time_constant_not_halved():
 
 def test_one_pole_of_the_output():
     s = 2j * np.pi * FREQUENCY
-    assert ddf.one_pole(FREQUENCY, 1 / (1 + s * 215e-9)) == pytest.approx(215e-9, rel=1e-6)
+    tau, gain = ddf.one_pole(FREQUENCY, 1 / (1 + s * 215e-9))
+    assert tau == pytest.approx(215e-9, rel=1e-6)
+    assert gain == pytest.approx(1.0, rel=1e-6)
+
+
+def test_one_pole_behind_a_follower_below_one():
+    s = 2j * np.pi * FREQUENCY
+    tau, gain = ddf.one_pole(FREQUENCY, 0.98 / (1 + s * 215e-9))
+    assert tau == pytest.approx(215e-9, rel=1e-6)
+    assert gain == pytest.approx(0.98, rel=1e-6)
+
+
+@pytest.mark.parametrize("gain", [0.9, 1.05, -1.0])
+def test_output_stage_far_from_a_follower_refused(gain):
+    s = 2j * np.pi * FREQUENCY
+    with pytest.raises(MeasureError, match="low frequency"):
+        ddf.one_pole(FREQUENCY, gain / (1 + s * 215e-9))
 
 
 # ------------------------------------------------------------------------------
