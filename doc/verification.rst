@@ -13,7 +13,12 @@ shaper core ibas_core is simulated from Magic's extraction of
 layout/ibas_core.tcl (capacitance only), and the charge amplifier, the
 coupling network, the bias and the rest of the shaper from their schematics.
 The detector is a 20 ns current pulse (1 ns edges) into 5 pF, electrons
-leaving the input, and the output carries the 2 pF input of the next stage.
+leaving the input, and both return to vddi, as a detector's bias network
+returns to the front end's quiet supply. The output carries the 2 pF input
+of the next stage. The mode inputs ddf3 and tlong are deck parameters
+(mode_ddf3, mode_tlong, 0 or 1), each driven as that fraction of vdd through
+1 kOhm, and the rows of the third-order mode run the same decks with
+mode_ddf3 = 1.
 vdd and vddi come from their own sources, each through 0.1 Ohm and 1 nH of
 package and bond wire. Where a waveform becomes a figure, a post script of
 the measure package does it.
@@ -34,21 +39,32 @@ pulse        pulse.sp, measure.pulse      gain_mv_fc, peaking_ns (40 fC), tail_p
                                           undershoot_pct (80 fC)
 linearity    linearity.sp,                inl_pct over 2, 5, 10, 20, 30, 40, 60 and 80 fC    32.0
              measure.linearity
-noise        noise.sp, measure.noise      enc_e, dr, noise_uv, shaper_share_pct and the      12.3
-                                          share of every block
+noise        noise.sp, measure.noise      enc_e, dr, noise_uv, shaper_share_pct, the         12.3
+                                          share of every block, av3_share_pct,
+                                          switches_share_pct, cx_path_share_pct,
+                                          added_share_pct, enc_vddi_e, enc_per_nv_vddi
 baseline     baseline.sp                  shift_mv, systematic_mv (30 samples at tt)         27.6
 power        power.sp                     mw (vdd and vddi), quiet_mw (vddi alone)           7.9
 stab_csa     loops.sp, measure.loopgain   pm_deg of the charge amplifier loop                10.1
 stab_stage1  loops.sp, measure.loopgain   pm_deg of the stage-1 loop                         10.4
 stab_av2     loops.sp, measure.loopgain   pm_deg of the Av2 loop                             9.6
 stab_vref    loops.sp, measure.loopgain   pm_deg of the vref replica loop in ibas_bias       11.0
+stab_a3      loops.sp, measure.loopgain   pm_deg of the Av3 follower loop                    11.0
 startup      startup.sp, measure.startup  iref_ua, settle_us, ready_us over four power-ups   17.5
 levels       levels.sp                    node levels, headroom, Vds - Vdsat of every        16.6
                                           saturated CSA and bias device, the least of them
 supply       supply.sp                    step_fc_per_mv (vdd), step_vddi_fc_per_mv,         25.6
-                                          sine_fc_10k, sine_fc_100k, sine_fc_1m
+                                          sine_fc_10k, sine_fc_100k, sine_fc_1m and
+                                          sine_vddi_fc_* for 10 mV on each supply
 ddf          ddf.sp, measure.ddf          av2, r1_kohm, tau_ns, coincidence,                 7.4
-                                          extra_pole_ns, fit_residual_pct, output_tau_ns
+                                          extra_pole_ns, fit_residual_pct, output_tau_ns,
+                                          output_gain; in ddf3 spread_low, spread_high
+loads        loads.sp, measure.loads      peaking_ns at 2 pF, shift_1p_pct, shift_5p_pct     9.0
+modes        modes.sp, measure.modes      peaking_default_ns, peaking_ddf3_ns,               40.0
+                                          peaking_ratio, settle_rise_us, settle_fall_us
+margins      command python3 -m           least_core_vds_margin_mv on the 80 fC transient,   20.0
+             measure.margins, deck        every device's margin in margins.txt
+             margins.sp
 core_stab    core_stab.sp,                pm_deg of the stage-1 loop of the drawn core       6.8
              measure.loopgain             (signoff/ibas_core.toml)
 model        command python3 -m           peak_err_pct, and the model's gain_mv_fc,          13.0
@@ -56,8 +72,11 @@ model        command python3 -m           peak_err_pct, and the model's gain_mv_
                                           parameters
 ===========  ===========================  ================================================  ========
 
-Each loop bench of loops.sp runs the double injection of all four loops and
-keeps the figures of its own. Rows with vddi 0.1 V above or below vdd run
+Each loop bench of loops.sp runs the double injection of all five loops and
+keeps the figures of its own. For the Av3 runs the stage-1 and Av2 outputs
+are opened for AC (1 MH in series, 1 F to ground), because in ddf3 the Av3
+loop sits inside the DDF loop and the loop through Cx (doc/failures.rst,
+Section 4.8). Rows with vddi 0.1 V above or below vdd run
 the levels and pulse benches again with the deck parameter vddi_offset.
 
 2. Methods
@@ -226,7 +245,7 @@ measurement is checked against a signal with a known answer, each pick of a
 worst value in both orders, and missing or garbled input, which must fail.
 Inputs written for the tests are in tests/cases/.
 
-Three faults are planted by signoff in a copy of the project. Each must turn
+Four faults are planted by signoff in a copy of the project. Each must turn
 a passing item into a failing one.
 
 ======================  ==========================================  ====================
@@ -238,6 +257,9 @@ rx_decade               Rx drawn one decade long (20 kOhm), a       project row
                         slow pole in front of the shaper            charge_amplifier_rise
 c1_unit_unstrapped      one C1 unit left off its top-plate strap    LVS of ibas_core
                         in layout/ibas_core.tcl (make layout)
+cx_driver_swapped       the Cx switches take their gates from the   project row
+                        wrong driver in layout/ibas_core.tcl, so    pole_spread_low_ddf3
+                        ddf3 leaves Cx on vss (make layout)
 ======================  ==========================================  ====================
 
 5. Not run

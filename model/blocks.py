@@ -132,7 +132,7 @@ def _core_lines(netlist):
 
 
 def network_devices(netlist):
-    """Instances of R1a (the resistor path from avload to in) and R2 (s1load to v2).
+    """Instances of R1a (the resistor path from avload to in) and R2 (the path from s1load to v2).
 
     These are the resistors that equations (2) and (11) describe. R1a joins
     the virtual ground through a mode switch, which the path may cross as its
@@ -156,25 +156,31 @@ def network_devices(netlist):
         neighbours[b].append((name, a))
     into_input = {a if b == "in" else b for a, b in switches.values() if "in" in (a, b)}
 
-    # every resistor path from avload to in, or to a switch into in, that passes no other port
-    paths, stack = [], [("avload", [], {"avload"})]
+    r1 = _resistor_paths(neighbours, "avload", "in", into_input)
+    if len(r1) != 1:
+        raise ModelError(f"{len(r1)} resistor paths from avload to in in ibas_core, not the one of R1a")
+    # R2 is two segments in series, R2b with a bypass that is open in the default mode
+    r2 = _resistor_paths(neighbours, "s1load", "v2", set())
+    if len(r2) != 1:
+        raise ModelError(f"{len(r2)} resistor paths between s1load and v2 in ibas_core, not the one of R2")
+    return set(r1[0]) | set(r2[0])
+
+
+def _resistor_paths(neighbours, start, end, ends):
+    """Every resistor path from start to end, or to a net of ends, that passes no other port."""
+    paths, stack = [], [(start, [], {start})]
     while stack:
         net, path, seen = stack.pop()
-        if path and net in into_input:
+        if path and net in ends:
             paths.append(path)
         for name, other in neighbours[net]:
             if other in seen:
                 continue
-            if other == "in":
+            if other == end:
                 paths.append(path + [name])
             elif other not in CORE_PORTS:
                 stack.append((other, path + [name], seen | {other}))
-    if len(paths) != 1:
-        raise ModelError(f"{len(paths)} resistor paths from avload to in in ibas_core, not the one of R1a")
-    r2 = [name for name, nets in edges.items() if set(nets) == {"s1load", "v2"}]
-    if len(r2) != 1:
-        raise ModelError(f"{len(r2)} resistors between s1load and v2 in ibas_core, not the one of R2")
-    return set(paths[0]) | set(r2)
+    return paths
 
 
 def capacitance_ratio(netlist):

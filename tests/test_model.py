@@ -329,6 +329,14 @@ def test_network_crosses_the_switch_of_the_schematic():
     assert blocks.capacitance_ratio(SCHEMATIC) == pytest.approx(0.5)
 
 
+def test_network_takes_both_r2_segments():
+    split = SCHEMATIC.replace("XR2 s1load v2 vss sky130_fd_pr__res_high_po w=0.69 l=76.76\n",
+                              "XR2a s1load r2 vss sky130_fd_pr__res_high_po w=0.69 l=62.1\n"
+                              "XR2b r2 v2 vss sky130_fd_pr__res_high_po w=0.69 l=9.87\n"
+                              "Xsw2 r2 v2 ddf3_d ddf3_b vdd vss ibas_bypass\n")
+    assert blocks.network_devices(split) == {"xr1a1", "xr1a2", "xr2a", "xr2b"}
+
+
 def test_network_without_a_path_into_in_refused():
     with pytest.raises(ModelError, match="0 resistor paths"):
         blocks.network_devices(SCHEMATIC.replace("Xsw1a r1a in", "Xsw1a r1a s1load"))
