@@ -39,7 +39,7 @@ XMmir2 gaten mirror vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=
 * Cascode bias
 * ------------------------------------------------------------------------------
 * Rcasb sets the drop across the current sources Msrc1 and Msrc2.
-XRcasb vdd casb vss sky130_fd_pr__res_high_po w=0.35 l=90   $ 90 kOhm x 5 uA = 0.45 V, Msrc keeps 100 mV at ss_cold, where the bias halves
+XRcasb vdd casb vss sky130_fd_pr__res_high_po w=0.35 l=87   $ 87 kOhm x 5 uA = 0.44 V, Msrc keeps 100 mV at ss_cold, where the bias halves, and Mcas at ff_hot
 XMcasb vcas vcas casb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ replica of Mcas1
 XMcasi vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ 5 uA
 

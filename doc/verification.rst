@@ -258,7 +258,7 @@ rx_decade               Rx drawn one decade long (20 kOhm), a       project row
 c1_unit_unstrapped      one C1 unit left off its top-plate strap    LVS of ibas_core
                         in layout/ibas_core.tcl (make layout)
 cx_driver_swapped       the Cx switches take their gates from the   project row
-                        wrong driver in layout/ibas_core.tcl, so    pole_spread_low_ddf3
+                        wrong driver in layout/ibas_core.tcl, so    peaking_ratio_ddf3
                         ddf3 leaves Cx on vss (make layout)
 ======================  ==========================================  ====================
 

@@ -562,7 +562,7 @@ lassign [amplifier s1 1.5 vreff in s1out [concat \
     {pfet_01v8_lvt     4 0.5  2 vcas   vcas  casb}
     {pfet_01v8_lvt     5   1  1 pref   pref  vdd}
     {pfet_01v8_lvt 10.25   1  4 out    gatep vdd}
-} {22.2 gatep 27.2 comp} 6 {47.02 2}] s1_x0 s1_xn s1_x1 s1_xout
+} {22.2 gatep 27.2 comp} 6 {45.52 2}] s1_x0 s1_xn s1_x1 s1_xout
 break_pair s1out s1load [expr {$s1_xout + 1.0}] [expr {$s1_xout + 8.0}]
 
 # vreff between vss and vss.ref over the span of its drops
