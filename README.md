@@ -116,24 +116,24 @@ the model's parameters are in the datasheet, doc/datasheet.rst.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |-----|-------|------|----|---------|--------|--------|
-| gain_tt | 5.4 to 6.6 | mV/fC | 6.078 |  |  | met |
-| gain | 4.5 to 7.5 | mV/fC | 6.078 | 5.449 | 6.809 | met |
-| enc | at most 400 | e- rms | 306.5 | 287.4 | 314 | met |
-| dynamic_range | at least 1248 |  | 1629 | 1737 | 1590 | met |
-| dynamic_range_stretch | at least 1600 |  | 1629 |  |  | met (stretch) |
-| shaper_noise_share | at most 10 | % | 11.22 | 12.47 | 10.34 | missed (stretch) |
-| inl | at most 1 | % FS | 0.01049 | 0.02851 | 0.01645 | met |
-| peaking_time | 425 to 575 | ns | 495.4 | 607.2 | 393.1 | missed |
-| tail | at most 1 | % of peak | 0.002915 | 0.03426 | 0.06689 | met |
-| undershoot | at most 1 | % of peak | 0.003464 | 0.04591 | 0 | met |
-| baseline | -40 to 40 | mV | -12.07 / 9.167 |  |  | met |
-| power | at most 2 | mW | 1.607 |  |  | met |
-| csa_phase_margin | at least 60 | deg | 78.53 | 75.63 | 80.38 | met |
-| stage1_phase_margin | at least 60 | deg | 79.29 | 78.1 | 80.22 | met |
-| av2_phase_margin | at least 60 | deg | 73.02 | 81 | 65.58 | met |
+| gain_tt | 5.4 to 6.6 | mV/fC | 5.915 |  |  | met |
+| gain | 4.5 to 7.5 | mV/fC | 5.915 | 5.289 | 6.683 | met |
+| enc | at most 400 | e- rms | 298.4 | 280.7 | 302.2 | met |
+| dynamic_range | at least 1248 |  | 1673 | 1779 | 1652 | met |
+| dynamic_range_stretch | at least 1600 |  | 1673 |  |  | met (stretch) |
+| shaper_noise_share | at most 10 | % | 13.52 | 14.54 | 13.07 | missed (stretch) |
+| inl | at most 1 | % FS | 0.07406 | 0.04338 | 0.05058 | met |
+| peaking_time | 425 to 575 | ns | 514.7 | 645.1 | 403.3 | missed |
+| tail | at most 1 | % of peak | 0.002529 | 0.02832 | 0.06845 | met |
+| undershoot | at most 1 | % of peak | 0.00269 | 0.04604 | 0 | met |
+| baseline | -40 to 40 | mV | -12.8 / 10.9 |  |  | met |
+| power | at most 2 | mW | 1.733 |  |  | met |
+| csa_phase_margin | at least 60 | deg | 78.56 | 75.64 | 80.43 | met |
+| stage1_phase_margin | at least 60 | deg | 78.78 | 77.73 | 79.69 | met |
+| av2_phase_margin | at least 60 | deg | 73.85 | 89.86 | 64.35 | met |
 | startup_current | at least 1 | uA | 10.15 | 6.339 | 16.31 | met |
-| startup_time | at most 20 | us | 0.7037 | 0.7574 | 0.3095 | met |
-| model_peak | at most 3 | % | 0.4564 | 0.2644 | 0.5636 | met |
+| startup_time | at most 20 | us | 0.7282 | 0.8978 | 0.4017 | met |
+| model_peak | at most 3 | % | 0.786 | 0.4598 | 0.5386 | met |
 
 <!-- end of results -->
 
@@ -149,9 +149,9 @@ and Magic and LVS, and its figures are listed below.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |-----|-------|------|----|---------|--------|--------|
-| core_phase_margin | at least 60 | deg | 79.29 | 78.1 | 80.22 | met |
+| core_phase_margin | at least 60 | deg | 78.78 | 77.73 | 79.69 | met |
 
-The core takes 78,373 um2, and Magic extracts 1,920 fF of wiring capacitance in it.
+The core takes 195,919 um2, and Magic extracts 4,471 fF of wiring capacitance in it.
 
 <!-- end of core -->
 
