@@ -34,8 +34,12 @@ Attempt    Change                                      tt (ns)   ss_cold    ff_h
 3          first cut, output pole 225 ns (schematic)   523       641        414
 =========  ==========================================  ========  =========  ========
 
-Attempt 1 is the design and misses the window by 32 ns at ss_cold and 32 ns
-at ff_hot, the least worst-corner miss of the three. It replaces the first
+Attempt 1 was the design of the core before the output buffer and misses
+the window by 32 ns at ss_cold and 32 ns at ff_hot, the least worst-corner
+miss of the three. The present core, with Av3 and centred on the extraction
+less the doubled MIM overlap (Section 7.8), gives 515, 645 and 403 ns on the
+raw extraction (signoff run), because Av3 adds about 36 ns of delay at
+ss_cold, where the bias currents halve. It replaces the first
 cut as designed (output pole 250 ns, 540, 662 and 428 ns), which missed by
 87 ns at ss_cold. The row stays on signoff/pending. The typical corner is
 held by the project rows peaking_time_tt and peaking_time_centre.
@@ -458,4 +462,90 @@ the channel output as one pole, which lumped Av3 into it (261 ns at tt), and
 its 40 fC peak came out 3.16% under the transistors (model bench, extracted
 core). The model now reads R3C3 from the Av2 output to v3 and Av3 from v3 to
 the output, each as a pole (232 ns and 29 ns at tt), and the error is 0.21%.
+
+7. Output buffer and third-order mode
+=====================================
+
+7.1 A PMOS input pair cannot reach vref at ss_cold
+--------------------------------------------------
+
+A pfet_01v8_lvt of W = 60 um, L = 1 um needs 0.705 V of Vsg for 10 uA at
+ss_cold (0.50 V at tt, 0.31 V at ff_hot), and an nfet_01v8_lvt 0.52 V of Vgs
+(block deck). With vref at 1.133 V on 1.62 V, a PMOS pair alone stops near
+0.82 V and the NMOS pair of the core near 0.67 V, while the output swings
+from vref down to about 0.48 V in ddf3. Av2 and Av3 therefore take an NMOS
+and a PMOS pair side by side.
+
+7.2 The Av2 amplifier as output buffer
+--------------------------------------
+
+A copy of the Av2 amplifier as Av3 carried 51% of the output noise power and
+put the ENC at 426 e- (noise bench, schematic, tt), because a buffer after
+the shaper passes its own wideband and flicker noise unfiltered.
+
+7.3 Three cuts of Av3
+---------------------
+
+The first wide-range cut (a Miller follower with Cc of 6 pF, about 60 uA)
+gave 10.3% of the output noise power at tt and 12.3% at ff_hot, and its
+folding cascode went into triode at 80 fC in ddf3 (-3 mV, schematic). The
+second (Cc of 18 pF and 20 pF at its output) met the noise but slewed at
+ss_cold, where its tail current halves: the default peaking time there rose
+to 723 ns and the ddf3 INL to 1.4%. The integrated noise of a follower is
+about n*kT/C at its high-impedance nodes whatever its gm, so the third cut is
+a single-stage follower, two simple OTAs of opposite input type on one
+output, whose only high-impedance node carries 7.3 pF (ten MIM units). It
+gives 2.5%, 2.2% and 2.7% for Av3, the switches and the Cx path together
+(signoff run, extracted core), and every core device keeps 104 mV or more.
+
+7.4 Third-order poles with the amplifier delays in the loop
+-----------------------------------------------------------
+
+With R2 shared by both modes, the third-order spreads could not both reach
+the window: lowering R3a moved b1^2/(3 b2) from 0.917 to 1.002 and
+b2^2/(3 b1 b3) from 0.983 to 0.933 (ddf bench, schematic, tt), and at the
+balance point the corners fell to 0.937 (ss_cold) and 0.929 (ff_hot). The
+R2 that holds the two default poles together is about 12% too long for three
+coincident poles once the amplifier delays sit in the loop. R2 is now R2a and
+R2b in series, and R2b is shorted in ddf3 by a transmission gate like the R3
+bypass. The spreads are then 1.022/0.986, 1.000/1.029 and 1.042/0.957 at tt,
+ss_cold and ff_hot (signoff run, extracted core).
+
+7.5 The output pole behind a follower below unity gain
+------------------------------------------------------
+
+The ddf bench refused the output pole at ss_cold, because the single-stage
+Av3 passes 0.989 at low frequency and the measurement asked for one within
+1%. It now reads the follower's gain and the pole's time constant apart and
+refuses a gain outside 0.95 to 1.01.
+
+7.6 Stage-1 folding sources at ss_cold
+--------------------------------------
+
+On the 80 fC transient the stage-1 folding source kept 81 mV at ss_cold
+(margins bench, schematic), because its drop is set by Rcasb at a bias current
+that halves there. Rcasb went from 70 to 90 kOhm, which left the cascode 98 mV
+at ff_hot, and then to 87 kOhm: 104.8 mV at ss_cold and 118.6 mV at ff_hot
+(signoff run, extracted core).
+
+7.7 The wide-range Av2 and the default poles at ss_cold
+-------------------------------------------------------
+
+The wide-range Av2 is slower at ss_cold, and the default DDF coincidence fell
+to 0.934 there (ddf bench, extracted core). R2 was cut 3% below the unit, and
+the coincidence is 1.003, 0.961 and 1.035 at tt, ss_cold and ff_hot.
+
+7.8 MIM overlap counted twice by the extraction
+-----------------------------------------------
+
+One 18.9 um MIM unit drawn alone and extracted as signoff does carries
+32.2 fF between its plates beside the device (4.4% of the kit model's
+0.727 pF, which already holds it); the same m3 and m4 shapes without the MIM
+layer give 31.3 fF. On the core that is 129 fF on C1, 97 fF on C2, 32 fF on
+Cx, 386 fF on C3 and 322 fF on the Av3 output. scripts/mim_corrected.py
+takes the overlap off a run's extracted netlist and runs the bench again;
+the core is centred on that (494.2 ns default, 494.9 ns ddf3 at tt), and the
+raw extraction, on which signoff judges the centring rows, reads 514.7 and
+513.8 ns. Both centring rows are listed in signoff/pending with a 'tool:'
+reason.
 

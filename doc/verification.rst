@@ -49,7 +49,7 @@ stab_csa     loops.sp, measure.loopgain   pm_deg of the charge amplifier loop   
 stab_stage1  loops.sp, measure.loopgain   pm_deg of the stage-1 loop                         10.4
 stab_av2     loops.sp, measure.loopgain   pm_deg of the Av2 loop                             9.6
 stab_vref    loops.sp, measure.loopgain   pm_deg of the vref replica loop in ibas_bias       11.0
-stab_a3      loops.sp, measure.loopgain   pm_deg of the Av3 follower loop                    11.0
+stab_a3      loops.sp, measure.loopgain   pm_deg of the Av3 follower loop                    --
 startup      startup.sp, measure.startup  iref_ua, settle_us, ready_us over four power-ups   17.5
 levels       levels.sp                    node levels, headroom, Vds - Vdsat of every        16.6
                                           saturated CSA and bias device, the least of them
@@ -59,10 +59,10 @@ supply       supply.sp                    step_fc_per_mv (vdd), step_vddi_fc_per
 ddf          ddf.sp, measure.ddf          av2, r1_kohm, tau_ns, coincidence,                 7.4
                                           extra_pole_ns, fit_residual_pct, output_tau_ns,
                                           output_gain; in ddf3 spread_low, spread_high
-loads        loads.sp, measure.loads      peaking_ns at 2 pF, shift_1p_pct, shift_5p_pct     9.0
-modes        modes.sp, measure.modes      peaking_default_ns, peaking_ddf3_ns,               40.0
+loads        loads.sp, measure.loads      peaking_ns at 2 pF, shift_1p_pct, shift_5p_pct     --
+modes        modes.sp, measure.modes      peaking_default_ns, peaking_ddf3_ns,               --
                                           peaking_ratio, settle_rise_us, settle_fall_us
-margins      command python3 -m           least_core_vds_margin_mv on the 80 fC transient,   20.0
+margins      command python3 -m           least_core_vds_margin_mv on the 80 fC transient,   --
              measure.margins, deck        every device's margin in margins.txt
              margins.sp
 core_stab    core_stab.sp,                pm_deg of the stage-1 loop of the drawn core       6.8
@@ -71,6 +71,10 @@ model        command python3 -m           peak_err_pct, and the model's gain_mv_
              model.bench, deck model.sp   peaking_ns, enc_e, dr, shaper_share_pct and
                                           parameters
 ===========  ===========================  ================================================  ========
+
+The times of the benches added with the modes (marked --) were not measured
+one by one. A whole `signoff run signoff/ibas.toml` took 8 min 26 s on the
+8-core machine, faults included.
 
 Each loop bench of loops.sp runs the double injection of all five loops and
 keeps the figures of its own. For the Av3 runs the stage-1 and Av2 outputs
@@ -265,10 +269,36 @@ cx_driver_swapped       the Cx switches take their gates from the   project row
 5. Not run
 ==========
 
-The charge amplifier, the coupling network, the bias, the vref filter and the output
-pole are not drawn, so their figures are from the schematic with estimated
-wire loads. Wire resistance of the core is not extracted, and antenna and
-density rules are not run. The shortest bench of each block was also run at
-eight corner crossings outside the sign-off (make crossings), and
-doc/crossings.rst holds the result. Block decks run while designing are not
-kept in the project. signoff/pending lists every open item.
+The charge amplifier, the coupling network, the bias and the vref filter are
+not drawn, so their figures are from the schematic with estimated wire loads.
+Antenna and density rules are not run. The shortest bench of each block was
+run at eight corner crossings outside the sign-off (make crossings) before
+the output buffer and the modes were added, and doc/crossings.rst holds that
+result; the crossings were not rerun for the present core. Block decks run
+while designing are not kept in the project. signoff/pending lists every
+open item.
+
+6. Extraction with wire resistance
+==================================
+
+One extraction of the core with wire resistance (parasitics = "rc", a
+configuration kept outside the project) was simulated at tt for the pulse
+and noise benches, on the core with the first cut of Av3, before the final
+centring. It gave 10,662 resistors and 1,926 capacitors in the core, and ran
+17 min for the pulse bench and 5 min for the noise bench. Its figures are
+set beside those of the capacitance-only extraction of the same core below.
+
+=========================  ==============  =============
+Figure (tt)                C only          R and C
+=========================  ==============  =============
+gain, default (mV/fC)      5.901           5.891
+peaking, default (ns)      526.4           530.7
+peaking, ddf3 (ns)         560.7           565.3
+ENC, default (e- rms)      312.1           312.2
+ENC, ddf3 (e- rms)         298.6           298.6
+=========================  ==============  =============
+
+Wire resistance moves the peaking time by 0.8% and leaves the gain and ENC
+unchanged, so the sign-off keeps the capacitance-only extraction. The noise
+shares of the switches and the Cx path could not be read on that run,
+because its nets carry the suffixes of their resistor pieces.

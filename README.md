@@ -55,8 +55,8 @@ The ports of the channel cell ibas are listed below.
 vddi feeds only M1 and the replica of M1 in the bias, sources and n-wells.
 The charge amplifier holds M1's gate-source voltage, so the detector must
 return to vddi, as its bias network does in every testbench. A step on vddi
-then reaches the input as charge through Cf only (SUPPLY_VDDI_STEP fC per mV at tt,
-supply bench), and noise on vddi adds SUPPLY_ENC_PER_NV e- of ENC per nV/sqrt(Hz)
+then reaches the input as charge through Cf only (0.72 fC per mV at tt,
+supply bench), and noise on vddi adds 5.5 e- of ENC per nV/sqrt(Hz)
 (noise bench, which carries 10 nV/sqrt(Hz) on vddi).
 
 The mode inputs are static and are set before acquisition. The ports keep
@@ -140,7 +140,11 @@ the model's parameters are in the datasheet, doc/datasheet.rst.
 The rows that are not met are listed in signoff/pending with their reasons.
 The peaking time follows the kit's RC corners and cannot hold 500 ns +/-15%
 at ss_cold and ff_hot together without trim (doc/failures.rst, Section 1,
-and the three records under doc/attempts).
+and the three records under doc/attempts). The figures at tt are read on
+Magic's extraction, which counts 32.2 fF of overlap twice on every MIM unit;
+with that overlap removed (scripts/mim_corrected.py on the same runs) the
+peaking time is 494 ns in the default mode and 495 ns in ddf3. The rows of
+the third-order mode are listed in doc/characteristics.rst and the datasheet.
 
 The drawn core (signoff/ibas_core.toml, kind analog) passes DRC in KLayout
 and Magic and LVS, and its figures are listed below.
