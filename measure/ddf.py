@@ -47,13 +47,8 @@ def band(frequency):
     return inside
 
 
-def double_pole(frequency, gain, b1, b2, extra):
-    s = 2j * np.pi * np.asarray(frequency)
-    return -gain / ((1 + s * b1 + s * s * b2) * (1 + s * extra))
-
-
-def fit(frequency, response):
-    """(R1, b1, b2, tx, worst relative residual) of H over the fit band."""
+def checked_response(frequency, response):
+    """The transimpedance over the fit band, finite and negative at its low end."""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
     inside = band(frequency)
@@ -63,6 +58,17 @@ def fit(frequency, response):
     if not response[0].real < 0:
         raise MeasureError(f"the low-frequency transimpedance is {response[0]:.4g}, not negative: "
                            "input current and output have the wrong sense")
+    return frequency, response
+
+
+def double_pole(frequency, gain, b1, b2, extra):
+    s = 2j * np.pi * np.asarray(frequency)
+    return -gain / ((1 + s * b1 + s * s * b2) * (1 + s * extra))
+
+
+def fit(frequency, response):
+    """(R1, b1, b2, tx, worst relative residual) of H over the fit band."""
+    frequency, response = checked_response(frequency, response)
 
     # start from two coincident poles at the half-gain frequency
     dc = abs(response[0])
@@ -94,15 +100,7 @@ def triple_pole(frequency, gain, b1, b2, b3, extra=0.0):
 
 def fit_third_order(frequency, response):
     """(R1, b1, b2, b3, tx, worst relative residual) of H over the fit band."""
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    inside = band(frequency)
-    frequency, response = frequency[inside], response[inside]
-    if not np.all(np.isfinite(response)) or np.any(response == 0):
-        raise MeasureError("the response holds a zero or a non-finite point")
-    if not response[0].real < 0:
-        raise MeasureError(f"the low-frequency transimpedance is {response[0]:.4g}, not negative: "
-                           "input current and output have the wrong sense")
+    frequency, response = checked_response(frequency, response)
 
     # start from the linear fit of -1/H = (1 + s*b1 + s^2*b2 + s^3*b3)/R1,
     # each row weighted by |H| so that it counts as a relative error
