@@ -24,4 +24,5 @@ ff_hot     393           32 ns under
 =========  ============  ==========================
 
 The row is missed at both RC corners by about the same amount, which is the
-least worst-corner miss of the three attempts. This attempt is the design.
+least worst-corner miss of the three attempts. This attempt was the design
+of the core before the output buffer Av3 (doc/failures.rst, Section 1).
