@@ -257,7 +257,8 @@ def measure(argv=None):
     if arguments.charge_fc <= 0:
         raise MeasureError("the charge must be positive")
     electrons = arguments.charge_fc * FEMTO / ELECTRON_CHARGE
-    enc = noise / (pulse.amplitude / electrons)
+    per_electron = pulse.amplitude / electrons
+    enc = noise / per_electron
 
     extracted = None
     if not any(SCHEMATIC_CORE.search(device) for device in contributions):
@@ -273,7 +274,6 @@ def measure(argv=None):
     # quiet-supply term: the vddi source alone
     if VDDI_SOURCE not in contributions:
         raise MeasureError(f"the noise file holds no {VDDI_SOURCE}, the vddi noise source")
-    per_electron = pulse.amplitude / electrons
     enc_vddi = math.sqrt(integrate(frequency, contributions[VDDI_SOURCE])) / per_electron
     log = folder / "run.log"
     if not log.is_file():

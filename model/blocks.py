@@ -30,7 +30,6 @@ SPREAD_TOLERANCE = 0.05
 
 CORE_PORTS = ("in", "s1out", "s1load", "avout", "avload", "a3out", "out", "ddf3", "tlong",
               "vreff", "vref", "vbn", "vbp", "vdd", "vss")
-MODE_NETS = ("ddf3_b", "ddf3_d", "tlong_b", "tlong_d")
 SWITCH_CELL = "ibas_switch"
 FRONT_END = ("csa", "pz", "bias", "supply", "mode_inputs")
 
@@ -145,7 +144,7 @@ def network_devices(netlist):
         name = words[0].lower()
         if model.startswith("sky130_fd_pr__res_"):
             edges[name] = (words[1], words[2])
-        elif model.startswith("sky130_fd_pr__") and "fet" in model and words[2] in MODE_NETS:
+        elif model.startswith("sky130_fd_pr__") and "fet" in model and words[2] in channel_noise.DRIVER_NETS:
             switches[name] = (words[1], words[3])
         elif words[-1] == SWITCH_CELL:
             switches[name] = (words[1], words[2])
