@@ -10,7 +10,7 @@ PYTHON  := $(VENV)/bin/python3
 # Benches and their post scripts call python3, so the environment comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: pulse test unit signoff levels results crossings curves bench spectrum dr-sweep clean layout layout-png
+.PHONY: pulse test unit signoff levels results crossings curves bench spectrum dr-sweep clean layout layout-png extraction
 DEPS := build/python.stamp
 
 # ------------------------------------------------------------------------------
@@ -27,7 +27,7 @@ $(DEPS): requirements.txt
 # ------------------------------------------------------------------------------
 # Main job: one pulse through the channel at typical
 # ------------------------------------------------------------------------------
-pulse: $(DEPS) layout
+pulse: $(DEPS) extraction
 	signoff sim $(CONFIG) pulse --corner tt
 	$(PYTHON) scripts/datasheet_curves.py pulse --run build/signoff/ibas.sim.pulse/spec/pulse/tt --out build/pulse.png
 
@@ -39,7 +39,7 @@ test: unit signoff
 unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DEPS) layout
+signoff: $(DEPS) extraction
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config | tee build/signoff.$$name.log; \
@@ -51,7 +51,7 @@ signoff: $(DEPS) layout
 # ------------------------------------------------------------------------------
 # Design aids
 # ------------------------------------------------------------------------------
-levels: $(DEPS) layout
+levels: $(DEPS) extraction
 	@# signoff sim also judges the vddi offset rows at corners that their rows
 	@# leave out, and exits 1, so the table checks the figures itself
 	for corner in $(CORNERS); do rm -f build/levels.$$corner.log; \
@@ -62,24 +62,24 @@ levels: $(DEPS) layout
 results: $(DEPS)
 	$(PYTHON) scripts/results_table.py
 
-crossings: $(DEPS) layout
+crossings: $(DEPS) extraction
 	$(PYTHON) scripts/crossings.py > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
 
 curves: $(DEPS)
 	$(PYTHON) scripts/datasheet_curves.py curves --runs build/signoff/ibas/spec --out doc
 
-bench: $(DEPS) layout
+bench: $(DEPS) extraction
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt) $(if $(AT),--at $(AT))
 
 # ------------------------------------------------------------------------------
 # Records through the behavioural model, on fresh model bench parameters
 # ------------------------------------------------------------------------------
-spectrum: $(DEPS) layout
+spectrum: $(DEPS) extraction
 	signoff sim $(CONFIG) model
 	$(PYTHON) -m model.spectrum --events 1000000 --seed 1
 
-dr-sweep: $(DEPS) layout
+dr-sweep: $(DEPS) extraction
 	signoff sim $(CONFIG) model
 	$(PYTHON) -m model.sweep
 
@@ -93,6 +93,13 @@ layout:
 	mkdir -p build/mag build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ibas_core.tcl </dev/null
 	test -s build/mag/ibas_core.mag
+
+# Magic counts the m4-over-m3 overlap over every MIM device beside the kit's
+# model, so the core is simulated from its extraction less that overlap
+extraction: layout $(DEPS)
+	signoff extract -D core_netlist= signoff/ibas_core.toml ibas_core
+	mkdir -p build/corrected
+	$(PYTHON) scripts/mim_corrected.py build/extracted/ibas_core.spice build/corrected/ibas_core.spice
 
 layout-png: layout
 	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py

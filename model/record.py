@@ -27,7 +27,7 @@ DPI = 100
 LARGEST_FILE = 80 * 1024
 CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
-EXTRACTED = re.compile(r"\* (\S+), extracted by (\S+)")
+EXTRACTED = re.compile(r"\* (\S+), extracted by (.+)")
 
 
 # ------------------------------------------------------------------------------

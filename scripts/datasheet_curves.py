@@ -40,7 +40,7 @@ LARGEST_FILE = 80 * 1024
 FOOTNOTE_HEIGHT = 0.035
 CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
-EXTRACTED = re.compile(r"\* (\S+), extracted by (\S+)")
+EXTRACTED = re.compile(r"\* (\S+), extracted by (.+)")
 
 
 # ------------------------------------------------------------------------------

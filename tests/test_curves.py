@@ -134,6 +134,12 @@ def test_schematic_netlist_named(tmp_path):
     assert datasheet_curves.netlist(tmp_path) == "every cell from its schematic"
 
 
+def test_project_netlist_named(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS.replace("by Magic", "by the project"))
+    assert datasheet_curves.netlist(tmp_path) == \
+        "ibas_core extracted by the project, other cells from their schematics"
+
+
 def test_text_needs_a_png(tmp_path):
     (tmp_path / "plain.png").write_bytes(b"GIF89a" + bytes(40))
     with pytest.raises(ValueError, match="not a PNG"):
