@@ -10,6 +10,9 @@
 
 .param charge_current = 0.1u
 
+* The 1 us modes return to half their peak about 2.7 us after the charge
+.csparam stop_time = {5u + 3u * mode_tlong}
+
 * ------------------------------------------------------------------------------
 * Channel, detector and load
 * ------------------------------------------------------------------------------
@@ -42,7 +45,7 @@ foreach charge 2 5 10 20 30 40 60 80
   alterparam charge_current = $&current
   reset
   op
-  tran 2n 5u
+  tran 2n $&stop_time
   if $charge < 10
     wrdata lin_0{$charge}.dat v(out)
   else
