@@ -50,7 +50,7 @@ CORE_PARTS = [
     ("xstage1", "stage1"),
     ("xav2", "av2"),
     ("xr1[ab][0-9]", "r1"),
-    ("xr2", "r2"),
+    ("xr2[ab]?", "r2"),
     ("xrfb", "rfb_rg"),
     ("xrg", "rfb_rg"),
     ("xr3[ab]", "output_pole"),

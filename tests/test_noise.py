@@ -114,7 +114,9 @@ def test_groups(device, expected):
     ("r.xdut.xchannel.xshaper.xcore.x3.rbody", None),
     ("r.xdut.xchannel.xshaper.xcore.r12", None),
     ("r.xdut.xchannel.xshaper.xcore.xr12.rbody", None),
-    ("r.xdut.xchannel.xshaper.xcore.xr2a.rbody", None),
+    ("r.xdut.xchannel.xshaper.xcore.xr2a.rbody", "r2"),
+    ("r.xdut.xchannel.xshaper.xcore.xr2b.rhead", "r2"),
+    ("r.xdut.xchannel.xshaper.xcore.xr2c.rbody", None),
 ])
 def test_core_parts(device, part):
     assert noise.group(device) == ("shaper", "core", part)
