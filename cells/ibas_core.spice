@@ -131,49 +131,105 @@ XRz out comp vss sky130_fd_pr__res_high_po w=0.69 l=20                          
 * ------------------------------------------------------------------------------
 * Av3 output buffer
 * ------------------------------------------------------------------------------
-* Two simple OTAs share the output, an NMOS pair with a PMOS mirror and a PMOS
-* pair with an NMOS mirror, so the follower covers 0.42 V to vref + 0.05 V.
-* The mirror nodes are low impedance, so the output is the only
-* high-impedance node and Co alone sets the pole and the noise. The NMOS pair
-* carries the signal near vref, where the PMOS tail runs out of headroom, and
-* the PMOS pair takes over towards the bottom of the swing.
+* A folded cascode follower whose output is its only high-impedance node, so
+* Co sets the pole and, with the load, the noise. An NMOS and a PMOS pair feed
+* the same cascodes. Msw steers the NMOS tail to the PMOS pair when the input
+* falls below vsw, so one pair carries the signal at a time and the gm holds
+* over the swing. All currents come from a reference of its own, whose current
+* follows the gm/Id of the pairs over the corners.
 
-.subckt ibas_av3_amp inp inn out vbn vbp vdd vss
-
-* ------------------------------------------------------------------------------
-* NMOS pair and PMOS mirror
-* ------------------------------------------------------------------------------
-XMtailn tailn   vbn     vss  vss sky130_fd_pr__nfet_01v8     w=26 l=4 ad=7.54 as=7.54 pd=52.58 ps=52.58   $ 52 uA at 2 uA/um, sets gm/Co
-XMinp   mirrorp inp     tailn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 120 um2 for the offset spread
-XMinn   out     inn     tailn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMmirp1 mirrorp mirrorp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ low Vsg leaves Minp its drain margin
-XMmirp2 out     mirrorp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+.subckt ibas_av3_amp inp inn out vbp vdd vss
 
 * ------------------------------------------------------------------------------
-* PMOS pair and NMOS mirror
+* Reference
 * ------------------------------------------------------------------------------
-* The bodies sit on tailp. The lower Vsg keeps some of the pair on at vref.
-XMtailp tailp   vbp     vdd   vdd   sky130_fd_pr__pfet_01v8     w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 32 uA at 0.5 uA/um, gm at the bottom against R1b
-XMpinp  mirrorn inp     tailp tailp sky130_fd_pr__pfet_01v8_lvt w=40 l=3 ad=11.6  as=11.6  pd=80.58  ps=80.58   $ same area as the NMOS pair
-XMpinn  out     inn     tailp tailp sky130_fd_pr__pfet_01v8_lvt w=40 l=3 ad=11.6  as=11.6  pd=80.58  ps=80.58
-XMmirn1 mirrorn mirrorn vss   vss   sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64  as=4.64  pd=32.58  ps=32.58   $ long for its noise, wide so Mpinp keeps its drain margin at ff_hot
-XMmirn2 out     mirrorn vss   vss   sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64  as=4.64  pd=32.58  ps=32.58
+* The nfet_01v8 diode against the lvt device leaves a drop across Rref that
+* rises less than kT/q, about 0.92x at ss_cold and 1.12x at ff_hot. Msu
+* feeds a little current from vbp, so the zero-current state cannot hold.
+XMref1   nref    nref    vss    vss    sky130_fd_pr__nfet_01v8      w=12     l=2    ad=3.48 as=3.48 pd=24.58 ps=24.58     $ 3.4 uA at tt
+XMref2   pref    nref    rref   vss    sky130_fd_pr__nfet_01v8_lvt  w=8.4    l=2    ad=2.436 as=2.436 pd=17.38 ps=17.38   $ 0.7 x Mref1, the lowest corner spread of gm
+XRref    rref    vss     vss    sky130_fd_pr__res_high_po w=0.69 l=50                                                     $ 24 kOhm
+XMref3   pref    pref    vdd    vdd    sky130_fd_pr__pfet_01v8      w=9      l=2    ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMref4   nref    pref    vdd    vdd    sky130_fd_pr__pfet_01v8      w=9      l=2    ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMsu     nref    vbp     vdd    vdd    sky130_fd_pr__pfet_01v8      w=0.42   l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 0.15 uA start-up current
+
+* ------------------------------------------------------------------------------
+* Cascode and switch bias
+* ------------------------------------------------------------------------------
+* Each drop is a bias current times a res_high_po, so it holds over the
+* corners. Msrc keeps about 0.33 V and Msink 0.34 V at the baseline, and vsw
+* sits near 0.9 V.
+XRcp1    vdd     rcp1    vss    sky130_fd_pr__res_high_po w=0.35 l=75                                                     $ 3 x 75 kOhm
+XRcp2    rcp1    rcp2    vss    sky130_fd_pr__res_high_po w=0.35 l=75
+XRcp3    rcp2    xcp     vss    sky130_fd_pr__res_high_po w=0.35 l=75
+XMcpb    vcp     vcp     xcp    vdd    sky130_fd_pr__pfet_01v8_lvt  w=12.8   l=0.5  ad=3.712 as=3.712 pd=26.18 ps=26.18   $ replica of Mcasp at the baseline
+XMcpi    vcp     nref    vss    vss    sky130_fd_pr__nfet_01v8      w=6      l=2    ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 1.7 uA
+XMcni    vcn     pref    vdd    vdd    sky130_fd_pr__pfet_01v8      w=4.5    l=2    ad=1.305 as=1.305 pd=9.58 ps=9.58     $ 1.7 uA
+XMcnb    vcn     vcn     xcn    vss    sky130_fd_pr__nfet_01v8_lvt  w=1.6    l=0.5  ad=0.464 as=0.464 pd=3.78 ps=3.78     $ replica of Mcasn at the bottom of the swing
+XRcn1    xcn     rcn1    vss    sky130_fd_pr__res_high_po w=0.35 l=77.5                                                   $ 2 x 78 kOhm
+XRcn2    rcn1    vss     vss    sky130_fd_pr__res_high_po w=0.35 l=77.5
+XMswi    vsw     pref    vdd    vdd    sky130_fd_pr__pfet_01v8      w=4.5    l=2    ad=1.305 as=1.305 pd=9.58 ps=9.58     $ 1.7 uA
+XRsw1    vsw     rsw1    vss    sky130_fd_pr__res_high_po w=0.35 l=119                                                    $ 4 x 120 kOhm
+XRsw2    rsw1    rsw2    vss    sky130_fd_pr__res_high_po w=0.35 l=119
+XRsw3    rsw2    rsw3    vss    sky130_fd_pr__res_high_po w=0.35 l=119
+XRsw4    rsw3    vss     vss    sky130_fd_pr__res_high_po w=0.35 l=119
+
+* ------------------------------------------------------------------------------
+* NMOS pair and current switch
+* ------------------------------------------------------------------------------
+* Below vsw, Msw takes the tail, and Mpcopy and Mpsink take the PMOS pair
+* current off the folding sinks, so Msink is not sized for the PMOS tail as
+* well. The PMOS tail is 1.45 times the NMOS tail, the ratio of their gm/Id.
+XMtailn  tailn   nref    vss    vss    sky130_fd_pr__nfet_01v8      w=205    l=2    ad=59.45 as=59.45 pd=410.58 ps=410.58   $ 60 uA, sets gm/(Co + load)
+XMinp    foldn   inp     tailn  vss    sky130_fd_pr__nfet_01v8_lvt  w=100    l=1.2  ad=29 as=29 pd=200.58 ps=200.58         $ 120 um2 for the offset spread, weak inversion
+XMinn    foldp   inn     tailn  vss    sky130_fd_pr__nfet_01v8_lvt  w=100    l=1.2  ad=29 as=29 pd=200.58 ps=200.58
+XMsw     steer   vsw     tailn  vss    sky130_fd_pr__nfet_01v8_lvt  w=140    l=1.2  ad=40.6 as=40.6 pd=280.58 ps=280.58
+XMsteer  steer   steer   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=55     l=1    ad=15.95 as=15.95 pd=110.58 ps=110.58
+XMtailp  tailp   steer   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=80     l=1    ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMpcopy  psink   steer   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=55     l=1    ad=15.95 as=15.95 pd=110.58 ps=110.58
+XMpsinkd psink   psink   vss    vss    sky130_fd_pr__nfet_01v8      w=40     l=1    ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMpsink1 sinkn   psink   vss    vss    sky130_fd_pr__nfet_01v8      w=29     l=1    ad=8.41 as=8.41 pd=58.58 ps=58.58       $ half the PMOS tail
+XMpsink2 sinkp   psink   vss    vss    sky130_fd_pr__nfet_01v8      w=29     l=1    ad=8.41 as=8.41 pd=58.58 ps=58.58
+
+* ------------------------------------------------------------------------------
+* PMOS pair
+* ------------------------------------------------------------------------------
+* The bodies sit on tailp for the lower Vsg, so the pair reaches vsw at ss_cold.
+XMpinp   sinkn   inp     tailp  tailp  sky130_fd_pr__pfet_01v8_lvt  w=200    l=0.6  ad=58 as=58 pd=400.58 ps=400.58   $ same area as the NMOS pair
+XMpinn   sinkp   inn     tailp  tailp  sky130_fd_pr__pfet_01v8_lvt  w=200    l=0.6  ad=58 as=58 pd=400.58 ps=400.58
+
+* ------------------------------------------------------------------------------
+* Folded cascode
+* ------------------------------------------------------------------------------
+* Msrc carries the half tail plus 20 uA, so the cascodes keep their current
+* while the output sinks the 80 fC edge in ddf3 (about 3.5 V/us at ff_hot).
+XMsrc1   foldn   pref    vdd    vdd    sky130_fd_pr__pfet_01v8      w=147    l=2    ad=42.63 as=42.63 pd=294.58 ps=294.58   $ 50 uA, standard Vt and long, so a low gm for its noise
+XMsrc2   foldp   pref    vdd    vdd    sky130_fd_pr__pfet_01v8      w=147    l=2    ad=42.63 as=42.63 pd=294.58 ps=294.58
+XMcasp1  mirror  vcp     foldn  vdd    sky130_fd_pr__pfet_01v8_lvt  w=40     l=0.5  ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMcasp2  out     vcp     foldp  vdd    sky130_fd_pr__pfet_01v8_lvt  w=40     l=0.5  ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMcasn1  mirror  vcn     sinkn  vss    sky130_fd_pr__nfet_01v8_lvt  w=40     l=0.5  ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMcasn2  out     vcn     sinkp  vss    sky130_fd_pr__nfet_01v8_lvt  w=40     l=0.5  ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMsink1  sinkn   mirror  vss    vss    sky130_fd_pr__nfet_01v8      w=44     l=2    ad=12.76 as=12.76 pd=88.58 ps=88.58     $ long for its noise, 100 mV left on the ddf3 edge at ff_hot
+XMsink2  sinkp   mirror  vss    vss    sky130_fd_pr__nfet_01v8      w=44     l=2    ad=12.76 as=12.76 pd=88.58 ps=88.58
 
 * ------------------------------------------------------------------------------
 * Output capacitor
 * ------------------------------------------------------------------------------
-* Co is sized for noise. The output noise is near n*kT/(Co + load), whatever
-* the pair gm, and the loop bandwidth is gm/(Co + load).
-XCo1  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 10 x 0.726 pF = 7.26 pF, the C1 unit
-XCo2  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
-XCo3  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
-XCo4  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
-XCo5  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
-XCo6  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
-XCo7  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
-XCo8  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
-XCo9  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
-XCo10 out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo1   out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 15 x 0.726 pF = 10.9 pF, the C1 unit
+XCo2   out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo3   out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo4   out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo5   out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo6   out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo7   out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo8   out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo9   out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo10  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo11  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo12  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo13  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo14  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCo15  out vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 
 .ends ibas_av3_amp
 
@@ -283,6 +339,6 @@ XC3j v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 XC3k v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 XC3l v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 
-Xav3 v3 a3fb out vbn vbp vdd vss ibas_av3_amp
+Xav3 v3 a3fb out vbp vdd vss ibas_av3_amp
 
 .ends ibas_core

@@ -378,6 +378,15 @@ range (-115 mV for the Av3 PMOS tail at rest, schematic, tt). Devices from a
 tail net (tailn, tailp) to a rail are now left out, with a test, and the pair
 devices themselves stay judged.
 
+4.10 Noise groups after R2 was split
+------------------------------------
+
+Once R2 became R2a and R2b, the noise bench refused every schematic run
+("the core holds schematic devices and renumbered ones"), because the core
+part r2 matched the instance name xr2 alone, so the two new resistors read as
+extracted devices. The part now matches xr2, xr2a and xr2b, with a test that
+still leaves xr2c out.
+
 5. Stretch goal on the shaper noise share
 =========================================
 
@@ -549,3 +558,77 @@ raw extraction, on which signoff judges the centring rows, reads 514.7 and
 513.8 ns. Both centring rows are listed in signoff/pending with a 'tool:'
 reason.
 
+7.9 Av3 currents from the channel bias
+--------------------------------------
+
+The vbp current falls to 0.6 of typical at ss_cold and rises to 1.64 at
+ff_hot, while the gm/Id of the weakly inverted input pairs moves only by
+1.14 and 0.89. A first folded cascode with its tail and sources on vbp gave
+200 to 560 uS of gm over the corners and the swing (Av3 block deck: the
+follower alone on ibas_bias, v3 swept by DC from vref to vref - 0.8 V,
+schematic). A beta multiplier of two nfet_01v8_lvt devices (current near
+kT/q over R) still gave 226 to 459 uS. Av3 now has a reference of its own,
+an nfet_01v8 diode against an nfet_01v8_lvt device of 0.7 its width, whose
+current is 0.91 of typical at ss_cold and 1.12 at ff_hot, so the gm stays
+within 596 to 705 uS (1.18:1) over the corners and the swing.
+
+7.10 Switch bias noise through the PMOS pair
+--------------------------------------------
+
+With the current switch on the PMOS tail, vsw came from 4 uA into a
+190 kOhm resistor, and its noise reached v3 through the gate-to-body
+capacitance of the PMOS pair, whose bodies sit on tailp. Av3 then carried
+5.5% of the output noise power at tt (noise bench, schematic), 2.5% of it
+from the vsw branch. At ss_cold the switch also squeezed the PMOS tail
+source to 0.11 V at the baseline (block deck). The switch now steers the
+NMOS tail and is off at the baseline, where the noise bench runs, and the
+PMOS tail is a mirror of the switch current.
+
+7.11 Slewing on the 80 fC edge in ddf3
+--------------------------------------
+
+On the 80 fC pulse in ddf3, the output falls at up to 2.4 V/us at tt and 3.5
+V/us at ff_hot (a pulse deck not kept in the project, schematic), so it must sink about 31 uA
+and 41 uA into Co and the 2 pF load. With the folding sources at 0.7 of the
+tail, the output cascode Mcasp2 lost its current on that edge and the NMOS
+input device left saturation: -113 mV of Vds - Vdsat at tt and -181 mV at
+ff_hot (margins bench, schematic). The sources now carry the half tail plus
+20 uA. The PMOS pair current is taken off the folding sinks by Mpsink1 and
+Mpsink2, which carry current only below vsw, so Msink need not be sized for
+both halves of the swing. The least margin is now 103 mV (ff_hot, ddf3), and
+the output follows v3 to within 0.07% between the 10 fC and 80 fC peaks at
+every corner. The larger source current raises the noise of the folding
+devices. Co therefore grew from ten to fifteen MIM units, which holds Av3 at
+2.60% to 2.74% of the output noise power and its delay in the ddf3 loop near
+the old one (extra pole 28.8 ns at tt against 30.7 ns, ddf bench,
+schematic).
+
+7.12 A simple-OTA follower with cascoded mirrors
+------------------------------------------------
+
+Two simple OTAs with cascoded mirrors and the same current switch slew with
+the whole tail, but their gain is the intrinsic gain of the input device at
+the output. It came out at 57 to 200 (L = 3 um) and 60 to 390 with a
+self-cascoded input device (Av3 block deck, schematic), against the 200 that
+holds the follower within 0.5% of one. The folded cascode was kept.
+
+7.13 Av3 input load and the shaper centring
+-------------------------------------------
+
+The new Av3 loads v3 with about 0.4 pF less at the baseline than the old
+one. The output pole R3*C3 fell from 238 ns to 229 ns at tt (ddf bench, schematic),
+the default peaking time from 485.7 ns to 473.5 ns, and the ddf3 peaking
+ratio rose from 0.997 to 1.033 at tt (modes bench, schematic, 2 pF), above
+the 1.03 of peaking_ratio_ddf3. The third-order spreads moved to 1.047,
+1.042 and 1.043 (spread_low) and 0.974, 0.989 and 0.925 (spread_high) at tt,
+ss_cold and ff_hot, from 1.030, 1.011, 1.048 and 0.979, 1.019, 0.945. A
+0.43 pF capacitor at the Av3 input restored the pole (240 ns) and the spreads
+but lengthened the ddf3 peaking time to 499 ns, so the ratio stayed at 1.033,
+and it was not kept. On a scratch copy of the core, R3b of 19.5 um in place
+of 16.9 um gave ratios of 1.017, 0.997 and 0.987. The R3 split and R2 are
+left to the centring of the core.
+
+The NMOS pair loads v3 with more capacitance once the switch holds its tail
+below vsw, so the default-mode INL rose from 0.07% to 0.27% at tt (0.32% at ff_hot,
+linearity bench, schematic). Half the pair area gave 0.10% at tt. The area
+was kept for the offset spread, since the row allows 1%.
