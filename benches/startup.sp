@@ -36,34 +36,34 @@ Cdet  in vddi 5p
 Cload out 0 2p
 
 * A save in the netlist outlives the reset between the runs
-.save v(vdd) v(vddi) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out)
+.save v(vdd) v(vddi) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out) v(xdut.xchannel.vref)
 
 .control
 set wr_singlescale
 
 * Both supplies together, slow ramp
 tran 1u 2.5m
-wrdata startup_slow.dat v(vdd) v(vddi) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out)
+wrdata startup_slow.dat v(vdd) v(vddi) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out) v(xdut.xchannel.vref)
 
 * Both supplies together, fast ramp
 alterparam vdd_ramp = 1u
 alterparam vddi_ramp = 1u
 reset
 tran 1u 2.5m
-wrdata startup_fast.dat v(vdd) v(vddi) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out)
+wrdata startup_fast.dat v(vdd) v(vddi) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out) v(xdut.xchannel.vref)
 
 * vdd first, vddi 50 us later
 alterparam vddi_delay = 50u
 reset
 tran 1u 2.5m
-wrdata startup_vdd_first.dat v(vdd) v(vddi) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out)
+wrdata startup_vdd_first.dat v(vdd) v(vddi) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out) v(xdut.xchannel.vref)
 
 * vddi first, vdd 50 us later
 alterparam vddi_delay = 0
 alterparam vdd_delay = 50u
 reset
 tran 1u 2.5m
-wrdata startup_vddi_first.dat v(vdd) v(vddi) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out)
+wrdata startup_vddi_first.dat v(vdd) v(vddi) @m.xdut.xchannel.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] v(out) v(xdut.xchannel.vref)
 .endc
 
 .end

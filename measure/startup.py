@@ -22,6 +22,7 @@ class Startup:
     current: float
     settle_time: float
     ready_time: float
+    offset: float
 
 
 def last_outside(time, value, final, band):
@@ -39,7 +40,7 @@ def supply_up(time, supply, name):
     return float(time[reached[0]])
 
 
-def analyse(time, vdd, vddi, current, output):
+def analyse(time, vdd, vddi, current, output, reference):
     """Figures of one power-up, timed from the later of the two supplies."""
     time = np.asarray(time, float)
     if len(time) < 20:
@@ -59,7 +60,9 @@ def analyse(time, vdd, vddi, current, output):
         raise MeasureError("channel output still moves over the last tenth of the run")
     ready = last_outside(time, output, final_output, OUTPUT_BAND) - t90
 
-    return Startup(final_current, max(settle, 0.0), max(ready, 0.0))
+    # Av3 biases itself, so an output resting away from vref means it stayed off
+    offset = abs(final_output - float(reference[-1]))
+    return Startup(final_current, max(settle, 0.0), max(ready, 0.0), offset)
 
 
 def measure(argv=None):
@@ -69,13 +72,14 @@ def measure(argv=None):
 
     results = []
     for run in RUNS:
-        table = wrdata.read(folder / f"startup_{run}.dat", vectors=4)
+        table = wrdata.read(folder / f"startup_{run}.dat", vectors=5)
         results.append(analyse(table.scale, *table.vectors))
 
     return [
         ("iref_ua", min(result.current for result in results) * 1e6),
         ("settle_us", max(result.settle_time for result in results) * 1e6),
         ("ready_us", max(result.ready_time for result in results) * 1e6),
+        ("out_offset_mv", max(result.offset for result in results) * 1e3),
     ]
 
 

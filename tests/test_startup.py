@@ -12,10 +12,10 @@ VDD = 1.8
 
 
 def ramp_run(ramp, bias_delay, current=10e-6, ready_delay=100e-6, stop=500e-6, step=50e-9,
-             vdd_delay=0.0, vddi_delay=0.0):
+             vdd_delay=0.0, vddi_delay=0.0, offset=2e-3):
     """Two supply ramps, a bias current that steps on after bias_delay from 90% of the
-    later supply, and an output that relaxes exponentially to 1.3 V from that instant,
-    reaching 1 mV at ready_delay."""
+    later supply, an output that relaxes exponentially to 1.3 V from that instant,
+    reaching 1 mV at ready_delay, and vref offset below the output's final level."""
     time = np.arange(0, stop, step)
     vdd = np.clip((time - vdd_delay) / ramp, 0, 1) * VDD
     vddi = np.clip((time - vddi_delay) / ramp, 0, 1) * VDD
@@ -23,7 +23,8 @@ def ramp_run(ramp, bias_delay, current=10e-6, ready_delay=100e-6, stop=500e-6, s
     bias = np.where(time >= t90 + bias_delay, current, 0.5 * current)
     tau = ready_delay / np.log(300e-3 / 1e-3)
     output = 1.3 - 0.3 * np.exp(-np.clip(time - t90, 0, None) / tau)
-    return time, vdd, vddi, bias, output
+    reference = np.minimum(vdd, 1.3 - offset)
+    return time, vdd, vddi, bias, output, reference
 
 
 def write_run(path, time, *vectors):
@@ -39,6 +40,12 @@ def test_known_settle_and_ready_times():
     assert result.current == pytest.approx(10e-6)
     assert result.settle_time == pytest.approx(3e-6, abs=0.1e-6)
     assert result.ready_time == pytest.approx(100e-6, abs=0.5e-6)
+    assert result.offset == pytest.approx(2e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("offset", [5e-3, -5e-3])
+def test_offset_is_the_distance_from_vref_either_way(offset):
+    assert startup.analyse(*ramp_run(ramp=1e-6, bias_delay=1e-6, offset=offset)).offset == pytest.approx(5e-3, rel=1e-6)
 
 
 @pytest.mark.parametrize("delays", [(0.0, 50e-6), (50e-6, 0.0)], ids=["vdd_first", "vddi_first"])
@@ -51,16 +58,16 @@ def test_times_count_from_the_later_supply(delays):
 
 
 def test_bias_settled_before_the_supply_counts_as_zero():
-    time, vdd, vddi, bias, output = ramp_run(ramp=100e-6, bias_delay=0)
+    time, vdd, vddi, bias, output, reference = ramp_run(ramp=100e-6, bias_delay=0)
     bias = np.full_like(time, 10e-6)
-    assert startup.analyse(time, vdd, vddi, bias, output).settle_time == 0.0
+    assert startup.analyse(time, vdd, vddi, bias, output, reference).settle_time == 0.0
 
 
 RUN_VALUES = [
-    dict(ramp=100e-6, bias_delay=2e-6, current=9e-6, ready_delay=90e-6),
-    dict(ramp=1e-6, bias_delay=1e-6, current=12e-6, ready_delay=80e-6),
-    dict(ramp=1e-6, bias_delay=6e-6, current=11e-6, ready_delay=110e-6, vddi_delay=50e-6),
-    dict(ramp=1e-6, bias_delay=3e-6, current=7e-6, ready_delay=150e-6, vdd_delay=50e-6),
+    dict(ramp=100e-6, bias_delay=2e-6, current=9e-6, ready_delay=90e-6, offset=1e-3),
+    dict(ramp=1e-6, bias_delay=1e-6, current=12e-6, ready_delay=80e-6, offset=-9e-3),
+    dict(ramp=1e-6, bias_delay=6e-6, current=11e-6, ready_delay=110e-6, vddi_delay=50e-6, offset=3e-3),
+    dict(ramp=1e-6, bias_delay=3e-6, current=7e-6, ready_delay=150e-6, vdd_delay=50e-6, offset=-2e-3),
 ]
 
 
@@ -72,15 +79,16 @@ def test_worst_of_four_runs_in_any_order(order, tmp_path):
     assert figures["iref_ua"] == pytest.approx(7.0)
     assert figures["settle_us"] == pytest.approx(6.0, abs=0.1)
     assert figures["ready_us"] == pytest.approx(150.0, abs=1.0)
+    assert figures["out_offset_mv"] == pytest.approx(9.0, rel=1e-6)
 
 
 # ------------------------------------------------------------------------------
 # Runs that give no figure
 # ------------------------------------------------------------------------------
 def test_bias_that_never_starts_fails():
-    time, vdd, vddi, bias, output = ramp_run(ramp=100e-6, bias_delay=0)
+    time, vdd, vddi, bias, output, reference = ramp_run(ramp=100e-6, bias_delay=0)
     with pytest.raises(MeasureError, match="did not start"):
-        startup.analyse(time, vdd, vddi, np.zeros_like(time), output)
+        startup.analyse(time, vdd, vddi, np.zeros_like(time), output, reference)
 
 
 def test_output_still_moving_fails():
@@ -90,13 +98,13 @@ def test_output_still_moving_fails():
 
 @pytest.mark.parametrize("dead", ["vdd", "vddi"])
 def test_supply_that_never_rises_fails(dead):
-    time, vdd, vddi, bias, output = ramp_run(ramp=100e-6, bias_delay=0)
+    time, vdd, vddi, bias, output, reference = ramp_run(ramp=100e-6, bias_delay=0)
     if dead == "vdd":
         vdd = np.zeros_like(time)
     else:
         vddi = np.zeros_like(time)
     with pytest.raises(MeasureError, match=f"^{dead} never"):
-        startup.analyse(time, vdd, vddi, bias, output)
+        startup.analyse(time, vdd, vddi, bias, output, reference)
 
 
 def test_missing_run_fails(tmp_path):
@@ -108,8 +116,8 @@ def test_missing_run_fails(tmp_path):
 
 def test_run_without_the_quiet_supply_fails(tmp_path):
     for name in startup.RUNS:
-        time, vdd, vddi, bias, output = ramp_run(ramp=100e-6, bias_delay=0)
-        write_run(tmp_path / f"startup_{name}.dat", time, vdd, bias, output)
+        time, vdd, vddi, bias, output, reference = ramp_run(ramp=100e-6, bias_delay=0)
+        write_run(tmp_path / f"startup_{name}.dat", time, vdd, bias, output, reference)
     with pytest.raises(MeasureError, match="columns"):
         startup.measure(["--dir", str(tmp_path)])
 
