@@ -632,3 +632,16 @@ The NMOS pair loads v3 with more capacitance once the switch holds its tail
 below vsw, so the default-mode INL rose from 0.07% to 0.27% at tt (0.32% at ff_hot,
 linearity bench, schematic). Half the pair area gave 0.10% at tt. The area
 was kept for the offset spread, since the row allows 1%.
+
+7.14 An m1 notch at a gate drop
+-------------------------------
+
+The first drawing of the folded cascode Av3 failed m1.2 in KLayout and
+met1.2 in Magic at the gate of Msteer (signoff run --only drc,lvs). Its gate
+drop had landed in the 0.4 um gap between two contact pads of the
+generator, and the via pad of the drop reached 0.12 um further from the
+diffusion than the m1 gate strap. That left a notch 0.08 um wide between
+the via pad and the next contact pad. The gate strap of every MOS is now as
+tall as the via pad and covers the contact pads, so its edge is straight
+wherever the drop lands, and it keeps 0.19 um from the source and drain
+columns. Both decks are clean on the core (signoff run signoff/ibas_core.toml).

@@ -73,7 +73,8 @@ proc label_box {name layer x y} {
 set track_pitch 1.0
 set low  {vss vreff vss.ref ddf3 ddf3_b ddf3_d tlong tlong_b tlong_d
           in vss.mid v2 avneg vbn r1a r1b r2 cxb v3 r3 out a3fb}
-set band {tail tailp fold1 fold2 mirror vcas pref gaten vss.a out vss.b casb gatep comp}
+set band {tail tailp fold1 fold2 mirror vcas pref gaten vss.a out vss.b casb gatep comp
+          rref xcn vsw}
 set high {vss.hi s1load avload vref vbp vdd}
 
 set y 0.0
@@ -93,8 +94,10 @@ set channel_top [expr {$y - $track_pitch}]
 dict set tracks s1out [dict get $tracks s1.out]
 dict set tracks avout [dict get $tracks av.out]
 
-# Av3 has no fold, so its nets take the band tracks of the fold nets
-foreach {alias key} {tailn tail mirrorp fold1 mirrorn fold2} {
+# Av3 takes the band tracks of the other amplifiers' nets under its own
+# names. Its output runs in the low band, so the shield tracks are free too.
+foreach {alias key} {tailn tail foldn fold1 foldp fold2 vcp vcas vcn gaten nref vss.a
+                     steer out psink vss.b xcp casb sinkn gatep sinkp comp} {
     dict set tracks av3.$alias [dict get $tracks av3.$key]
 }
 
@@ -195,10 +198,12 @@ proc break_pair {drive load x0 x1} {
 # Devices
 # ------------------------------------------------------------------------------
 # MOS: gate contacts joined on m1 on one side, sources and drains on
-# m2 straps. The gate strap runs 0.21 to 0.39 um off the diffusion, inside
-# the contact pads of both the nfet and the pfet generator. Source and drain
-# straps keep 0.6 um apart in y; on a device narrower than 1 um (one finger)
-# both sit on the centre line.
+# m2 straps. The gate strap runs 0.19 to 0.51 um off the diffusion, over the
+# contact pads of both the nfet and the pfet generator. It is as tall as the
+# via pad of its drop, because a drop between two contact pads otherwise
+# leaves an m1 notch under 0.14 um. Source and drain straps keep 0.6 um
+# apart in y; on a device narrower than 1 um (one finger) both sit on the
+# centre line.
 proc mos {type x y w l nf d g s side} {
     place $type $x $y w $w l $l nf $nf guard 0
     set p [expr {$l + 0.29}]
@@ -225,9 +230,10 @@ proc mos {type x y w l nf d g s side} {
     set yg [expr {$y + $sign * ($w / 2.0 + 0.3)}]
     set gx0 [expr {$x - $nf / 2.0 * $p + 0.195}]
     set gx1 [expr {$x + $nf / 2.0 * $p - 0.195}]
-    set xg [drop $g m1 [expr {$gx0 - 1.2}] [expr {$gx1 + 1.2}] [expr {$yg + $sign * 0.05}]]
-    rect m1 [expr {min($gx0, $xg - 0.16)}] [expr {$yg - 0.09}] \
-        [expr {max($gx1, $xg + 0.16)}] [expr {$yg + 0.09}]
+    set yv [expr {$yg + $sign * 0.05}]
+    set xg [drop $g m1 [expr {$gx0 - 1.2}] [expr {$gx1 + 1.2}] $yv]
+    rect m1 [expr {min($gx0, $xg - 0.16)}] [expr {$yv - 0.16}] \
+        [expr {max($gx1, $xg + 0.16)}] [expr {$yv + 0.16}]
 
     # The unused contact pads of a short gate are under the m1 minimum area
     if {$l < 0.5} {
@@ -249,7 +255,7 @@ proc row_end {x list} {
 
 proc net {name} {
     if {[dict exists $::map $name]} { return [dict get $::map $name] }
-    if {$::amp eq "" || $name in {vdd vss vbn vbp}} { return $name }
+    if {$::amp eq "" || $name in {vdd vss vss.hi vbn vbp}} { return $name }
     return $::amp.$name
 }
 
@@ -504,29 +510,63 @@ proc amplifier {name x inp inn out nrow prow caps lz rcasb} {
     return [list $x0 $xn1 [expr {$xg1 + 0.2}] [lindex $xs end]]
 }
 
-# Two simple OTAs on one output: the n row under the channel, the p row over
-# it, and right of the p row the PMOS pair in a well of its own. The pair's
-# bodies sit on tailp, so its ring is tied to tailp, and the two n-wells keep
-# 2.3 um apart. The pair's dummies are tied to tailp as well, because a
-# dummy source on vdd would forward-bias the junction to its well.
-proc two_pair {name x inp inn out nrow prow pair} {
+# Folded cascode follower: the n row under the channel, the p row over it,
+# and over the p row a ringed group of bias resistors and right of it the
+# PMOS pair, both dropping past the p row. The pair stands over the folding
+# sources, whose few drops leave room for its own. Its bodies sit on tailp,
+# so its well has its own ring tied to tailp, 2.3 um clear of the p row's
+# well, and its dummies are tied to tailp too, because a dummy source on vdd
+# would forward-bias the junction to its well. chains holds the resistor
+# strings, each as type, nx and segment length with the nets end to end.
+proc follower {name x inp inn out nrow prow pair chains} {
     set ::amp $name
     set ::map [dict create inp $inp inn $inn out $out]
+    set top $::channel_top
     set yn -9.5
-    set yp [expr {$::channel_top + 9.5}]
+    set yp [expr {$top + 9.5}]
+    set yw [expr {$yp + 18.5}]
     set x0 [expr {$x - 1.5}]
     set xn1 [expr {[row_end $x $nrow] + 1.5}]
     set xp1 [expr {[row_end $x $prow] + 1.5}]
-    set xw [expr {$xp1 + 5.0}]
+
+    # Resistor strings, segments bridged at their lower ends
+    set yg0 [expr {$top + 20.0}]
+    set ye [expr {$yg0 + 4.0}]
+    set yg1 $ye
+    set xr [expr {$x0 + 2.6}]
+    foreach chain $chains {
+        lassign $chain type nx l nets
+        set span [expr {($nx - 1) * ($type eq "0p35" ? 0.83 : 1.17)}]
+        set y [expr {$ye + $l / 2.0 + ($type eq "0p35" ? -1.08 : 0.26)}]
+        set count [expr {[llength $nets] - 1}]
+        for {set k 0} {$k < $count} {incr k} {
+            set first [expr {$k == 0 ? [net [lindex $nets 0]] : "-"}]
+            set second [expr {$k == $count - 1 ? [net [lindex $nets end]] : "-"}]
+            set ends [res $type [expr {$xr + $span / 2.0}] $y $l $nx $first $second]
+            if {$k > 0} { bridge [lindex $last 2] [lindex $ends 0] $ye }
+            set last $ends
+            set xg1 [expr {$xr + $span + 2.6}]
+            set xr [expr {$xr + $span + 2.4}]
+        }
+        set xr [expr {$xr + 1.0}]
+        set yg1 [expr {max($yg1, $ye + $l + 3.0)}]
+    }
+    ring p $x0 $yg0 $xg1 $yg1
+    drop vss.hi m1 [expr {$x0 + 1.0}] [expr {$x0 + 3.0}] $yg0
+
+    # PMOS pair
+    set xw [expr {$xg1 + 5.0}]
     set xw0 [expr {$xw - 1.5}]
     set xw1 [expr {[row_end $xw $pair] + 1.5}]
 
-    mos_row $x $yn top $nrow
+    # Rows last, so their drops move round the fixed drops of the resistors,
+    # and the pair, whose drops have the widest choice, after the others
     mos_row $x $yp bottom $prow
-    mos_row $xw $yp bottom $pair
+    mos_row $x $yn top $nrow
+    mos_row $xw $yw bottom $pair
     ring p $x0 [expr {$yn - 7.0}] $xn1 [expr {$yn + 7.0}]
     ring n $x0 [expr {$yp - 7.5}] $xp1 [expr {$yp + 7.5}]
-    ring n $xw0 [expr {$yp - 7.5}] $xw1 [expr {$yp + 7.5}]
+    ring n $xw0 [expr {$yw - 7.5}] $xw1 [expr {$yw + 7.5}]
 
     # Ring ties
     foreach f {0.25 0.75} {
@@ -535,12 +575,12 @@ proc two_pair {name x inp inn out nrow prow pair} {
         set xt [expr {$x0 + $f * ($xp1 - $x0)}]
         drop vdd m1 $xt [expr {$xt + 8.0}] [expr {$yp - 7.5}]
         set xt [expr {$xw0 + $f * ($xw1 - $xw0)}]
-        drop $name.tailp m1 $xt [expr {$xt + 8.0}] [expr {$yp - 7.5}]
+        drop $name.tailp m1 $xt [expr {$xt + 8.0}] [expr {$yw - 7.5}]
     }
     set ::amp ""
     set ::map {}
     set xs [lsort -real [dict get $::track_x $out]]
-    return [list [expr {max($xn1, $xw1)}] [lindex $xs end]]
+    return [list [expr {max($xp1, $xw1)}] [lindex $xs end]]
 }
 
 # ------------------------------------------------------------------------------
@@ -774,23 +814,60 @@ set xc3 [mim_array $xa {{D D D D D D D D} {D C C C C C C D} {D C C C C C C D} {D
 # ------------------------------------------------------------------------------
 # Av3 amplifier
 # ------------------------------------------------------------------------------
-lassign [two_pair av3 [expr {$xc3 + 6.0}] v3 a3fb out [concat \
-    [pair nfet_01v8_lvt 10 3 2 DABBAD {out inn tailn} {mirrorp inp tailn} vss] {
-    {nfet_01v8      6.5 4 4 tailn   vbn     vss}
-    {nfet_01v8_lvt    8 4 2 mirrorn mirrorn vss}
-    {nfet_01v8_lvt    8 4 2 out     mirrorn vss}
-}] {
-    {pfet_01v8        8 2 8 tailp   vbp     vdd}
-    {pfet_01v8_lvt   10 2 4 mirrorp mirrorp vdd}
-    {pfet_01v8_lvt   10 2 4 out     mirrorp vdd}
-} [pair pfet_01v8_lvt 10 3 2 DABBAD {out inn tailp} {mirrorn inp tailp} tailp]] \
-    av3_xrows av3_xout
+# The n row holds the tail and its switch, the NMOS pair, the PMOS-current
+# sinks, the folding sinks and cascodes, and the reference. The p row holds
+# the steering mirror, the folding sources and cascodes, the reference mirror
+# and the cascode and switch bias. The small devices of both rows stand at
+# their right ends, where fewer drops from the other rows compete with theirs.
+set av3_nrow [concat {
+    {nfet_01v8    10.25   2 20 tailn  nref   vss}
+    {nfet_01v8_lvt   10 1.2 14 steer  vsw    tailn}
+} [pair nfet_01v8_lvt 10 1.2 5 DABBAD {foldp inn tailn} {foldn inp tailn} vss] {
+    {nfet_01v8       10   1  4 psink  psink  vss}
+    {nfet_01v8     7.25   1  4 sinkn  psink  vss}
+    {nfet_01v8     7.25   1  4 sinkp  psink  vss}
+    {nfet_01v8      8.8   2  5 sinkn  mirror vss}
+    {nfet_01v8      8.8   2  5 sinkp  mirror vss}
+    {nfet_01v8_lvt   10 0.5  4 mirror vcn    sinkn}
+    {nfet_01v8_lvt   10 0.5  4 out    vcn    sinkp}
+    {nfet_01v8        6   2  2 nref   nref   vss}
+    {nfet_01v8_lvt  4.2   2  2 pref   nref   rref}
+    {nfet_01v8        3   2  2 vcp    nref   vss}
+    {nfet_01v8_lvt  1.6 0.5  1 vcn    vcn    xcn}
+}]
+set av3_prow {
+    {pfet_01v8_lvt   11   1  5 steer  steer  vdd}
+    {pfet_01v8_lvt   10   1  8 tailp  steer  vdd}
+    {pfet_01v8_lvt   11   1  5 psink  steer  vdd}
+    {pfet_01v8     10.5   2 14 foldn  pref   vdd}
+    {pfet_01v8     10.5   2 14 foldp  pref   vdd}
+    {pfet_01v8_lvt   10 0.5  4 mirror vcp    foldn}
+    {pfet_01v8_lvt   10 0.5  4 out    vcp    foldp}
+    {pfet_01v8      4.5   2  2 pref   pref   vdd}
+    {pfet_01v8      4.5   2  2 nref   pref   vdd}
+    {pfet_01v8     0.42   8  1 nref   vbp    vdd}
+    {pfet_01v8      4.5   2  1 vcn    pref   vdd}
+    {pfet_01v8      4.5   2  1 vsw    pref   vdd}
+    {pfet_01v8_lvt  6.4 0.5  2 vcp    vcp    xcp}
+}
+
+# Each snake is one schematic resistor. A snake of two segments of l extracts
+# as 2 l - 4.03 um at w = 0.35 um (Rcp 75, Rcn 77.5, Rsw 119 um) and as
+# 2 l + 0.99 um at w = 0.69 um (Rref 50 um).
+lassign [follower av3 [expr {$xc3 + 6.0}] v3 a3fb out $av3_nrow $av3_prow \
+    [pair pfet_01v8_lvt 10 0.6 10 DABBAD {sinkp inn tailp} {sinkn inp tailp} tailp] {
+    {0p35 2 39.5   {vdd rcp1 rcp2 xcp}}
+    {0p35 2 40.75  {xcn rcn1 vss.hi}}
+    {0p35 2 61.5   {vsw rsw1 rsw2 rsw3 vss.hi}}
+    {0p69 2 24.5   {rref vss.hi}}
+}] av3_xrows av3_xout
 break_pair out a3fb [expr {$av3_xout + 1.0}] [expr {$av3_xout + 8.0}]
 
-# Co, ten units of out over vss inside a ring of dummies
+# Co, fifteen units of out over vss inside a ring of dummies, with one more
+# dummy at the end of the lower inner row
 set xa [expr {$av3_xrows + 16.0}]
-set av3_x1 [mim_array $xa {{D D D D D D D} {D C C C C C D} {D C C C C C D} {D D D D D D D}} \
-    {C {out vss} D {vss vss}} {out 0 vss 1} {out out vss vss.hi} 25.3]
+set av3_x1 [mim_array $xa {{D D D D D D D D D D} {D C C C C C C C C D} {D C C C C C C C D D}
+    {D D D D D D D D D D}} {C {out vss} D {vss vss}} {out 0 vss 1} {out out vss vss.hi} 25.3]
 
 # ------------------------------------------------------------------------------
 # Tracks, rails and port labels
@@ -816,6 +893,10 @@ foreach cell $devices {
     if {[cellname list filepath $cell] eq "default"} { cellname filepath $cell $out }
 }
 select top cell
-writeall force ibas_core {*}$devices
+# Magic refuses a command over 2048 characters, so the cells go in groups
+set cells [concat ibas_core $devices]
+for {set k 0} {$k < [llength $cells]} {incr k 40} {
+    writeall force {*}[lrange $cells $k [expr {$k + 39}]]
+}
 gds write build/gds/ibas_core.gds
 quit -noprompt
