@@ -194,6 +194,14 @@ XMn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 XMp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends ibas_bypass
 
+* Sections of R2 and R3 that tlong adds or removes. The nodes swing with the
+* pulse, so the gate is four times ibas_switch and is judged at ss_cold over
+* the 80 fC swing.
+.subckt ibas_short a b on off vdd vss
+XMn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ half the ibas_bypass resistance
+XMp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+.ends ibas_short
+
 * An open pin is held low, so it selects the default mode. The two inverters
 * give both gate levels of every switch.
 .subckt ibas_mode_driver pin low high vdd vss
@@ -207,9 +215,20 @@ XMp2 high low vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * ------------------------------------------------------------------------------
 * DDF core
 * ------------------------------------------------------------------------------
+* tlong scales the shaper resistors and keeps every capacitor. The amplifier
+* delays count half as much at 1 us, so the four modes are four sets of
+* values, each fitted in its own mode, and no section is a fixed multiple of
+* another. Sections added by tlong are shorted in the 500 ns modes.
+*
+* Each tlong section of R2 and R3 is switched in by an ibas_bypass gate and
+* shorted by an ibas_short gate of half its resistance. Either gate then takes
+* the same share of its string in its own mode, so the spread of the switches
+* over corners and swing cancels in the peaking ratio. The gate of a series
+* pair that closes alone sits at the driven end of its string, where its
+* channel capacitance does not load the string.
 .subckt ibas_core in s1out s1load avout avload a3fb out ddf3 tlong vreff vref vbn vbp vdd vss
 
-* Mode drivers. tlong has no switch yet and only its driver is placed.
+* Mode drivers
 Xdrv3 ddf3  ddf3_b  ddf3_d  vdd vss ibas_mode_driver
 Xdrvl tlong tlong_b tlong_d vdd vss ibas_mode_driver
 
@@ -221,36 +240,75 @@ XC1b in s1load sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 XC1c in s1load sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 XC1d in s1load sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 
-* R1a from the Av2 stage in the default mode and R1b from Av3 in ddf3, both of
-* the drawn unit. Each joins the virtual ground through its own switch, where
-* nothing swings. R1a*C1/(R2*C2) = 6 rather than 4*Av2 puts the poles of the
-* loop, with its amplifier delay, on top of each other.
-XR1a1 avload r1a1 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ 6 x 36.7 kOhm, R1a*C1 = 639 ns
-XR1a2 r1a1   r1a2 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1a3 r1a2   r1a3 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1a4 r1a3   r1a4 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1a5 r1a4   r1a5 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1a6 r1a5   r1a  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-Xsw1a r1a in ddf3_b ddf3_d vdd vss ibas_switch
+* ------------------------------------------------------------------------------
+* R1a, default order
+* ------------------------------------------------------------------------------
+* R1a from the Av2 stage in the default order and R1b from Av3 in ddf3, both
+* of the drawn unit. Each joins the virtual ground through its own switch,
+* and its tlong section sits between the string and that switch, so neither
+* switch carries any swing. R1a*C1/(R2*C2) = 6 rather than 4*Av2 puts the
+* poles of the loop, with its amplifier delay, on top of each other.
+XR1a1  avload r1a1  vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ 6 x 36.7 kOhm, R1a*C1 = 639 ns
+XR1a2  r1a1   r1a2  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1a3  r1a2   r1a3  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1a4  r1a3   r1a4  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1a5  r1a4   r1a5  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1a6  r1a5   r1a   vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1a7  r1a    r1a7  vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 6 units and a trim, R1a = 459.2 kOhm
+XR1a8  r1a7   r1a8  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1a9  r1a8   r1a9  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1a10 r1a9   r1a10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1a11 r1a10  r1a11 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1a12 r1a11  r1a12 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1a13 r1a12  r1al  vss sky130_fd_pr__res_high_po w=0.69 l=39.45   $ 19.1 kOhm, sets the coincidence in tlong
+Xsw1al r1a    r1al  tlong_b tlong_d vdd vss ibas_short
+Xsw1a  r1al   in    ddf3_b  ddf3_d  vdd vss ibas_switch
 
-XR1b1 out  r1b1 vss sky130_fd_pr__res_high_po w=0.69 l=76.76     $ 9 x 36.7 kOhm, R1b*C1 = 3*tau*Av2
-XR1b2 r1b1 r1b2 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b3 r1b2 r1b3 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b4 r1b3 r1b4 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b5 r1b4 r1b5 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b6 r1b5 r1b6 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b7 r1b6 r1b7 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b8 r1b7 r1b8 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b9 r1b8 r1b  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-Xsw1b r1b in ddf3_d ddf3_b vdd vss ibas_switch
+* ------------------------------------------------------------------------------
+* R1b, third order
+* ------------------------------------------------------------------------------
+XR1b1  out    r1b1  vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ 9 x 36.7 kOhm, R1b*C1 = 3*tau*Av2
+XR1b2  r1b1   r1b2  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b3  r1b2   r1b3  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b4  r1b3   r1b4  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b5  r1b4   r1b5  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b6  r1b5   r1b6  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b7  r1b6   r1b7  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b8  r1b7   r1b8  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b9  r1b8   r1b   vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b10 r1b    r1b10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 9 units and a trim, R1b = 676.4 kOhm
+XR1b11 r1b10  r1b11 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b12 r1b11  r1b12 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b13 r1b12  r1b13 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b14 r1b13  r1b14 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b15 r1b14  r1b15 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b16 r1b15  r1b16 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b17 r1b16  r1b17 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b18 r1b17  r1b18 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
+XR1b19 r1b18  r1bl  vss sky130_fd_pr__res_high_po w=0.69 l=33.32   $ 16.2 kOhm, with R2 and R3 sets both spreads in ddf3 and tlong
+Xsw1bl r1b    r1bl  tlong_b tlong_d vdd vss ibas_short
+Xsw1b  r1bl   in    ddf3_d  ddf3_b  vdd vss ibas_switch
 
-* Delay R2*C2. In ddf3 the fourth C2 unit is Cx, its bottom plate moved from
-* vss to the Av3 output, so alpha_x = Av2*Cx/(C2 + Cx) = 0.34, and R2b is
-* shorted. With the amplifier delays in the loop, the R2 that holds the two
-* default poles together is 12% too long for three coincident poles.
-XR2a s1load r2 vss sky130_fd_pr__res_high_po w=0.69 l=62.1   $ 29.8 kOhm, R2*C2 of ddf3
-XR2b r2     v2 vss sky130_fd_pr__res_high_po w=0.69 l=9.87   $ 5.2 kOhm, R2 = 35.0 kOhm of the default mode
-Xsw2 r2 v2 ddf3_d ddf3_b vdd vss ibas_bypass
+* ------------------------------------------------------------------------------
+* R2 and C2
+* ------------------------------------------------------------------------------
+* In ddf3 the fourth C2 unit is Cx, its bottom plate moved from vss to the
+* Av3 output, so alpha_x = Av2*Cx/(C2 + Cx) = 0.34. With the amplifier delays
+* in the loop, the R2 that holds the two default poles together is 12% too
+* long for three coincident poles, so R2b is shorted in ddf3. At 1 us the
+* difference nearly vanishes: R2b stays in and R2d is shorted instead. Each
+* of these shorts is a pair of gates in series, one from each driver.
+XR2b   s1load r2b  vss sky130_fd_pr__res_high_po w=0.69 l=9.87    $ 5.2 kOhm, shorted in ddf3
+Xsw2b1 s1load r2u  tlong_b tlong_d vdd vss ibas_short
+Xsw2b2 r2u    r2b  ddf3_d  ddf3_b  vdd vss ibas_short
+XR2d   r2b    r2q  vss sky130_fd_pr__res_high_po w=0.69 l=5.21    $ 3.0 kOhm, shorted in ddf3 with tlong
+Xsw2d1 r2b    r2s  ddf3_d  ddf3_b  vdd vss ibas_short
+Xsw2d2 r2s    r2q  tlong_d tlong_b vdd vss ibas_short
+Xsw2t  r2q    r2e  tlong_d tlong_b vdd vss ibas_bypass
+XR2c1  r2e    r2c1 vss sky130_fd_pr__res_high_po w=0.69 l=42.25   $ tlong section, 2 x 20.4 kOhm
+XR2c2  r2c1   r2c  vss sky130_fd_pr__res_high_po w=0.69 l=42.25
+Xsw2l  r2q    r2c  tlong_b tlong_d vdd vss ibas_short
+XR2a   r2c    v2   vss sky130_fd_pr__res_high_po w=0.69 l=55.78   $ 26.8 kOhm, R2 = 35.0, 29.8, 75.8 and 72.8 kOhm
 
 XC2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 4 units, same as C1
 XC2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
@@ -265,11 +323,21 @@ Xav2 v2 avneg avout vbn vbp vdd vss ibas_av2_amp
 XRfb avload avneg vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ one R1 unit, 36.7 kOhm, Av2 = 1.37 puts the extracted poles together
 XRg  avneg  vref  vss sky130_fd_pr__res_high_po w=0.69 l=211.21  $ 100 kOhm, returns to the unfiltered vref
 
-* Output pole R3*C3, and Av3. R3b is shorted in ddf3, where the pole moves
-* inside the loop at 2/3 of its passive value.
-XR3a avload r3  vss sky130_fd_pr__res_high_po w=0.69 l=30.4    $ 14.8 kOhm, R3*C3 = 129 ns in ddf3
-XR3b r3     v3  vss sky130_fd_pr__res_high_po w=0.69 l=16.9    $ 8.5 kOhm, R3*C3 = 203 ns in the default mode
-Xsw3 r3 v3 ddf3_d ddf3_b vdd vss ibas_bypass
+* ------------------------------------------------------------------------------
+* R3, C3 and Av3
+* ------------------------------------------------------------------------------
+* R3b is shorted in ddf3, where the pole moves inside the loop at 2/3 of its
+* passive value. In ddf3 with tlong R3d is shorted as well.
+XR3d  avload r3q vss sky130_fd_pr__res_high_po w=0.69 l=20.8    $ 10.3 kOhm, shorted in ddf3 with tlong
+Xsw3p avload r3s ddf3_d  ddf3_b  vdd vss ibas_short
+Xsw3q r3s    r3q tlong_d tlong_b vdd vss ibas_short
+Xsw3t r3q    r3e tlong_d tlong_b vdd vss ibas_bypass
+XR3c  r3e    r3c vss sky130_fd_pr__res_high_po w=0.69 l=56.61   $ tlong section, 27.2 kOhm
+Xsw3l r3q    r3c tlong_b tlong_d vdd vss ibas_short
+XR3a  r3c    r3  vss sky130_fd_pr__res_high_po w=0.69 l=8.48    $ 4.5 kOhm, R3 = 23.3, 14.8, 50.5 and 31.7 kOhm
+XR3b  r3     v3  vss sky130_fd_pr__res_high_po w=0.69 l=16.9    $ 8.5 kOhm, shorted in ddf3
+Xsw3  r3     v3  ddf3_d  ddf3_b  vdd vss ibas_bypass
+
 XC3a v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 12 x 0.726 pF = 8.71 pF, the C1 unit, sets the pole alone behind Av3
 XC3b v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 XC3c v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
