@@ -49,13 +49,13 @@ CORE = ("xcore", "core")
 CORE_PARTS = [
     ("xstage1", "stage1"),
     ("xav2", "av2"),
-    ("xr1[ab][0-9]", "r1"),
-    ("xr2", "r2"),
+    ("xr1[ab][0-9]+", "r1"),
+    ("xr2([a-d][0-9]?)?", "r2"),
     ("xrfb", "rfb_rg"),
     ("xrg", "rfb_rg"),
-    ("xr3[ab]", "output_pole"),
+    ("xr3[a-d]", "output_pole"),
     ("xav3", "av3"),
-    ("xsw(1a|1b|2|3)", "switches"),
+    ("xsw(1a|1b|2|3)([a-z][0-9]?)?", "switches"),
     ("xsw(xg|xo)", "cx_path"),
     ("xdrv[3l]", "drivers"),
 ]
