@@ -81,11 +81,13 @@ def test_real_netlists_of_both_kinds():
     assert margins.core_devices(flat)[0].nets == ("vdd", "vbp", "xav2_fold2", "vdd")
     cells = pathlib.Path(__file__).parents[1] / "cells" / "ibas_core.spice"
     devices = margins.core_devices(cells.read_text())
-    counts = {"ibas_stage1_amp": 1, "ibas_av2_amp": 1, "ibas_av3_amp": 1, "ibas_switch": 4, "ibas_bypass": 2,
-              "ibas_mode_driver": 2}
+    counts = {"ibas_stage1_amp": 1, "ibas_av2_amp": 1, "ibas_av3_amp": 1, "ibas_switch": 4, "ibas_bypass": 3,
+              "ibas_short": 10, "ibas_mode_driver": 2}
     assert len(devices) == sum(counts[name] * body_count(cells.read_text(), name) for name in counts)
     assert {item.path[0] for item in devices} == {"xstage1", "xav2", "xav3", "xsw1a", "xsw1b", "xswxg", "xswxo",
-                                                  "xsw2", "xsw3", "xdrv3", "xdrvl"}
+                                                  "xsw1al", "xsw1bl", "xsw2b1", "xsw2b2", "xsw2d1", "xsw2d2",
+                                                  "xsw2t", "xsw2l", "xsw3p", "xsw3q", "xsw3t", "xsw3l", "xsw3",
+                                                  "xdrv3", "xdrvl"}
 
 
 @pytest.mark.parametrize("text, message", [
