@@ -5,7 +5,12 @@
 .include cells/ibas.spice
 
 .param vddi_offset = 0
+.param mode_ddf3  = 0
 .param mode_tlong = 0
+
+* Input that steps: 0 for ddf3, 1 for tlong. The other input holds its mode.
+.param toggle = 0
+.param cload  = 2p
 
 .param charge_current = 2u
 
@@ -20,25 +25,31 @@ Vsupi vsupi 0 {vdd + vddi_offset}
 Rsupi vsupi vsupil 0.1
 Lsupi vsupil vddi 1n
 
-* Mode inputs from a driver through 1 kOhm. ddf3 goes high at 30 us and low
-* again at 80 us, 10 ns edges, between the pulses.
-Vddf3  ddf3_drive  0 pwl(0 0 30u 0 30.01u {vdd} 80u {vdd} 80.01u 0)
+* Mode inputs from a driver through 1 kOhm. The stepped input goes high at
+* 40 us and low again at 100 us, 10 ns edges, between the pulses. Numparam
+* pastes a brace into a B-source as bare text, without parentheses, so each
+* one is put inside its own.
+Vstep  step 0 pwl(0 0 40u 0 40.01u 1 100u 1 100.01u 0)
+Bddf3  ddf3_drive  0 v = ({vdd}) * (({1 - toggle}) * v(step) + ({toggle * mode_ddf3}))
 Rddf3  ddf3_drive  ddf3  1k
-Vtlong tlong_drive 0 {mode_tlong * vdd}
+Btlong tlong_drive 0 v = ({vdd}) * (({toggle}) * v(step) + ({(1 - toggle) * mode_tlong}))
 Rtlong tlong_drive tlong 1k
 Xdut  in out ddf3 tlong vddi vdd 0 ibas
 * The detector returns to the quiet supply, as its bias network does
 Cdet  in vddi 5p
-Cload out 0 2p
+Cload out 0 {cload}
 
-* 40 fC at 10 us (default mode), 60 us (ddf3) and 110 us (default)
-Idet in vddi dc 0 pulse(0 {charge_current} 10u 1n 1n 19n 50u)
+* 40 fC at 10 us (base mode), 70 us (stepped mode) and 130 us (base mode).
+* The 30 us stretches let a 1 us pulse and its tail die out before each step.
+Idet in vddi dc 0 pulse(0 {charge_current} 10u 1n 1n 19n 60u)
 
 .control
-save v(out) v(ddf3)
+set wr_singlescale
+set wr_vecnames
+save v(out) v(ddf3) v(tlong)
 op
-tran 2n 125u
-wrdata modes.dat v(out) v(ddf3)
+tran 2n 150u
+wrdata modes.dat v(out) v(ddf3) v(tlong)
 .endc
 
 .end
