@@ -188,18 +188,12 @@ XMn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ about 1 kOhm at vref, under 1% of R1
 .ends ibas_switch
 
-* R3 carries the whole swing and sees 21 kOhm, so its bypass is wider.
-.subckt ibas_bypass a b on off vdd vss
-XMn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ below 200 Ohm across the swing
-XMp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-.ends ibas_bypass
-
-* Sections of R2 and R3 that tlong adds or removes. The nodes swing with the
-* pulse, so the gate is four times ibas_switch and is judged at ss_cold over
-* the 80 fC swing.
+* Switch unit of the resistor sections. The R2 and R3 nodes swing 0.4 V to
+* 0.5 V with the pulse, and the unit stays under 400 Ohm over that swing at
+* ss_cold. Units are placed in parallel where a section needs less.
 .subckt ibas_short a b on off vdd vss
-XMn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ half the ibas_bypass resistance
-XMp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ carries the bottom of the swing
+XMp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ carries the rest level near vref
 .ends ibas_short
 
 * An open pin is held low, so it selects the default mode. The two inverters
@@ -220,12 +214,12 @@ XMp2 high low vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * values, each fitted in its own mode, and no section is a fixed multiple of
 * another. Sections added by tlong are shorted in the 500 ns modes.
 *
-* Each tlong section of R2 and R3 is switched in by an ibas_bypass gate and
-* shorted by an ibas_short gate of half its resistance. Either gate then takes
-* the same share of its string in its own mode, so the spread of the switches
-* over corners and swing cancels in the peaking ratio. The gate of a series
-* pair that closes alone sits at the driven end of its string, where its
-* channel capacitance does not load the string.
+* The tlong section of R2 and of R3 is switched in by one ibas_short and
+* shorted by two in parallel. The section about doubles its string, so each
+* path then takes the same share of its string in its own mode, and the
+* spread of the switches over corners and swing largely cancels in the
+* peaking ratio. Of a series pair the gate that closes alone sits at the
+* driven end of the string, where its channel capacitance loads nothing.
 .subckt ibas_core in s1out s1load avout avload a3fb out ddf3 tlong vreff vref vbn vbp vdd vss
 
 * Mode drivers
@@ -254,13 +248,13 @@ XR1a3  r1a2   r1a3  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a4  r1a3   r1a4  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a5  r1a4   r1a5  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a6  r1a5   r1a   vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1a7  r1a    r1a7  vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 6 units and a trim, R1a = 459.2 kOhm
+XR1a7  r1a    r1a7  vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 6 units and a trim, R1a = 460.0 kOhm
 XR1a8  r1a7   r1a8  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a9  r1a8   r1a9  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a10 r1a9   r1a10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a11 r1a10  r1a11 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a12 r1a11  r1a12 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1a13 r1a12  r1al  vss sky130_fd_pr__res_high_po w=0.69 l=39.45   $ 19.1 kOhm, sets the coincidence in tlong
+XR1a13 r1a12  r1al  vss sky130_fd_pr__res_high_po w=0.69 l=40.97   $ 19.8 kOhm, sets the coincidence in tlong
 Xsw1al r1a    r1al  tlong_b tlong_d vdd vss ibas_short
 Xsw1a  r1al   in    ddf3_b  ddf3_d  vdd vss ibas_switch
 
@@ -276,7 +270,7 @@ XR1b6  r1b5   r1b6  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b7  r1b6   r1b7  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b8  r1b7   r1b8  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b9  r1b8   r1b   vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b10 r1b    r1b10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 9 units and a trim, R1b = 676.4 kOhm
+XR1b10 r1b    r1b10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 9 units and a trim, R1b = 676.2 kOhm
 XR1b11 r1b10  r1b11 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b12 r1b11  r1b12 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b13 r1b12  r1b13 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
@@ -285,7 +279,7 @@ XR1b15 r1b14  r1b15 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b16 r1b15  r1b16 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b17 r1b16  r1b17 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b18 r1b17  r1b18 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b19 r1b18  r1bl  vss sky130_fd_pr__res_high_po w=0.69 l=33.32   $ 16.2 kOhm, with R2 and R3 sets both spreads in ddf3 and tlong
+XR1b19 r1b18  r1bl  vss sky130_fd_pr__res_high_po w=0.69 l=32.91   $ 16.0 kOhm, with R2 and R3 sets both spreads in ddf3 and tlong
 Xsw1bl r1b    r1bl  tlong_b tlong_d vdd vss ibas_short
 Xsw1b  r1bl   in    ddf3_d  ddf3_b  vdd vss ibas_switch
 
@@ -296,19 +290,25 @@ Xsw1b  r1bl   in    ddf3_d  ddf3_b  vdd vss ibas_switch
 * Av3 output, so alpha_x = Av2*Cx/(C2 + Cx) = 0.34. With the amplifier delays
 * in the loop, the R2 that holds the two default poles together is 12% too
 * long for three coincident poles, so R2b is shorted in ddf3. At 1 us the
-* difference nearly vanishes: R2b stays in and R2d is shorted instead. Each
-* of these shorts is a pair of gates in series, one from each driver.
+* difference nearly vanishes: R2b stays in and the short R2d is shorted
+* instead. Each of these shorts is a pair of gates in series, one from each
+* driver, each gate two units.
 XR2b   s1load r2b  vss sky130_fd_pr__res_high_po w=0.69 l=9.87    $ 5.2 kOhm, shorted in ddf3
 Xsw2b1 s1load r2u  tlong_b tlong_d vdd vss ibas_short
-Xsw2b2 r2u    r2b  ddf3_d  ddf3_b  vdd vss ibas_short
-XR2d   r2b    r2q  vss sky130_fd_pr__res_high_po w=0.69 l=5.21    $ 3.0 kOhm, shorted in ddf3 with tlong
+Xsw2b2 s1load r2u  tlong_b tlong_d vdd vss ibas_short
+Xsw2b3 r2u    r2b  ddf3_d  ddf3_b  vdd vss ibas_short
+Xsw2b4 r2u    r2b  ddf3_d  ddf3_b  vdd vss ibas_short
+XR2d   r2b    r2q  vss sky130_fd_pr__res_high_po w=0.69 l=1.29    $ 1.1 kOhm, shorted in ddf3 with tlong
 Xsw2d1 r2b    r2s  ddf3_d  ddf3_b  vdd vss ibas_short
-Xsw2d2 r2s    r2q  tlong_d tlong_b vdd vss ibas_short
-Xsw2t  r2q    r2e  tlong_d tlong_b vdd vss ibas_bypass
-XR2c1  r2e    r2c1 vss sky130_fd_pr__res_high_po w=0.69 l=42.25   $ tlong section, 2 x 20.4 kOhm
-XR2c2  r2c1   r2c  vss sky130_fd_pr__res_high_po w=0.69 l=42.25
+Xsw2d2 r2b    r2s  ddf3_d  ddf3_b  vdd vss ibas_short
+Xsw2d3 r2s    r2q  tlong_d tlong_b vdd vss ibas_short
+Xsw2d4 r2s    r2q  tlong_d tlong_b vdd vss ibas_short
+Xsw2t  r2q    r2e  tlong_d tlong_b vdd vss ibas_short
+XR2c1  r2e    r2c1 vss sky130_fd_pr__res_high_po w=0.69 l=41.88   $ tlong section, 2 x 20.2 kOhm
+XR2c2  r2c1   r2c  vss sky130_fd_pr__res_high_po w=0.69 l=41.88
 Xsw2l  r2q    r2c  tlong_b tlong_d vdd vss ibas_short
-XR2a   r2c    v2   vss sky130_fd_pr__res_high_po w=0.69 l=55.78   $ 26.8 kOhm, R2 = 35.0, 29.8, 75.8 and 72.8 kOhm
+Xsw2m  r2q    r2c  tlong_b tlong_d vdd vss ibas_short
+XR2a   r2c    v2   vss sky130_fd_pr__res_high_po w=0.69 l=59.69   $ 28.6 kOhm, R2 = 35.0, 29.8, 75.4 and 74.3 kOhm
 
 XC2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 4 units, same as C1
 XC2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
@@ -328,15 +328,18 @@ XRg  avneg  vref  vss sky130_fd_pr__res_high_po w=0.69 l=211.21  $ 100 kOhm, ret
 * ------------------------------------------------------------------------------
 * R3b is shorted in ddf3, where the pole moves inside the loop at 2/3 of its
 * passive value. In ddf3 with tlong R3d is shorted as well.
-XR3d  avload r3q vss sky130_fd_pr__res_high_po w=0.69 l=20.8    $ 10.3 kOhm, shorted in ddf3 with tlong
-Xsw3p avload r3s ddf3_d  ddf3_b  vdd vss ibas_short
-Xsw3q r3s    r3q tlong_d tlong_b vdd vss ibas_short
-Xsw3t r3q    r3e tlong_d tlong_b vdd vss ibas_bypass
-XR3c  r3e    r3c vss sky130_fd_pr__res_high_po w=0.69 l=56.61   $ tlong section, 27.2 kOhm
-Xsw3l r3q    r3c tlong_b tlong_d vdd vss ibas_short
-XR3a  r3c    r3  vss sky130_fd_pr__res_high_po w=0.69 l=8.48    $ 4.5 kOhm, R3 = 23.3, 14.8, 50.5 and 31.7 kOhm
-XR3b  r3     v3  vss sky130_fd_pr__res_high_po w=0.69 l=16.9    $ 8.5 kOhm, shorted in ddf3
-Xsw3  r3     v3  ddf3_d  ddf3_b  vdd vss ibas_bypass
+XR3d   avload r3q  vss sky130_fd_pr__res_high_po w=0.69 l=21.77   $ 10.8 kOhm, shorted in ddf3 with tlong
+Xsw3p1 avload r3s  ddf3_d  ddf3_b  vdd vss ibas_short
+Xsw3p2 avload r3s  ddf3_d  ddf3_b  vdd vss ibas_short
+Xsw3q1 r3s    r3q  tlong_d tlong_b vdd vss ibas_short
+Xsw3q2 r3s    r3q  tlong_d tlong_b vdd vss ibas_short
+Xsw3t  r3q    r3e  tlong_d tlong_b vdd vss ibas_short
+XR3c   r3e    r3c  vss sky130_fd_pr__res_high_po w=0.69 l=56.11   $ tlong section, 27.0 kOhm
+Xsw3l  r3q    r3c  tlong_b tlong_d vdd vss ibas_short
+Xsw3m  r3q    r3c  tlong_b tlong_d vdd vss ibas_short
+XR3a   r3c    r3   vss sky130_fd_pr__res_high_po w=0.69 l=7.51    $ 4.1 kOhm, R3 = 23.3, 14.8, 50.3 and 31.0 kOhm
+XR3b   r3     v3   vss sky130_fd_pr__res_high_po w=0.69 l=16.9    $ 8.5 kOhm, shorted in ddf3
+Xsw3   r3     v3   ddf3_d  ddf3_b  vdd vss ibas_short
 
 XC3a v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 12 x 0.726 pF = 8.71 pF, the C1 unit, sets the pole alone behind Av3
 XC3b v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
