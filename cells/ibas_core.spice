@@ -254,7 +254,7 @@ XR1a9  r1a8   r1a9  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a10 r1a9   r1a10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a11 r1a10  r1a11 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a12 r1a11  r1a12 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1a13 r1a12  r1al  vss sky130_fd_pr__res_high_po w=0.69 l=40.97   $ 19.8 kOhm, sets the coincidence in tlong
+XR1a13 r1a12  r1al  vss sky130_fd_pr__res_high_po w=0.69 l=40.98   $ 19.8 kOhm, sets the coincidence in tlong
 Xsw1al r1a    r1al  tlong_b tlong_d vdd vss ibas_short
 Xsw1a  r1al   in    ddf3_b  ddf3_d  vdd vss ibas_switch
 
@@ -270,7 +270,7 @@ XR1b6  r1b5   r1b6  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b7  r1b6   r1b7  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b8  r1b7   r1b8  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b9  r1b8   r1b   vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b10 r1b    r1b10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 9 units and a trim, R1b = 676.2 kOhm
+XR1b10 r1b    r1b10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 9 units and a trim, R1b = 679.3 kOhm
 XR1b11 r1b10  r1b11 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b12 r1b11  r1b12 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b13 r1b12  r1b13 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
@@ -279,7 +279,7 @@ XR1b15 r1b14  r1b15 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b16 r1b15  r1b16 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b17 r1b16  r1b17 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b18 r1b17  r1b18 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b19 r1b18  r1bl  vss sky130_fd_pr__res_high_po w=0.69 l=32.91   $ 16.0 kOhm, with R2 and R3 sets both spreads in ddf3 and tlong
+XR1b19 r1b18  r1bl  vss sky130_fd_pr__res_high_po w=0.69 l=39.33   $ 19.1 kOhm, with R2 and R3 sets both spreads in ddf3 and tlong
 Xsw1bl r1b    r1bl  tlong_b tlong_d vdd vss ibas_short
 Xsw1b  r1bl   in    ddf3_d  ddf3_b  vdd vss ibas_switch
 
@@ -328,7 +328,7 @@ XRg  avneg  vref  vss sky130_fd_pr__res_high_po w=0.69 l=211.21  $ 100 kOhm, ret
 * ------------------------------------------------------------------------------
 * R3b is shorted in ddf3, where the pole moves inside the loop at 2/3 of its
 * passive value. In ddf3 with tlong R3d is shorted as well.
-XR3d   avload r3q  vss sky130_fd_pr__res_high_po w=0.69 l=21.77   $ 10.8 kOhm, shorted in ddf3 with tlong
+XR3d   avload r3q  vss sky130_fd_pr__res_high_po w=0.69 l=21.3    $ 10.6 kOhm, shorted in ddf3 with tlong
 Xsw3p1 avload r3s  ddf3_d  ddf3_b  vdd vss ibas_short
 Xsw3p2 avload r3s  ddf3_d  ddf3_b  vdd vss ibas_short
 Xsw3q1 r3s    r3q  tlong_d tlong_b vdd vss ibas_short
@@ -337,7 +337,7 @@ Xsw3t  r3q    r3e  tlong_d tlong_b vdd vss ibas_short
 XR3c   r3e    r3c  vss sky130_fd_pr__res_high_po w=0.69 l=56.11   $ tlong section, 27.0 kOhm
 Xsw3l  r3q    r3c  tlong_b tlong_d vdd vss ibas_short
 Xsw3m  r3q    r3c  tlong_b tlong_d vdd vss ibas_short
-XR3a   r3c    r3   vss sky130_fd_pr__res_high_po w=0.69 l=7.51    $ 4.1 kOhm, R3 = 23.3, 14.8, 50.3 and 31.0 kOhm
+XR3a   r3c    r3   vss sky130_fd_pr__res_high_po w=0.69 l=7.99    $ 4.3 kOhm, R3 = 23.3, 14.8, 50.3 and 31.2 kOhm
 XR3b   r3     v3   vss sky130_fd_pr__res_high_po w=0.69 l=16.9    $ 8.5 kOhm, shorted in ddf3
 Xsw3   r3     v3   ddf3_d  ddf3_b  vdd vss ibas_short
 
