@@ -147,7 +147,7 @@ def test_tail_beyond_the_record_fails():
 # ------------------------------------------------------------------------------
 
 
-def write_run(folder, stop=9e-6, sign=1):
+def write_run(folder, stop=13e-6, sign=1):
     time = np.arange(0, stop, 2e-9)
     write_pairs(folder / "pulse40.dat", time, shaped_pulse(time, T0, sign * 0.24, 125e-9))
     write_pairs(folder / "pulse80.dat", time, shaped_pulse(time, T0, sign * 0.48, 125e-9))
@@ -156,12 +156,25 @@ def write_run(folder, stop=9e-6, sign=1):
 def test_figures(tmp_path):
     write_run(tmp_path)
     figures = dict(pulse.measure(["--dir", str(tmp_path)]))
-    assert list(figures) == ["gain_mv_fc", "peaking_ns", "tail_pct", "undershoot_pct"]
+    assert list(figures) == ["gain_mv_fc", "peaking_ns", "tail_pct", "tail_10us_pct", "undershoot_pct"]
     assert figures["gain_mv_fc"] == pytest.approx(6.0, rel=1e-4)
     start = brentq(lambda x: x ** 4 * np.exp(-x) - 0.01 * 4 ** 4 * np.exp(-4), 1e-6, 4)
     assert figures["peaking_ns"] == pytest.approx((4 - start) * 125, abs=1.5)
     assert figures["tail_pct"] < 1e-6
+    assert figures["tail_10us_pct"] < 1e-6
     assert figures["undershoot_pct"] == 0.0
+
+
+def test_tails_at_5_us_and_10_us(tmp_path):
+    # a slow tail of 2.4 mV at 5 us and 1.2 mV at 10 us after an 80 fC peak of 0.48 V
+    for charge, peak in ((40, 0.24), (80, 0.48)):
+        points = corners((500e-9, -peak), (1.5e-6, -0.0048 * peak / 0.48), (5e-6, -0.0024 * peak / 0.48),
+                         (10e-6, -0.0012 * peak / 0.48), (11e-6, 0.0))
+        time = np.unique(np.round(np.union1d(np.arange(0, 13e-6, 5e-9), [t for t, _ in points[1:-1]]), 12))
+        write_pairs(tmp_path / f"pulse{charge}.dat", time, np.interp(time, *zip(*points)))
+    figures = dict(pulse.measure(["--dir", str(tmp_path)]))
+    assert figures["tail_pct"] == pytest.approx(0.5, rel=1e-9)
+    assert figures["tail_10us_pct"] == pytest.approx(0.25, rel=1e-9)
 
 
 def test_run_folder_from_environment(tmp_path, monkeypatch, capsys):
@@ -175,7 +188,7 @@ def test_run_folder_from_environment(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("damage", ["missing", "short", "positive", "no folder"])
 def test_broken_run_prints_nothing(tmp_path, monkeypatch, capsys, damage):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    write_run(tmp_path, stop=6e-6 if damage == "short" else 9e-6, sign=-1 if damage == "positive" else 1)
+    write_run(tmp_path, stop=11e-6 if damage == "short" else 13e-6, sign=-1 if damage == "positive" else 1)
     if damage == "missing":
         (tmp_path / "pulse80.dat").unlink()
     argv = [] if damage == "no folder" else ["--dir", str(tmp_path)]
