@@ -7,6 +7,7 @@ from measure import main_guard, parser, run_folder, MeasureError
 from measure import waveform
 
 TAIL_DELAY = 5e-6
+# ten peaking times of the 1 us modes, as 5 us is of the 500 ns ones
 LONG_TAIL_DELAY = 10e-6
 
 
@@ -28,7 +29,7 @@ def measure(argv=None):
         ("gain_mv_fc", pulses[40].amplitude * 1e3 / 40),
         ("peaking_ns", pulses[40].peaking_time * 1e9),
         ("tail_pct", waveform.tail(pulses[80], TAIL_DELAY) * 100),
-        ("tail10_pct", waveform.tail(pulses[80], LONG_TAIL_DELAY) * 100),
+        ("tail_10us_pct", waveform.tail(pulses[80], LONG_TAIL_DELAY) * 100),
         ("undershoot_pct", waveform.undershoot(pulses[80]) * 100),
     ]
 

@@ -156,24 +156,25 @@ def write_run(folder, stop=13e-6, sign=1):
 def test_figures(tmp_path):
     write_run(tmp_path)
     figures = dict(pulse.measure(["--dir", str(tmp_path)]))
-    assert list(figures) == ["gain_mv_fc", "peaking_ns", "tail_pct", "tail10_pct", "undershoot_pct"]
+    assert list(figures) == ["gain_mv_fc", "peaking_ns", "tail_pct", "tail_10us_pct", "undershoot_pct"]
     assert figures["gain_mv_fc"] == pytest.approx(6.0, rel=1e-4)
     start = brentq(lambda x: x ** 4 * np.exp(-x) - 0.01 * 4 ** 4 * np.exp(-4), 1e-6, 4)
     assert figures["peaking_ns"] == pytest.approx((4 - start) * 125, abs=1.5)
     assert figures["tail_pct"] < 1e-6
-    assert figures["tail10_pct"] < 1e-6
+    assert figures["tail_10us_pct"] < 1e-6
     assert figures["undershoot_pct"] == 0.0
 
 
-def test_each_tail_reads_its_own_instant(tmp_path):
-    # 2% of the 80 fC peak left at 5 us and 0.5% at 10 us
-    time = np.arange(2601) * 5e-9
+def test_tails_at_5_us_and_10_us(tmp_path):
+    # a slow tail of 2.4 mV at 5 us and 1.2 mV at 10 us after an 80 fC peak of 0.48 V
     for charge, peak in ((40, 0.24), (80, 0.48)):
-        points = corners((500e-9, -peak), (1.5e-6, -0.1 * peak), (5e-6, -0.02 * peak), (10e-6, -0.005 * peak))
+        points = corners((500e-9, -peak), (1.5e-6, -0.0048 * peak / 0.48), (5e-6, -0.0024 * peak / 0.48),
+                         (10e-6, -0.0012 * peak / 0.48), (11e-6, 0.0))
+        time = np.unique(np.round(np.union1d(np.arange(0, 13e-6, 5e-9), [t for t, _ in points[1:-1]]), 12))
         write_pairs(tmp_path / f"pulse{charge}.dat", time, np.interp(time, *zip(*points)))
     figures = dict(pulse.measure(["--dir", str(tmp_path)]))
-    assert figures["tail_pct"] == pytest.approx(2.0, rel=1e-6)
-    assert figures["tail10_pct"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["tail_pct"] == pytest.approx(0.5, rel=1e-9)
+    assert figures["tail_10us_pct"] == pytest.approx(0.25, rel=1e-9)
 
 
 def test_run_folder_from_environment(tmp_path, monkeypatch, capsys):
