@@ -218,8 +218,7 @@ XMp2 high low vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * shorted by two in parallel. The section about doubles its string, so each
 * path then takes the same share of its string in its own mode, and the
 * spread of the switches over corners and swing largely cancels in the
-* peaking ratio. Of a series pair the gate that closes alone sits at the
-* driven end of the string, where its channel capacitance loads nothing.
+* peaking ratio.
 .subckt ibas_core in s1out s1load avout avload a3fb out ddf3 tlong vreff vref vbn vbp vdd vss
 
 * Mode drivers
@@ -254,7 +253,7 @@ XR1a9  r1a8   r1a9  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a10 r1a9   r1a10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a11 r1a10  r1a11 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a12 r1a11  r1a12 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1a13 r1a12  r1al  vss sky130_fd_pr__res_high_po w=0.69 l=40.98   $ 19.8 kOhm, sets the coincidence in tlong
+XR1a13 r1a12  r1al  vss sky130_fd_pr__res_high_po w=0.69 l=41.13  $ 19.9 kOhm, sets the coincidence in tlong
 Xsw1al r1a    r1al  tlong_b tlong_d vdd vss ibas_short
 Xsw1a  r1al   in    ddf3_b  ddf3_d  vdd vss ibas_switch
 
@@ -270,7 +269,7 @@ XR1b6  r1b5   r1b6  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b7  r1b6   r1b7  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b8  r1b7   r1b8  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b9  r1b8   r1b   vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b10 r1b    r1b10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 9 units and a trim, R1b = 679.3 kOhm
+XR1b10 r1b    r1b10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 9 units and a trim, R1b = 680.6 kOhm
 XR1b11 r1b10  r1b11 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b12 r1b11  r1b12 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b13 r1b12  r1b13 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
@@ -279,7 +278,7 @@ XR1b15 r1b14  r1b15 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b16 r1b15  r1b16 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b17 r1b16  r1b17 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b18 r1b17  r1b18 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b19 r1b18  r1bl  vss sky130_fd_pr__res_high_po w=0.69 l=39.33   $ 19.1 kOhm, with R2 and R3 sets both spreads in ddf3 and tlong
+XR1b19 r1b18  r1bl  vss sky130_fd_pr__res_high_po w=0.69 l=42.23  $ 20.4 kOhm, with R2 and R3 sets both spreads in ddf3 and tlong
 Xsw1bl r1b    r1bl  tlong_b tlong_d vdd vss ibas_short
 Xsw1b  r1bl   in    ddf3_d  ddf3_b  vdd vss ibas_switch
 
@@ -292,23 +291,24 @@ Xsw1b  r1bl   in    ddf3_d  ddf3_b  vdd vss ibas_switch
 * long for three coincident poles, so R2b is shorted in ddf3. At 1 us the
 * difference nearly vanishes: R2b stays in and the short R2d is shorted
 * instead. Each of these shorts is a pair of gates in series, one from each
-* driver, each gate two units.
+* driver, each gate two units. The gate that closes alone in a mode sits on
+* the stage-1 output side, where its channel capacitance loads nothing.
 XR2b   s1load r2b  vss sky130_fd_pr__res_high_po w=0.69 l=9.87    $ 5.2 kOhm, shorted in ddf3
 Xsw2b1 s1load r2u  tlong_b tlong_d vdd vss ibas_short
 Xsw2b2 s1load r2u  tlong_b tlong_d vdd vss ibas_short
 Xsw2b3 r2u    r2b  ddf3_d  ddf3_b  vdd vss ibas_short
 Xsw2b4 r2u    r2b  ddf3_d  ddf3_b  vdd vss ibas_short
-XR2d   r2b    r2q  vss sky130_fd_pr__res_high_po w=0.69 l=1.29    $ 1.1 kOhm, shorted in ddf3 with tlong
+XR2d   r2b    r2q  vss sky130_fd_pr__res_high_po w=0.69 l=1.3     $ 1.1 kOhm, shorted in ddf3 with tlong
 Xsw2d1 r2b    r2s  ddf3_d  ddf3_b  vdd vss ibas_short
 Xsw2d2 r2b    r2s  ddf3_d  ddf3_b  vdd vss ibas_short
 Xsw2d3 r2s    r2q  tlong_d tlong_b vdd vss ibas_short
 Xsw2d4 r2s    r2q  tlong_d tlong_b vdd vss ibas_short
 Xsw2t  r2q    r2e  tlong_d tlong_b vdd vss ibas_short
-XR2c1  r2e    r2c1 vss sky130_fd_pr__res_high_po w=0.69 l=41.88   $ tlong section, 2 x 20.2 kOhm
+XR2c1  r2e    r2c1 vss sky130_fd_pr__res_high_po w=0.69 l=41.88   $ tlong section, 2 x 20.3 kOhm
 XR2c2  r2c1   r2c  vss sky130_fd_pr__res_high_po w=0.69 l=41.88
 Xsw2l  r2q    r2c  tlong_b tlong_d vdd vss ibas_short
 Xsw2m  r2q    r2c  tlong_b tlong_d vdd vss ibas_short
-XR2a   r2c    v2   vss sky130_fd_pr__res_high_po w=0.69 l=59.69   $ 28.6 kOhm, R2 = 35.0, 29.8, 75.4 and 74.3 kOhm
+XR2a   r2c    v2   vss sky130_fd_pr__res_high_po w=0.69 l=59.68   $ 28.6 kOhm, R2 = 35.0, 29.8, 75.5 and 74.3 kOhm
 
 XC2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 4 units, same as C1
 XC2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
@@ -327,17 +327,20 @@ XRg  avneg  vref  vss sky130_fd_pr__res_high_po w=0.69 l=211.21  $ 100 kOhm, ret
 * R3, C3 and Av3
 * ------------------------------------------------------------------------------
 * R3b is shorted in ddf3, where the pole moves inside the loop at 2/3 of its
-* passive value. In ddf3 with tlong R3d is shorted as well.
-XR3d   avload r3q  vss sky130_fd_pr__res_high_po w=0.69 l=21.3    $ 10.6 kOhm, shorted in ddf3 with tlong
-Xsw3p1 avload r3s  ddf3_d  ddf3_b  vdd vss ibas_short
-Xsw3p2 avload r3s  ddf3_d  ddf3_b  vdd vss ibas_short
-Xsw3q1 r3s    r3q  tlong_d tlong_b vdd vss ibas_short
-Xsw3q2 r3s    r3q  tlong_d tlong_b vdd vss ibas_short
+* passive value. In ddf3 with tlong R3d is shorted as well. R3a comes first,
+* so the switches sit behind 4 kOhm, because their channel capacitance on the
+* Av2 output cost up to 17 degrees of its phase margin at ff_hot. The ddf3
+* gate of the R3d pair, closed alone in the 500 ns ddf3 mode, sits on the far
+* side.
+XR3a   avload r3a  vss sky130_fd_pr__res_high_po w=0.69 l=7.28    $ 4.0 kOhm, R3 = 23.3, 14.8, 50.3 and 30.9 kOhm
+XR3d   r3a    r3q  vss sky130_fd_pr__res_high_po w=0.69 l=22.01   $ 10.9 kOhm, shorted in ddf3 with tlong
+Xsw3q1 r3a    r3s  tlong_d tlong_b vdd vss ibas_short
+Xsw3p1 r3s    r3q  ddf3_d  ddf3_b  vdd vss ibas_short
+Xsw3p2 r3s    r3q  ddf3_d  ddf3_b  vdd vss ibas_short
 Xsw3t  r3q    r3e  tlong_d tlong_b vdd vss ibas_short
-XR3c   r3e    r3c  vss sky130_fd_pr__res_high_po w=0.69 l=56.11   $ tlong section, 27.0 kOhm
-Xsw3l  r3q    r3c  tlong_b tlong_d vdd vss ibas_short
-Xsw3m  r3q    r3c  tlong_b tlong_d vdd vss ibas_short
-XR3a   r3c    r3   vss sky130_fd_pr__res_high_po w=0.69 l=7.99    $ 4.3 kOhm, R3 = 23.3, 14.8, 50.3 and 31.2 kOhm
+XR3c   r3e    r3   vss sky130_fd_pr__res_high_po w=0.69 l=56.12   $ tlong section, 27.0 kOhm
+Xsw3l  r3q    r3   tlong_b tlong_d vdd vss ibas_short
+Xsw3m  r3q    r3   tlong_b tlong_d vdd vss ibas_short
 XR3b   r3     v3   vss sky130_fd_pr__res_high_po w=0.69 l=16.9    $ 8.5 kOhm, shorted in ddf3
 Xsw3   r3     v3   ddf3_d  ddf3_b  vdd vss ibas_short
 

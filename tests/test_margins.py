@@ -81,12 +81,12 @@ def test_real_netlists_of_both_kinds():
     assert margins.core_devices(flat)[0].nets == ("vdd", "vbp", "xav2_fold2", "vdd")
     cells = pathlib.Path(__file__).parents[1] / "cells" / "ibas_core.spice"
     devices = margins.core_devices(cells.read_text())
-    counts = {"ibas_stage1_amp": 1, "ibas_av2_amp": 1, "ibas_av3_amp": 1, "ibas_switch": 4, "ibas_short": 21,
+    counts = {"ibas_stage1_amp": 1, "ibas_av2_amp": 1, "ibas_av3_amp": 1, "ibas_switch": 4, "ibas_short": 20,
               "ibas_mode_driver": 2}
     assert len(devices) == sum(counts[name] * body_count(cells.read_text(), name) for name in counts)
     switches = {"xsw1al", "xsw1bl", "xsw2t", "xsw2l", "xsw2m", "xsw3t", "xsw3l", "xsw3m", "xsw3"}
     switches |= {f"xsw2{kind}{number}" for kind in "bd" for number in range(1, 5)}
-    switches |= {f"xsw3{kind}{number}" for kind in "pq" for number in (1, 2)}
+    switches |= {"xsw3p1", "xsw3p2", "xsw3q1"}
     assert {item.path[0] for item in devices} == {"xstage1", "xav2", "xav3", "xsw1a", "xsw1b", "xswxg", "xswxo",
                                                   "xdrv3", "xdrvl"} | switches
 
