@@ -247,13 +247,13 @@ XR1a3  r1a2   r1a3  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a4  r1a3   r1a4  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a5  r1a4   r1a5  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a6  r1a5   r1a   vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1a7  r1a    r1a7  vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 6 units and a trim, R1a = 460.0 kOhm
+XR1a7  r1a    r1a7  vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 6 units and a trim, R1a = 457.5 kOhm
 XR1a8  r1a7   r1a8  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a9  r1a8   r1a9  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a10 r1a9   r1a10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a11 r1a10  r1a11 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a12 r1a11  r1a12 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1a13 r1a12  r1al  vss sky130_fd_pr__res_high_po w=0.69 l=41.13  $ 19.9 kOhm, sets the coincidence in tlong
+XR1a13 r1a12  r1al  vss sky130_fd_pr__res_high_po w=0.69 l=35.85  $ 17.4 kOhm, sets the coincidence in tlong
 Xsw1al r1a    r1al  tlong_b tlong_d vdd vss ibas_short
 Xsw1a  r1al   in    ddf3_b  ddf3_d  vdd vss ibas_switch
 
@@ -269,7 +269,7 @@ XR1b6  r1b5   r1b6  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b7  r1b6   r1b7  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b8  r1b7   r1b8  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b9  r1b8   r1b   vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b10 r1b    r1b10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 9 units and a trim, R1b = 680.6 kOhm
+XR1b10 r1b    r1b10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 9 units and a trim, R1b = 679.2 kOhm
 XR1b11 r1b10  r1b11 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b12 r1b11  r1b12 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b13 r1b12  r1b13 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
@@ -278,7 +278,7 @@ XR1b15 r1b14  r1b15 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b16 r1b15  r1b16 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b17 r1b16  r1b17 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b18 r1b17  r1b18 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b19 r1b18  r1bl  vss sky130_fd_pr__res_high_po w=0.69 l=42.23  $ 20.4 kOhm, with R2 and R3 sets both spreads in ddf3 and tlong
+XR1b19 r1b18  r1bl  vss sky130_fd_pr__res_high_po w=0.69 l=39.17  $ 19.0 kOhm, with R2 and R3 sets both spreads in ddf3 and tlong
 Xsw1bl r1b    r1bl  tlong_b tlong_d vdd vss ibas_short
 Xsw1b  r1bl   in    ddf3_d  ddf3_b  vdd vss ibas_switch
 
@@ -304,11 +304,11 @@ Xsw2d2 r2b    r2s  ddf3_d  ddf3_b  vdd vss ibas_short
 Xsw2d3 r2s    r2q  tlong_d tlong_b vdd vss ibas_short
 Xsw2d4 r2s    r2q  tlong_d tlong_b vdd vss ibas_short
 Xsw2t  r2q    r2e  tlong_d tlong_b vdd vss ibas_short
-XR2c1  r2e    r2c1 vss sky130_fd_pr__res_high_po w=0.69 l=41.88   $ tlong section, 2 x 20.3 kOhm
-XR2c2  r2c1   r2c  vss sky130_fd_pr__res_high_po w=0.69 l=41.88
+XR2c1  r2e    r2c1 vss sky130_fd_pr__res_high_po w=0.69 l=41.42   $ tlong section, 2 x 20.0 kOhm
+XR2c2  r2c1   r2c  vss sky130_fd_pr__res_high_po w=0.69 l=41.42
 Xsw2l  r2q    r2c  tlong_b tlong_d vdd vss ibas_short
 Xsw2m  r2q    r2c  tlong_b tlong_d vdd vss ibas_short
-XR2a   r2c    v2   vss sky130_fd_pr__res_high_po w=0.69 l=59.68   $ 28.6 kOhm, R2 = 35.0, 29.8, 75.5 and 74.3 kOhm
+XR2a   r2c    v2   vss sky130_fd_pr__res_high_po w=0.69 l=59.68   $ 28.6 kOhm, R2 = 35.0, 29.8, 75.0 and 73.9 kOhm
 
 XC2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 4 units, same as C1
 XC2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
@@ -327,20 +327,20 @@ XRg  avneg  vref  vss sky130_fd_pr__res_high_po w=0.69 l=211.21  $ 100 kOhm, ret
 * R3, C3 and Av3
 * ------------------------------------------------------------------------------
 * R3b is shorted in ddf3, where the pole moves inside the loop at 2/3 of its
-* passive value. In ddf3 with tlong R3d is shorted as well. R3a comes first,
-* so the switches sit behind 4 kOhm, because their channel capacitance on the
-* Av2 output cost up to 17 degrees of its phase margin at ff_hot. The ddf3
-* gate of the R3d pair, closed alone in the 500 ns ddf3 mode, sits on the far
-* side.
-XR3a   avload r3a  vss sky130_fd_pr__res_high_po w=0.69 l=7.28    $ 4.0 kOhm, R3 = 23.3, 14.8, 50.3 and 30.9 kOhm
-XR3d   r3a    r3q  vss sky130_fd_pr__res_high_po w=0.69 l=22.01   $ 10.9 kOhm, shorted in ddf3 with tlong
-Xsw3q1 r3a    r3s  tlong_d tlong_b vdd vss ibas_short
-Xsw3p1 r3s    r3q  ddf3_d  ddf3_b  vdd vss ibas_short
-Xsw3p2 r3s    r3q  ddf3_d  ddf3_b  vdd vss ibas_short
+* passive value, and R3d as well in ddf3 with tlong. R3a comes first, so no
+* switch sits on the Av2 output, where the channel capacitance of a closed
+* gate cost up to 17 degrees of phase margin at ff_hot. The R3d pair closes
+* next to the C3 end only in ddf3 with tlong, and its ddf3 gate, closed alone
+* in the 500 ns ddf3 mode, sits on the R3c side, away from C3.
+XR3a   avload r3q  vss sky130_fd_pr__res_high_po w=0.69 l=4.19    $ 2.5 kOhm, R3 = 23.3, 14.8, 50.0 and 29.2 kOhm
 Xsw3t  r3q    r3e  tlong_d tlong_b vdd vss ibas_short
-XR3c   r3e    r3   vss sky130_fd_pr__res_high_po w=0.69 l=56.12   $ tlong section, 27.0 kOhm
-Xsw3l  r3q    r3   tlong_b tlong_d vdd vss ibas_short
-Xsw3m  r3q    r3   tlong_b tlong_d vdd vss ibas_short
+XR3c   r3e    r3c  vss sky130_fd_pr__res_high_po w=0.69 l=55.5    $ tlong section, 26.7 kOhm
+Xsw3l  r3q    r3c  tlong_b tlong_d vdd vss ibas_short
+Xsw3m  r3q    r3c  tlong_b tlong_d vdd vss ibas_short
+XR3d   r3c    r3   vss sky130_fd_pr__res_high_po w=0.69 l=25.1    $ 12.3 kOhm, shorted in ddf3 with tlong
+Xsw3p1 r3c    r3s  ddf3_d  ddf3_b  vdd vss ibas_short
+Xsw3p2 r3c    r3s  ddf3_d  ddf3_b  vdd vss ibas_short
+Xsw3q1 r3s    r3   tlong_d tlong_b vdd vss ibas_short
 XR3b   r3     v3   vss sky130_fd_pr__res_high_po w=0.69 l=16.9    $ 8.5 kOhm, shorted in ddf3
 Xsw3   r3     v3   ddf3_d  ddf3_b  vdd vss ibas_short
 
