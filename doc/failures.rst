@@ -549,3 +549,111 @@ raw extraction, on which signoff judges the centring rows, reads 514.7 and
 513.8 ns. Both centring rows are listed in signoff/pending with a 'tool:'
 reason.
 
+8. Second peaking time
+======================
+
+Figures in this section come from `signoff sim` on the schematic core. Those
+marked "design run" come from the same benches on copies of the core with
+changed sections, or with a switch replaced by an ideal one (a behavioural
+conductance of 1 S when closed), which were run while designing and are not
+kept in the project.
+
+8.1 R2 of the third order at 1 us
+---------------------------------
+
+The first cut kept R2b shorted in both ddf3 modes and took a short section
+out of R2a for ddf3 with tlong. Its fit asked for R2 = 70.8 kOhm against
+75.4 kOhm in tlong, more than tlong's R2 less R2b (70.2 kOhm), so that section
+would have had a negative value (design run, tt). At 1 us the amplifier
+delays count half as much, and the R2 that gives three coincident poles comes
+within 2% of the one that gives two. R2b is now shorted only in the 500 ns
+ddf3 mode, by a pair of gates driven from ddf3 and from tlong low, and the
+1.1 kOhm R2d only in ddf3 with tlong.
+
+8.2 Switch on-resistance over the swing at ss_cold
+--------------------------------------------------
+
+With one 10/20 um gate across each tlong section, the 500 ns default mode
+peaked 2.4% later than with ideal shorts at ss_cold and 1.0% later at tt, and
+the ratio of the 1 us to the 500 ns peaking time moved by -1.4% at ss_cold
+against +0.1% at tt (design run, 40 fC). On the way down from vref the R2 and
+R3 nodes pass the middle of the supply, where at 1.62 V and -40 C neither
+device of a low-threshold gate is well on: that gate measures 1.1 kOhm at
+0.9 V at ss_cold against 0.35 kOhm at vref at tt (block deck). Each section
+is now switched in by one 20/40 um unit and shorted by two in parallel, so
+each path takes about the same share of its string in its own mode, and the
+ddf3 shorts of R2 and R3 are gates of two units. The ratio shift that the
+on-resistance makes then spans -0.22% to -0.14% in the default order and
+-0.12% to -0.05% in the third order over the three corners at 8 fC and 80 fC
+(switches bench).
+
+8.3 Channel capacitance of closed gates inside a string
+-------------------------------------------------------
+
+The channel of a closed 20/40 um gate adds about 0.15 pF to its nodes. A pair
+of gates in the middle of R2, one of them closed in tlong, made the 1 us
+peaking time 1.0% longer at tt, and the effect moved with the corner (design
+run). Gates that close alone now sit where their capacitance loads a driven
+node or lies close to one.
+
+8.4 Switch capacitance on the Av2 output
+----------------------------------------
+
+With the R3d pair at the Av2 output the Av2 loop kept 50.0 degrees at ff_hot
+in ddf3 with tlong and 60.8 degrees in the 500 ns ddf3 mode, against 67.9
+degrees before the sections and 67.6 degrees with ideal R3 switches (design
+run). Moving the switches behind R3a alone put the closed short of the tlong
+section on C3 in the 500 ns ddf3 mode and made its peaking time 2.4% longer,
+which would have taken its ratio to the default mode out of its window. R3a
+now comes first, then the tlong section, then R3d with its pair next to C3,
+whose gates close together only in ddf3 with tlong. The Av2 loop keeps 61.1
+to 64.2 degrees at ff_hot in the four modes.
+
+8.5 Third-order fit at ss_cold in ddf3 with tlong
+-------------------------------------------------
+
+The third-order fit of ddf3 with tlong misses the response by 1.04% at
+ss_cold, against its gate of 1%, so neither spread is printed there. The
+residual has the same shape in every mode (-0.8% at 1 kHz, +1% near 30 kHz),
+and at 1 us the top of the band adds -1.0% at 1 MHz. A band of 0.5 kHz to
+0.5 MHz, scaled with the peaking time, gave a larger residual and moved
+b2^2/(3 b1 b3) by 0.1 (design run). The item is open.
+
+8.6 Tail at 5 us in the 1 us modes
+----------------------------------
+
+After an 80 fC charge the 1 us modes lie 0.88% from the baseline at 5 us at
+tt, 3.8% and 4.0% at ss_cold and 0.26% at ff_hot (pulse bench). Three
+coincident poles of the 1 us mode leave about 0.8% at 5 us, and the RC corner
+stretches them at ss_cold. At 10 us every corner is within 0.11%.
+
+8.7 Noise shares of the schematic core
+--------------------------------------
+
+The noise bench refused the schematic core with "the core holds schematic
+devices and renumbered ones", because its part names knew R2 as one resistor
+XR2 and the core now holds R2a and R2b. The names now cover the R2, R3 and R1
+sections and the switches of the core.
+
+8.8 Peaking ratio of the third order at ff_hot
+----------------------------------------------
+
+With ddf3 with tlong centred at 984 ns at tt, its ratio to the 500 ns ddf3
+mode is 2.053 at ff_hot with 2 pF and 2.068 with 1 pF, against 1.95 to 2.05,
+while ss_cold with 5 pF reads 1.962 (modes bench, 40 fC). The 500 ns ddf3
+mode peaks earlier than the default mode at ff_hot (0.983 to 0.998 of it),
+and the ratios of the third order span 5.3% over corners and loads, more than
+the window. Centring lower is barred by the 1 us window at tt, because the
+500 ns ddf3 mode peaks at 483.5 ns there and 980 ns asks for a ratio of 2.027.
+The item is open.
+
+8.9 Loop margins of the 500 ns modes at ff_hot
+----------------------------------------------
+
+The closed gates of the R2 shorts sit on the stage-1 output and load it. At
+ff_hot the stage-1 loop keeps 75.0 degrees in the default mode and 66.3
+degrees in the 500 ns ddf3 mode, against 83.7 degrees before the sections,
+and the Av2 loop 62.0 and 61.1 degrees against 67.9 degrees (stab_stage1,
+stab_av2). The 1 us modes keep 80.2 and 81.5 degrees (stage 1) and 63.4 and
+64.2 degrees (Av2). A fixed section of R2 ahead of its switches, as R3a is
+for R3, would move them off the stage-1 output. The item is open.

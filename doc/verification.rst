@@ -36,7 +36,7 @@ row of the levels bench run their 30 samples in parallel.
 Bench        Deck, post script            Figures                                           Time (s)
 ===========  ===========================  ================================================  ========
 pulse        pulse.sp, measure.pulse      gain_mv_fc, peaking_ns (40 fC), tail_pct,          30.8
-                                          undershoot_pct (80 fC)
+                                          tail_10us_pct, undershoot_pct (80 fC)
 linearity    linearity.sp,                inl_pct over 2, 5, 10, 20, 30, 40, 60 and 80 fC    32.0
              measure.linearity
 noise        noise.sp, measure.noise      enc_e, dr, noise_uv, shaper_share_pct, the         12.3
@@ -60,8 +60,14 @@ ddf          ddf.sp, measure.ddf          av2, r1_kohm, tau_ns, coincidence,    
                                           extra_pole_ns, fit_residual_pct, output_tau_ns,
                                           output_gain; in ddf3 spread_low, spread_high
 loads        loads.sp, measure.loads      peaking_ns at 2 pF, shift_1p_pct, shift_5p_pct     --
-modes        modes.sp, measure.modes      peaking_default_ns, peaking_ddf3_ns,               --
+modes        modes.sp, measure.modes      peaking_base_ns, peaking_stepped_ns,               --
                                           peaking_ratio, settle_rise_us, settle_fall_us
+switches     command python3 -m           peaking_ratio_small, peaking_ratio_full,           --
+             measure.switches, deck       switch_shift_small_pct, switch_shift_full_pct,
+             switches.sp                  switch_shift_swing_pct, share_shift_full_pct,
+                                          ron_max_ohm, leak_na, leak_baseline_mv,
+                                          r1_kohm_500ns, r1_kohm_1us, every switch in
+                                          switches.txt
 margins      command python3 -m           least_core_vds_margin_mv on the 80 fC transient,   --
              measure.margins, deck        every device's margin in margins.txt
              margins.sp
@@ -73,7 +79,9 @@ model        command python3 -m           peak_err_pct, and the model's gain_mv_
 ===========  ===========================  ================================================  ========
 
 The times of the benches added with the modes (marked --) were not measured
-one by one. A whole `signoff run signoff/ibas.toml` took 8 min 26 s on the
+one by one. The switches bench holds no row yet and is not listed in
+signoff/ibas.toml, so it runs with `signoff sim` from a configuration that
+includes signoff/ibas.limits.toml and lists it. A whole `signoff run signoff/ibas.toml` took 8 min 26 s on the
 8-core machine, faults included.
 
 Each loop bench of loops.sp runs the double injection of all five loops and
@@ -95,7 +103,9 @@ and gives no figure. The gain is the peak below the baseline at 40 fC, over
 40 fC. The peaking time runs from the last crossing of 1% of the peak on the
 leading edge to the peak. The tail is the distance from the baseline 5 us
 after an 80 fC charge, and the undershoot is the largest excursion above the
-baseline after the 80 fC peak, both as a share of that peak. A pulse that
+baseline after the 80 fC peak, both as a share of that peak. tail_10us_pct is
+the same distance 10 us after the charge, ten peaking times of the 1 us
+modes. A pulse that
 rises more than it falls is refused as a swapped sign.
 
 2.2 Linearity
@@ -176,7 +186,8 @@ coincident real poles and below one for a complex pair. A fit that misses
 the response by more than 1% anywhere in the band, a transimpedance of the
 wrong sign, or an Av2 below one gives no figure. Av2 is the ratio of the Av2
 output to v2 at 1 kHz, and output_tau_ns the single pole from the Av2 output
-to the channel output.
+to the channel output. The 1 us modes use the same band and the same gate,
+and the order of the fit follows ddf3 alone.
 
 2.8 Supply rejection
 --------------------
@@ -227,6 +238,50 @@ device is kept as its density at the shaper input. The model then gives the
 ENC. peak_err_pct is the model's peak against the transient of the same run.
 A failed simulation, a missing file or vector, a fit worse than its bound or
 an Av2 that is not positive gives no figure.
+
+2.11 Mode changes
+-----------------
+
+The modes bench steps one mode input while the channel idles and sends a
+40 fC charge in each mode: at 10 us in the base mode, at 70 us with the input
+high and at 130 us in the base mode again. The parameter toggle selects the
+input that steps (0 for ddf3, 1 for tlong), the other input holds the level
+of its mode parameter, and cload sets the output load (2 pF unless given).
+The 30 us stretches between the charges and the steps let a 1 us pulse and
+its tail die out. peaking_ratio is the peaking time with the input high over
+the mean of the two base pulses. The settling times run from each step until
+the output stays within 1 mV of its level just before the next charge. A
+record in which neither or both inputs step, or a step that falls outside
+its stretch, gives no figure.
+
+2.12 Mode switches
+------------------
+
+The switches bench is a command of signoff like the margins bench. It finds
+every transmission gate of the core in the netlist from the gate nets of its
+devices (a mode driver output), groups parallel devices into one switch by
+their channel nets, and assigns each switch to its resistor string (R1a, R1b,
+R2 or R3) from those nets. It then runs the channel twice in the order that
+mode_ddf3 gives, once with tlong low and once with it high. Each run prints
+the conductance and the channel, junction and GIDL currents of every switch
+device at the operating point and the output shift for 10 nA into the
+virtual ground, and runs an 8 fC and an 80 fC pulse twice: as drawn, and with
+a 1 Ohm bench resistor across every closed switch on a string that carries
+the signal. The peaking times of these runs have their peak refined by a
+parabola through the three samples round it.
+
+switch_shift_small_pct and switch_shift_full_pct are the change of the
+peaking ratio of the 1 us mode to the 500 ns mode that the on-resistance of
+the switches makes, (t1us/t1us,bypassed)/(t500/t500,bypassed) - 1, at 8 fC and
+at 80 fC. Their spread over the corners and between the two charges is held
+to 0.5%. leak_baseline_mv is the output shift that the leakage into the R1
+nets makes, the current of every switch device on those nets (channel current
+only where the switch is open) times the measured transimpedance, the worse
+of the two runs. It is held to 1 mV at ff_hot. switches.txt gives for every
+switch its nets, gate, string, on-resistance at the operating point, its share
+of its string's voltage over the pulse and its leakage, in both runs. A switch
+that is no transmission gate, a string with no switch, a run whose mode pins
+do not match its deck, or a missing record gives no figure.
 
 3. Power-up ready time
 ======================
