@@ -189,8 +189,9 @@ XMp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 p
 .ends ibas_switch
 
 * Switch unit of the resistor sections. The R2 and R3 nodes swing 0.4 V to
-* 0.5 V with the pulse, and the unit stays under 400 Ohm over that swing at
-* ss_cold. Units are placed in parallel where a section needs less.
+* 0.5 V with the pulse and pass mid-supply, where at ss_cold the unit peaks
+* near 0.6 kOhm against 0.25 kOhm at vref. Units are placed in parallel where
+* a section needs less.
 .subckt ibas_short a b on off vdd vss
 XMn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ carries the bottom of the swing
 XMp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ carries the rest level near vref
@@ -292,7 +293,8 @@ Xsw1b  r1bl   in    ddf3_d  ddf3_b  vdd vss ibas_switch
 * difference nearly vanishes: R2b stays in and the short R2d is shorted
 * instead. Each of these shorts is a pair of gates in series, one from each
 * driver, each gate two units. The gate that closes alone in a mode sits on
-* the stage-1 output side, where its channel capacitance loads nothing.
+* the stage-1 output side, where its channel capacitance does not lengthen
+* R2*C2.
 XR2b   s1load r2b  vss sky130_fd_pr__res_high_po w=0.69 l=9.87    $ 5.2 kOhm, shorted in ddf3
 Xsw2b1 s1load r2u  tlong_b tlong_d vdd vss ibas_short
 Xsw2b2 s1load r2u  tlong_b tlong_d vdd vss ibas_short

@@ -650,10 +650,11 @@ The item is open.
 8.9 Loop margins of the 500 ns modes at ff_hot
 ----------------------------------------------
 
-The closed gates of the R2 shorts sit on the stage-1 output and load it. At
-ff_hot the stage-1 loop keeps 75.0 degrees in the default mode and 66.3
+At ff_hot the stage-1 loop keeps 75.0 degrees in the default mode and 66.3
 degrees in the 500 ns ddf3 mode, against 83.7 degrees before the sections,
 and the Av2 loop 62.0 and 61.1 degrees against 67.9 degrees (stab_stage1,
 stab_av2). The 1 us modes keep 80.2 and 81.5 degrees (stage 1) and 63.4 and
-64.2 degrees (Av2). A fixed section of R2 ahead of its switches, as R3a is
-for R3, would move them off the stage-1 output. The item is open.
+64.2 degrees (Av2). The gates of the R2 shorts sit on the stage-1 output, and
+the shorts of the R3 tlong section 2.5 kOhm behind the Av2 output, so their
+channel capacitance is the likely cause. A fixed section of R2 ahead of its
+switches, as R3a is for R3, has not been tried. The item is open.
