@@ -245,8 +245,9 @@ XMp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 p
 .ends ibas_switch
 
 * Switch unit of the resistor sections. The R2 and R3 nodes swing 0.4 V to
-* 0.5 V with the pulse, and the unit stays under 400 Ohm over that swing at
-* ss_cold. Units are placed in parallel where a section needs less.
+* 0.5 V with the pulse and pass mid-supply, where at ss_cold the unit peaks
+* near 0.6 kOhm against 0.25 kOhm at vref. Units are placed in parallel where
+* a section needs less.
 .subckt ibas_short a b on off vdd vss
 XMn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ carries the bottom of the swing
 XMp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ carries the rest level near vref
@@ -274,8 +275,7 @@ XMp2 high low vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * shorted by two in parallel. The section about doubles its string, so each
 * path then takes the same share of its string in its own mode, and the
 * spread of the switches over corners and swing largely cancels in the
-* peaking ratio. Of a series pair the gate that closes alone sits at the
-* driven end of the string, where its channel capacitance loads nothing.
+* peaking ratio.
 .subckt ibas_core in s1out s1load avout avload a3fb out ddf3 tlong vreff vref vbn vbp vdd vss
 
 * Mode drivers
@@ -304,13 +304,13 @@ XR1a3  r1a2   r1a3  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a4  r1a3   r1a4  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a5  r1a4   r1a5  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a6  r1a5   r1a   vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1a7  r1a    r1a7  vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 6 units and a trim, R1a = 460.0 kOhm
+XR1a7  r1a    r1a7  vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 6 units and a trim, R1a = 457.5 kOhm
 XR1a8  r1a7   r1a8  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a9  r1a8   r1a9  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a10 r1a9   r1a10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a11 r1a10  r1a11 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1a12 r1a11  r1a12 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1a13 r1a12  r1al  vss sky130_fd_pr__res_high_po w=0.69 l=40.98   $ 19.8 kOhm, sets the coincidence in tlong
+XR1a13 r1a12  r1al  vss sky130_fd_pr__res_high_po w=0.69 l=35.85  $ 17.4 kOhm, sets the coincidence in tlong
 Xsw1al r1a    r1al  tlong_b tlong_d vdd vss ibas_short
 Xsw1a  r1al   in    ddf3_b  ddf3_d  vdd vss ibas_switch
 
@@ -326,7 +326,7 @@ XR1b6  r1b5   r1b6  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b7  r1b6   r1b7  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b8  r1b7   r1b8  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b9  r1b8   r1b   vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b10 r1b    r1b10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 9 units and a trim, R1b = 679.3 kOhm
+XR1b10 r1b    r1b10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 9 units and a trim, R1b = 679.2 kOhm
 XR1b11 r1b10  r1b11 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b12 r1b11  r1b12 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b13 r1b12  r1b13 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
@@ -335,7 +335,7 @@ XR1b15 r1b14  r1b15 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b16 r1b15  r1b16 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b17 r1b16  r1b17 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b18 r1b17  r1b18 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b19 r1b18  r1bl  vss sky130_fd_pr__res_high_po w=0.69 l=39.33   $ 19.1 kOhm, with R2 and R3 sets both spreads in ddf3 and tlong
+XR1b19 r1b18  r1bl  vss sky130_fd_pr__res_high_po w=0.69 l=39.17  $ 19.0 kOhm, with R2 and R3 sets both spreads in ddf3 and tlong
 Xsw1bl r1b    r1bl  tlong_b tlong_d vdd vss ibas_short
 Xsw1b  r1bl   in    ddf3_d  ddf3_b  vdd vss ibas_switch
 
@@ -348,23 +348,25 @@ Xsw1b  r1bl   in    ddf3_d  ddf3_b  vdd vss ibas_switch
 * long for three coincident poles, so R2b is shorted in ddf3. At 1 us the
 * difference nearly vanishes: R2b stays in and the short R2d is shorted
 * instead. Each of these shorts is a pair of gates in series, one from each
-* driver, each gate two units.
+* driver, each gate two units. The gate that closes alone in a mode sits on
+* the stage-1 output side, where its channel capacitance does not lengthen
+* R2*C2.
 XR2b   s1load r2b  vss sky130_fd_pr__res_high_po w=0.69 l=9.87    $ 5.2 kOhm, shorted in ddf3
 Xsw2b1 s1load r2u  tlong_b tlong_d vdd vss ibas_short
 Xsw2b2 s1load r2u  tlong_b tlong_d vdd vss ibas_short
 Xsw2b3 r2u    r2b  ddf3_d  ddf3_b  vdd vss ibas_short
 Xsw2b4 r2u    r2b  ddf3_d  ddf3_b  vdd vss ibas_short
-XR2d   r2b    r2q  vss sky130_fd_pr__res_high_po w=0.69 l=1.29    $ 1.1 kOhm, shorted in ddf3 with tlong
+XR2d   r2b    r2q  vss sky130_fd_pr__res_high_po w=0.69 l=1.3     $ 1.1 kOhm, shorted in ddf3 with tlong
 Xsw2d1 r2b    r2s  ddf3_d  ddf3_b  vdd vss ibas_short
 Xsw2d2 r2b    r2s  ddf3_d  ddf3_b  vdd vss ibas_short
 Xsw2d3 r2s    r2q  tlong_d tlong_b vdd vss ibas_short
 Xsw2d4 r2s    r2q  tlong_d tlong_b vdd vss ibas_short
 Xsw2t  r2q    r2e  tlong_d tlong_b vdd vss ibas_short
-XR2c1  r2e    r2c1 vss sky130_fd_pr__res_high_po w=0.69 l=41.88   $ tlong section, 2 x 20.2 kOhm
-XR2c2  r2c1   r2c  vss sky130_fd_pr__res_high_po w=0.69 l=41.88
+XR2c1  r2e    r2c1 vss sky130_fd_pr__res_high_po w=0.69 l=41.42   $ tlong section, 2 x 20.0 kOhm
+XR2c2  r2c1   r2c  vss sky130_fd_pr__res_high_po w=0.69 l=41.42
 Xsw2l  r2q    r2c  tlong_b tlong_d vdd vss ibas_short
 Xsw2m  r2q    r2c  tlong_b tlong_d vdd vss ibas_short
-XR2a   r2c    v2   vss sky130_fd_pr__res_high_po w=0.69 l=59.69   $ 28.6 kOhm, R2 = 35.0, 29.8, 75.4 and 74.3 kOhm
+XR2a   r2c    v2   vss sky130_fd_pr__res_high_po w=0.69 l=59.68   $ 28.6 kOhm, R2 = 35.0, 29.8, 75.0 and 73.9 kOhm
 
 XC2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 4 units, same as C1
 XC2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
@@ -383,17 +385,20 @@ XRg  avneg  vref  vss sky130_fd_pr__res_high_po w=0.69 l=211.21  $ 100 kOhm, ret
 * R3, C3 and Av3
 * ------------------------------------------------------------------------------
 * R3b is shorted in ddf3, where the pole moves inside the loop at 2/3 of its
-* passive value. In ddf3 with tlong R3d is shorted as well.
-XR3d   avload r3q  vss sky130_fd_pr__res_high_po w=0.69 l=21.3    $ 10.6 kOhm, shorted in ddf3 with tlong
-Xsw3p1 avload r3s  ddf3_d  ddf3_b  vdd vss ibas_short
-Xsw3p2 avload r3s  ddf3_d  ddf3_b  vdd vss ibas_short
-Xsw3q1 r3s    r3q  tlong_d tlong_b vdd vss ibas_short
-Xsw3q2 r3s    r3q  tlong_d tlong_b vdd vss ibas_short
+* passive value, and R3d as well in ddf3 with tlong. R3a comes first, so no
+* switch sits on the Av2 output, where the channel capacitance of a closed
+* gate cost up to 17 degrees of phase margin at ff_hot. The R3d pair closes
+* next to the C3 end only in ddf3 with tlong, and its ddf3 gate, closed alone
+* in the 500 ns ddf3 mode, sits on the R3c side, away from C3.
+XR3a   avload r3q  vss sky130_fd_pr__res_high_po w=0.69 l=4.19    $ 2.5 kOhm, R3 = 23.3, 14.8, 50.0 and 29.2 kOhm
 Xsw3t  r3q    r3e  tlong_d tlong_b vdd vss ibas_short
-XR3c   r3e    r3c  vss sky130_fd_pr__res_high_po w=0.69 l=56.11   $ tlong section, 27.0 kOhm
+XR3c   r3e    r3c  vss sky130_fd_pr__res_high_po w=0.69 l=55.5    $ tlong section, 26.7 kOhm
 Xsw3l  r3q    r3c  tlong_b tlong_d vdd vss ibas_short
 Xsw3m  r3q    r3c  tlong_b tlong_d vdd vss ibas_short
-XR3a   r3c    r3   vss sky130_fd_pr__res_high_po w=0.69 l=7.99    $ 4.3 kOhm, R3 = 23.3, 14.8, 50.3 and 31.2 kOhm
+XR3d   r3c    r3   vss sky130_fd_pr__res_high_po w=0.69 l=25.1    $ 12.3 kOhm, shorted in ddf3 with tlong
+Xsw3p1 r3c    r3s  ddf3_d  ddf3_b  vdd vss ibas_short
+Xsw3p2 r3c    r3s  ddf3_d  ddf3_b  vdd vss ibas_short
+Xsw3q1 r3s    r3   tlong_d tlong_b vdd vss ibas_short
 XR3b   r3     v3   vss sky130_fd_pr__res_high_po w=0.69 l=16.9    $ 8.5 kOhm, shorted in ddf3
 Xsw3   r3     v3   ddf3_d  ddf3_b  vdd vss ibas_short
 
