@@ -218,3 +218,76 @@ L5     Two causes were given for the ready time      minor     The 200 us filter
                                                                ready time stays a printed figure             ready_us
 =====  ============================================  ========  ============================================  ====================================
 
+
+9. Findings of the review of the buffered core
+==============================================
+
+The redrawn core with Av3 and the third-order mode, its benches and the
+'tool:' rows were read, and the loads, modes and margins benches, an Av3
+follower deck and a ddf3 linearity deck were run at ss_cold, ff_hot and
+ss_hot_lv. The table below gives each finding and its fix.
+
+=====  ============================================  ========  ============================================  ====================================
+ID     Failing case                                  Severity  Fix                                           Covered by
+=====  ============================================  ========  ============================================  ====================================
+D1     ss_cold, ddf3, 40 fC, 5 pF load: 673.8 ns     serious   Av3 repaired (D2). The ratio rows of every    signoff run: modes bench, rows
+       against 651.2 ns in the default mode, a                 mode are judged with 1 pF and 5 pF on the     peaking_ratio_ddf3,
+       ratio of 1.035 against 0.97 to 1.03, while              output, and the load rows run at every        peaking_ratio_tlong and
+       the load rows ran only at tt and ff_hot in              corner in the default mode and in ddf3        peaking_ratio_ddf3_tlong at 1 pF
+       the default mode                                                                                      and 5 pF; loads bench, rows
+                                                                                                             peaking_load_shift* in both orders
+D2     At ss_cold only the NMOS pair of Av3          serious   Av3 rebuilt as a folded-cascode follower.     signoff run: stab_a3, startup (row
+       conducts at the baseline, its unity-gain                A current switch steers the NMOS tail to the  av3_startup), linearity (inl_ddf3),
+       frequency falls from 5.6 MHz to 2.1 MHz at              PMOS pair below vsw, and a reference of its   noise (added_noise_share), margins;
+       the bottom of the swing and the follower                own holds gm over corners. gm spread 1.18:1   Av3 follower deck on the schematic
+       gain steps from 0.988 to 1.003, which                   over corners and swing, open-loop gain 309    (doc/failures.rst Section 7)
+       compresses the 80 fC pulse by 0.8% in ddf3              to 1,646 with Co and 2 pF, compression at
+                                                               80 fC 0.02% at ss_cold (follower deck,
+                                                               schematic)
+D3     The signed-off netlist kept the doubled MIM   serious   make extraction draws each MIM size of the    signoff run and core run: every
+       overlap (514.7 ns against 490 to 510), five             core alone, reads its overlap from Magic      row, pex figure wiring_fF;
+       compensation and Cbat units too, while                  and takes it off every device by its own      tests/test_mim_corrected.py
+       `extracted` in signoff serves the case                  size. Both configurations name the result
+                                                               in `extracted`, and the two 'tool:' rows
+                                                               are gone
+=====  ============================================  ========  ============================================  ====================================
+
+The open-loop gain of Av3 with R1b on its output in ddf3 stays between 127
+and 201 over the corners (follower deck, schematic), under the 200 that the
+plan asks, because R1b loads the single high-impedance node. Its error is
+linear and sits inside the DDF loop, whose centring absorbs it.
+
+10. Findings of the review of the 1 us plan
+===========================================
+
+The plan of the second peaking time was read against the landed core, and
+three trials were run on a copy of the schematic core with every resistor
+doubled. The table below gives each finding and its fix.
+
+=====  ============================================  ========  ============================================  ====================================
+ID     Failing case                                  Severity  Fix                                           Covered by
+=====  ============================================  ========  ============================================  ====================================
+T1     Doubling every resistor gives 498.4 ns to     serious   Sections sized for a ratio near 2.00 at tt,   signoff run: rows
+       926.2 ns at tt (1.858) and 1.828 at                     R1a 457.5 kOhm and R1b 679.2 kOhm against     peaking_time_centre_tlong,
+       ss_cold, against 1.95 to 2.05                           220.1 and 330.1 kOhm, a tt centring row and   peaking_time_centre_ddf3_tlong,
+                                                               a gain window of each mode                    peaking_ratio_*, gain_tlong,
+                                                                                                             gain_ddf3_tlong
+T2     The delay corrections double with the         serious   Four resistor sets from fits of each mode.    signoff run: ddf bench, rows
+       resistors: the default-order coincidence               R2 and R3 each have their own short for ddf3  ddf_coincidence_tlong,
+       goes to 1.056 and the ddf3 spread to 1.089              with tlong (a series pair of gates, one from  pole_spread_low_ddf3_tlong,
+       at ff_hot                                               each driver)                                  pole_spread_high_ddf3_tlong
+T3     A 10 us tail would ease the specification's   serious   The 5 us row is held in both 1 us modes and   signoff run: pulse bench, rows
+       tail row in the 1 us modes                              stays listed as out of reach with its best    tail_tlong, tail_ddf3_tlong (three
+                                                               figure; the 10 us row stands beside it        records under doc/attempts),
+                                                                                                             tail10_tlong, tail10_ddf3_tlong
+T4     Each shorting switch at 1% of its string      serious   Sections switched in by one gate and shorted  signoff run: switches bench, rows
+       takes about 1% off the ratio, with a spread             by two, so each gate takes the same share of  switch_ratio_shift,
+       over corners that centring does not remove              its string in its own mode. Each shift held   switch_ratio_shift_full,
+                                                               within 0.25%, so all of them move the ratio   switch_leakage_baseline
+                                                               by at most 0.5% over corners, charge and
+                                                               order; leakage into R1 printed at ff_hot
+T5     With offsets of 4 mV and 8 mV the gains of    moderate  The baseline budget restated per mode and a   signoff run: baseline bench, rows
+       ddf3 with tlong give 54 mV at 3 sigma                   30-sample row in every mode                   baseline, baseline_ddf3,
+                                                                                                             baseline_tlong,
+                                                                                                             baseline_ddf3_tlong
+=====  ============================================  ========  ============================================  ====================================
