@@ -239,8 +239,9 @@ D1     ss_cold, ddf3, 40 fC, 5 pF load: 673.8 ns     serious   Av3 repaired (D2)
 D2     At ss_cold only the NMOS pair of Av3          serious   Av3 rebuilt as a folded-cascode follower.     signoff run: stab_a3, startup (row
        conducts at the baseline, its unity-gain                A current switch steers the NMOS tail to the  av3_startup), linearity (inl_ddf3),
        frequency falls from 5.6 MHz to 2.1 MHz at              PMOS pair below vsw, and a reference of its   noise (added_noise_share), margins;
-       the bottom of the swing and the follower                own holds gm over corners. gm spread 1.18:1   Av3 follower deck on the schematic
-       gain steps from 0.988 to 1.003, which                   over corners and swing, open-loop gain 309    (doc/failures.rst Section 7)
+       the bottom of the swing and the follower                own holds gm over corners. gm spread 1.18:1   a follower deck run once on the
+       gain steps from 0.988 to 1.003, which                   over corners and swing, open-loop gain 309    schematic and not kept (doc/failures.rst
+                                                                                                             Section 7)
        compresses the 80 fC pulse by 0.8% in ddf3              to 1,646 with Co and 2 pF, compression at
                                                                80 fC 0.02% at ss_cold (follower deck,
                                                                schematic)
@@ -253,7 +254,7 @@ D3     The signed-off netlist kept the doubled MIM   serious   make extraction d
 =====  ============================================  ========  ============================================  ====================================
 
 The open-loop gain of Av3 with R1b on its output in ddf3 stays between 127
-and 201 over the corners (follower deck, schematic), under the 200 that the
+and 201 over the corners (the same follower deck), under the 200 that the
 plan asks, because R1b loads the single high-impedance node. Its error is
 linear and sits inside the DDF loop, whose centring absorbs it.
 
