@@ -72,7 +72,8 @@ proc label_box {name layer x y} {
 # two edges, under m4 rails.
 set track_pitch 1.0
 set low  {vss vreff vss.ref ddf3 ddf3_b ddf3_d tlong tlong_b tlong_d
-          in vss.mid v2 avneg vbn r1a r1b r2 cxb v3 r3 out a3fb}
+          in vss.mid v2 avneg vbn r1a r1al r1b r1bl r2u r2s r2b r2q r2e r2c
+          cxb v3 r3s r3q r3e r3c r3 out a3fb}
 set band {tail tailp fold1 fold2 mirror vcas pref gaten vss.a out vss.b casb gatep comp
           rref xcn vsw}
 set high {vss.hi s1load avload vref vbp vdd}
@@ -197,6 +198,10 @@ proc break_pair {drive load x0 x1} {
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
+# Finger pitch of the MOS generator, wider where it interleaves the gate
+# contacts
+proc pitch {l nf} { return [expr {$nf > 1 && $l < 0.26 ? $l + 0.33 : $l + 0.29}] }
+
 # MOS: gate contacts joined on m1 on one side, sources and drains on
 # m2 straps. The gate strap runs 0.19 to 0.51 um off the diffusion, over the
 # contact pads of both the nfet and the pfet generator. It is as tall as the
@@ -206,7 +211,7 @@ proc break_pair {drive load x0 x1} {
 # centre line.
 proc mos {type x y w l nf d g s side} {
     place $type $x $y w $w l $l nf $nf guard 0
-    set p [expr {$l + 0.29}]
+    set p [pitch $l $nf]
     set ys [grid [expr {$y - max($w / 4.0, 0.3)}]]
     set yd [grid [expr {$y + max($w / 4.0, 0.3)}]]
     if {$w < 1.0} {
@@ -222,7 +227,7 @@ proc mos {type x y w l nf d g s side} {
     set xs [drop $s m2 [expr {[lindex $sx 0] - 1.2}] [lindex $sx end] $ys]
     rect m2 [expr {min($xs, [lindex $sx 0]) - 0.2}] [expr {$ys - 0.2}] \
         [expr {[lindex $sx end] + 0.2}] [expr {$ys + 0.2}]
-    set xd [drop $d m2 [lindex $dx 0] [expr {[lindex $dx end] + 1.2}] $yd]
+    set xd [drop $d m2 [lindex $dx 0] [expr {[lindex $dx end] + 2.0}] $yd]
     rect m2 [expr {[lindex $dx 0] - 0.2}] [expr {$yd - 0.2}] \
         [expr {max($xd, [lindex $dx end]) + 0.2}] [expr {$yd + 0.2}]
 
@@ -235,8 +240,20 @@ proc mos {type x y w l nf d g s side} {
     rect m1 [expr {min($gx0, $xg - 0.16)}] [expr {$yv - 0.16}] \
         [expr {max($gx1, $xg + 0.16)}] [expr {$yv + 0.16}]
 
+    # Below l = 0.26 um the generator puts the gate contacts of a multi-finger
+    # device on alternate sides, so a strap on the far side joins the first
+    # one through an m1 bar left of the diffusion
+    set interleaved [expr {$nf > 1 && $l < 0.26}]
+    if {$interleaved} {
+        set xb [expr {$x - $nf / 2.0 * $p - 0.65}]
+        set yf [expr {2.0 * $y - $yv}]
+        rect m1 $xb [expr {$yf - 0.16}] $gx1 [expr {$yf + 0.16}]
+        rect m1 $xb [expr {$yv - 0.16}] $gx0 [expr {$yv + 0.16}]
+        rect m1 $xb [expr {min($yf, $yv) - 0.16}] [expr {$xb + 0.3}] [expr {max($yf, $yv) + 0.16}]
+    }
+
     # The unused contact pads of a short gate are under the m1 minimum area
-    if {$l < 0.5} {
+    if {$l < 0.5 && !$interleaved} {
         set yb [expr {$y - $sign * ($w / 2.0 + 0.275)}]
         for {set k 0} {$k < $nf} {incr k} {
             set xk [expr {$x + ($k - $nf / 2.0 + 0.5) * $p}]
@@ -248,7 +265,7 @@ proc mos {type x y w l nf d g s side} {
 proc row_end {x list} {
     foreach dev $list {
         lassign $dev type w l nf
-        set x [expr {$x + $nf * ($l + 0.29) + 0.29 + 3.0}]
+        set x [expr {$x + $nf * [pitch $l $nf] + 0.29 + 3.0}]
     }
     return [expr {$x - 3.0}]
 }
@@ -263,7 +280,7 @@ proc net {name} {
 proc mos_row {x y side list} {
     foreach dev $list {
         lassign $dev type w l nf d g s
-        set width [expr {$nf * ($l + 0.29) + 0.29}]
+        set width [expr {$nf * [pitch $l $nf] + 0.29}]
         mos $type [expr {$x + $width / 2.0}] $y $w $l $nf [net $d] [net $g] [net $s] $side
         set x [expr {$x + $width + 3.0}]
     }
@@ -318,6 +335,32 @@ proc dummy {x y l ring_bottom ring_top} {
     place res_high_po_0p69 $x $y l $l nx 1 guard 0
     rect m1 [expr {$x - 0.16}] [expr {$y + $l / 2.0 + 1.0}] [expr {$x + 0.16}] $ring_top
     rect m1 [expr {$x - 0.16}] [expr {$y - $l / 2.0 - 1.0}] [expr {$x + 0.16}] $ring_bottom
+}
+
+# Straight segments of one width from x, 2 um apart; returns their centres.
+# Each entry is a length ("unit" for lunit) and the nets at the top and the
+# bottom end, vss at both for a dummy. An end named "<" is bridged to the same
+# end of the segment on its left, and "-" waits for that bridge. A short
+# segment stands on the bottom line, or hangs from the top line where only
+# its top end is bridged.
+proc segments {x ybot lunit table ring_bottom ring_top} {
+    set ytop [expr {$ybot + $lunit + 2.0}]
+    set xs {}
+    foreach {l top bottom} $table {
+        if {$l eq "unit"} { set l $lunit }
+        set y [expr {$ybot + $l / 2.0 + 1.0}]
+        if {$top in {< -} && $bottom ni {< -}} { set y [expr {$ytop - $l / 2.0 - 1.0}] }
+        if {$top eq "vss"} {
+            dummy $x $y $l $ring_bottom $ring_top
+        } else {
+            set ends [res 0p69 $x $y $l 1 [string map {< -} $top] [string map {< -} $bottom]]
+            if {$top eq "<"} { bridge [lindex $xs end] $x [lindex $ends 1] }
+            if {$bottom eq "<"} { bridge [lindex $xs end] $x [lindex $ends 3] }
+        }
+        lappend xs $x
+        set x [expr {$x + 2.0}]
+    }
+    return $xs
 }
 
 # MIM with its plates taken down: the top plate on m4 to a via3, the bottom
@@ -626,89 +669,76 @@ set xb [mim_array $xa {{D D D D D D} {D A B X A D} {D B A A B D} {D D D D D D}} 
 # ------------------------------------------------------------------------------
 # Resistor bank
 # ------------------------------------------------------------------------------
-# R1a, R2a, R2b, R1b and Rfb are segments of one width with a dummy at each
-# end. The strings meet on m1 bridges and end at the virtual-ground side of
-# R2, where r1a and r1b drop to their switches. R2b, short, stands low beside
-# R2a so both its ends drop straight to the channel. R1b starts at out on top,
-# Rfb runs from avload to avneg, and Rg follows as a snake.
+# R1a, R2, R1b and Rfb are segments of one width with a dummy at each end, and
+# Rg follows as a snake. R1a runs from avload on the left and R1b from out on
+# the right, each through its tlong section and trim to the virtual-ground
+# end beside R2 in the middle. R2b and R2d stand low, so both their ends drop
+# straight to the channel.
 set lunit 76.76
-set lr2a 62.1
-set lr2b 9.87
-set yr [expr {$channel_top + 5.5 + $lunit / 2.0 + 1.0}]
-set ytop [expr {$yr + $lunit / 2.0 + 1.0}]
-set ybot [expr {$yr - $lunit / 2.0 - 1.0}]
-set xr [expr {$xb + 3.0}]
-set xr0 [expr {$xr - 3.0}]
-set ring_top [expr {$yr + 43.5}]
+set ybot [expr {$channel_top + 5.5}]
+set ring_top [expr {$ybot + $lunit + 6.0}]
 set ring_bottom [expr {$channel_top + 1.5}]
-set segments {
-    vss     vss
-    -       avload
-    -       -
-    -       -
-    -       -
-    -       -
-    -       r1a
-    s1load  r2
-    r2      v2
-    -       r1b
-    -       -
-    -       -
-    -       -
-    -       -
-    -       -
-    -       -
-    -       -
-    out     -
-    avload  avneg
-    vss     vss
-}
-set xs {}
-foreach {top bottom} $segments {
-    if {$top eq "vss"} {
-        dummy $xr $yr $lunit $ring_bottom $ring_top
-    } elseif {$top eq "s1load"} {
-        res 0p69 $xr $yr $lr2a 1 $top $bottom
-    } elseif {$top eq "r2"} {
-        res 0p69 $xr [expr {$channel_top + 5.5 + $lr2b / 2.0 + 1.0}] $lr2b 1 $top $bottom
-    } else {
-        res 0p69 $xr $yr $lunit 1 $top $bottom
-    }
-    lappend xs $xr
-    set xr [expr {$xr + 2.0}]
-}
-foreach k {1 3 5 9 11 13 15} { bridge [lindex $xs $k] [lindex $xs [expr {$k + 1}]] $ytop }
-foreach k {2 4 10 12 14 16} { bridge [lindex $xs $k] [lindex $xs [expr {$k + 1}]] $ybot }
+set xr0 $xb
+set xs [segments [expr {$xr0 + 3.0}] $ybot $lunit {
+    unit   vss     vss
+    unit   -       avload
+    unit   <       -
+    unit   -       <
+    unit   <       -
+    unit   -       <
+    unit   <       r1a
+    unit   -       <
+    unit   <       -
+    unit   -       <
+    unit   <       -
+    unit   -       <
+    unit   <       -
+    35.85  r1al    <
+    9.87   s1load  r2b
+    1.3    r2q     <
+    41.42  -       r2e
+    41.42  <       r2c
+    59.68  v2      r2c
+    39.17  -       r1bl
+    unit   <       -
+    unit   -       <
+    unit   <       -
+    unit   -       <
+    unit   <       -
+    unit   -       <
+    unit   <       -
+    unit   -       <
+    unit   <       r1b
+    unit   -       <
+    unit   <       -
+    unit   -       <
+    unit   <       -
+    unit   -       <
+    unit   <       -
+    unit   -       <
+    unit   <       -
+    unit   out     <
+    unit   avload  avneg
+    unit   vss     vss
+} $ring_bottom $ring_top]
 link vss.mid vss [expr {$s1_x1 - 1.6}] [expr {$s1_x1 + 0.6}]
 dict lappend track_x vss.mid [expr {[lindex [lsort -real [dict get $track_x in]] end] + 1.5}]
-set xr [expr {$xr + 2.0}]
+set xr [expr {[lindex $xs end] + 4.0}]
 set lg 52.66
 res 0p69 $xr [expr {$channel_top + 5.5 + $lg / 2.0 + 0.26}] $lg 4 avneg vref
 set xr1 [expr {$xr + 4.5}]
 ring p $xr0 $ring_bottom $xr1 $ring_top
 drop vss.hi m1 [expr {$xr0 + 0.5}] [expr {$xr0 + 2.5}] $ring_bottom
 
-# The 1 us mode adds a second string of each R1, a second R2 and their
-# switches. Their 16 units and dummies go right of this ring, and their
-# switches under the channel below them.
-set spare_bank 36.0
-
 # ------------------------------------------------------------------------------
 # Switches and mode drivers
 # ------------------------------------------------------------------------------
-# Rows under the channel, each in its own tap ring. The R1 switches stand
-# under the left end of the bank, beside the ends of both strings, because
-# nothing there drops from above into the low band. The Cx switches and the
-# drivers stand under the C1/C2 array. Each switch is a transmission gate,
-# each driver a weak pull-down and two inverters.
-set string_n {
-    {nfet_01v8_lvt    2 0.15 1 r1a     ddf3_b  in}
-    {nfet_01v8_lvt    2 0.15 1 r1b     ddf3_d  in}
-}
-set string_p {
-    {pfet_01v8_lvt    4 0.35 1 r1a     ddf3_d  in}
-    {pfet_01v8_lvt    4 0.35 1 r1b     ddf3_b  in}
-}
+# Rows under the channel, each in its own tap ring: the drivers and the Cx
+# switches under the C1/C2 array, then the R1 and R2 switches under the bank,
+# ending with its ring. Each switch is a transmission gate, each driver a
+# weak pull-down and two inverters. A short of a resistor section is a unit
+# of 20/40 um in 10 um fingers, and two units in parallel are one device of
+# twice the fingers.
 set mode_n {
     {nfet_01v8     0.42 10   1 ddf3    vdd     vss}
     {nfet_01v8        1 0.15 1 ddf3_b  ddf3    vss}
@@ -727,19 +757,39 @@ set mode_p {
     {pfet_01v8        2 0.15 1 tlong_b tlong   vdd}
     {pfet_01v8        2 0.15 1 tlong_d tlong_b vdd}
 }
-set ysw -7.5
-set x_r1 [lindex $xs 6]
-set xn [expr {$x_r1 - 21.0}]
-set xn1 [mos_group $xn $ysw 5.0 n $string_n]
-mos_group [expr {$xn1 + 7.0}] $ysw 5.0 p $string_p
-set xn [expr {$xn - 10.0 - [row_end 0 $mode_p] - 7.0 - [row_end 0 $mode_n]}]
-set xn1 [mos_group $xn $ysw 5.0 n $mode_n]
-mos_group [expr {$xn1 + 7.0}] $ysw 5.0 p $mode_p
+set bank_n {
+    {nfet_01v8_lvt   10 0.15 2 r1al    tlong_b r1a}
+    {nfet_01v8_lvt    2 0.15 1 r1al    ddf3_b  in}
+    {nfet_01v8_lvt   10 0.15 4 r2u     tlong_b s1load}
+    {nfet_01v8_lvt   10 0.15 4 r2u     ddf3_d  r2b}
+    {nfet_01v8_lvt   10 0.15 4 r2s     ddf3_d  r2b}
+    {nfet_01v8_lvt   10 0.15 4 r2s     tlong_d r2q}
+    {nfet_01v8_lvt   10 0.15 2 r2e     tlong_d r2q}
+    {nfet_01v8_lvt   10 0.15 4 r2c     tlong_b r2q}
+    {nfet_01v8_lvt    2 0.15 1 r1bl    ddf3_d  in}
+    {nfet_01v8_lvt   10 0.15 2 r1bl    tlong_b r1b}
+}
+set bank_p {
+    {pfet_01v8_lvt   10 0.35 4 r1al    tlong_d r1a}
+    {pfet_01v8_lvt    4 0.35 1 r1al    ddf3_d  in}
+    {pfet_01v8_lvt   10 0.35 8 r2u     tlong_d s1load}
+    {pfet_01v8_lvt   10 0.35 8 r2u     ddf3_b  r2b}
+    {pfet_01v8_lvt   10 0.35 8 r2s     ddf3_b  r2b}
+    {pfet_01v8_lvt   10 0.35 8 r2s     tlong_b r2q}
+    {pfet_01v8_lvt   10 0.35 4 r2e     tlong_b r2q}
+    {pfet_01v8_lvt   10 0.35 8 r2c     tlong_d r2q}
+    {pfet_01v8_lvt    4 0.35 1 r1bl    ddf3_b  in}
+    {pfet_01v8_lvt   10 0.35 4 r1bl    tlong_d r1b}
+}
+set x [expr {$xr1 - 27.0 - [row_end 0 $mode_n] - [row_end 0 $mode_p] - [row_end 0 $bank_n] - [row_end 0 $bank_p]}]
+foreach {list y h type} [list $mode_n -7.5 5.0 n $mode_p -7.5 5.0 p $bank_n -9.5 7.0 n $bank_p -9.5 7.0 p] {
+    set x [expr {[mos_group $x $y $h $type $list] + 7.0}]
+}
 
 # ------------------------------------------------------------------------------
 # Av2 amplifier
 # ------------------------------------------------------------------------------
-lassign [amplifier av [expr {$xr1 + $spare_bank + 6.0}] v2 avneg avout [concat \
+lassign [amplifier av [expr {$xr1 + 6.0}] v2 avneg avout [concat \
     [npair 10 1.5 2 DABBAD] {
     {nfet_01v8       6 4 2 tail   vbn    vss}
     {nfet_01v8_lvt   6 6 2 mirror mirror vss}
@@ -760,54 +810,48 @@ lassign [amplifier av [expr {$xr1 + $spare_bank + 6.0}] v2 avneg avout [concat \
 break_pair avout avload [expr {$av_xout + 1.0}] [expr {$av_xout + 8.0}]
 
 # ------------------------------------------------------------------------------
-# R3 and its bypass
+# R3 and its switches
 # ------------------------------------------------------------------------------
-# R3a from avload and R3b to v3 stand side by side between dummies of their
-# own lengths. Both r3 ends drop to the channel, where the bypass switch
-# under the channel joins them.
+# R3a from avload, the tlong section R3c, R3d and R3b to v3 stand low side by
+# side between dummies of their end lengths. Every end drops to the channel,
+# where the switch rows left of R3, clear of its drops, join them.
 set xr0 [expr {$av_x1 + 4.0}]
 set ye [expr {$channel_top + 5.5}]
-set r3 {
-    30.4 vss    vss
-    30.4 avload r3
-    16.9 v3     r3
-    16.9 vss    vss
-}
-set xr [expr {$xr0 + 3.0}]
-foreach {l bottom top} $r3 {
-    set y [expr {$ye + $l / 2.0 + 1.0}]
-    if {$bottom eq "vss"} {
-        dummy $xr $y $l [expr {$channel_top + 1.5}] [expr {$ye + 41.6}]
-    } else {
-        res 0p69 $xr $y $l 1 $top $bottom
-    }
-    set xr [expr {$xr + 2.0}]
-}
-set xr1 [expr {$xr + 1.0}]
-ring p $xr0 [expr {$channel_top + 1.5}] $xr1 [expr {$ye + 41.6}]
+set xs [segments [expr {$xr0 + 3.0}] $ye 55.5 {
+    4.19   vss     vss
+    4.19   r3q     avload
+    55.5   r3e     r3c
+    25.1   r3      <
+    16.9   v3      r3
+    16.9   vss     vss
+} [expr {$channel_top + 1.5}] [expr {$ye + 61.5}]]
+set xr1 [expr {[lindex $xs end] + 3.0}]
+ring p $xr0 [expr {$channel_top + 1.5}] $xr1 [expr {$ye + 61.5}]
 drop vss.hi m1 [expr {$xr0 + 0.5}] [expr {$xr0 + 2.5}] [expr {$channel_top + 1.5}]
 
-# Room for the second R3a and R3b of the 1 us mode, switches under C3
-set spare_r3 8.0
-
-# The R2b bypass rows stand under the channel right of R3
-set bypass_n {{nfet_01v8_lvt 10 0.15 1 r2 ddf3_d v2}}
-set bypass_p {{pfet_01v8_lvt 10 0.35 2 r2 ddf3_b v2}}
-set xp1 [mos_group [expr {$xr1 + 4.0}] -9.5 7.0 p $bypass_p]
-mos_group [expr {$xp1 + 7.0}] -9.5 7.0 n $bypass_n
-
-# The R3 bypass rows stand left of R3, clear of its drops
-set bypass_n {{nfet_01v8_lvt 10 0.15 1 r3 ddf3_d v3}}
-set bypass_p {{pfet_01v8_lvt 10 0.35 2 r3 ddf3_b v3}}
-set xp [expr {$xr0 - 2.0 - [row_end 0 $bypass_n] - 7.0 - [row_end 0 $bypass_p]}]
-set xp1 [mos_group $xp -9.5 7.0 p $bypass_p]
-mos_group [expr {$xp1 + 7.0}] -9.5 7.0 n $bypass_n
+set r3_n {
+    {nfet_01v8_lvt   10 0.15 2 r3e     tlong_d r3q}
+    {nfet_01v8_lvt   10 0.15 4 r3c     tlong_b r3q}
+    {nfet_01v8_lvt   10 0.15 4 r3s     ddf3_d  r3c}
+    {nfet_01v8_lvt   10 0.15 2 r3s     tlong_d r3}
+    {nfet_01v8_lvt   10 0.15 2 v3      ddf3_d  r3}
+}
+set r3_p {
+    {pfet_01v8_lvt   10 0.35 4 r3e     tlong_b r3q}
+    {pfet_01v8_lvt   10 0.35 8 r3c     tlong_d r3q}
+    {pfet_01v8_lvt   10 0.35 8 r3s     ddf3_b  r3c}
+    {pfet_01v8_lvt   10 0.35 4 r3s     tlong_b r3}
+    {pfet_01v8_lvt   10 0.35 4 v3      ddf3_b  r3}
+}
+set xp [expr {$xr0 - 2.0 - [row_end 0 $r3_n] - 7.0 - [row_end 0 $r3_p]}]
+set xp1 [mos_group $xp -9.5 7.0 p $r3_p]
+mos_group [expr {$xp1 + 7.0}] -9.5 7.0 n $r3_n
 
 # ------------------------------------------------------------------------------
 # C3 array
 # ------------------------------------------------------------------------------
 # Twelve units of v3 over vss in two rows inside a ring of dummies
-set xa [expr {$xr1 + $spare_r3 + 16.0}]
+set xa [expr {$xr1 + 16.0}]
 set xc3 [mim_array $xa {{D D D D D D D D} {D C C C C C C D} {D C C C C C C D} {D D D D D D D D}} \
     {C {v3 vss} D {vss vss}} {v3 0 vss 1} {v3 v3 vss vss.hi} 25.3]
 
@@ -870,7 +914,7 @@ set av3_x1 [mim_array $xa {{D D D D D D D D D D} {D C C C C C C C C D} {D C C C 
     {D D D D D D D D D D}} {C {out vss} D {vss vss}} {out 0 vss 1} {out out vss vss.hi} 25.3]
 
 # ------------------------------------------------------------------------------
-# Tracks, rails and port labels
+# Tracks, rails and labels
 # ------------------------------------------------------------------------------
 foreach {x0 x1} [list [expr {$s1_x0 - 4.4}] [expr {$s1_x0 - 1.0}] \
     [expr {$av3_x1 + 0.5}] [expr {$av3_x1 + 3.0}]] {
@@ -879,7 +923,9 @@ foreach {x0 x1} [list [expr {$s1_x0 - 4.4}] [expr {$s1_x0 - 1.0}] \
 draw_tracks
 rail vss 4.4
 rail vdd 4.4
-foreach net {in vreff vref vbn vbp vdd vss ddf3 tlong v2 v3} {
+# Ports, and the string nodes that the switches bench probes
+foreach net {in vreff vref vbn vbp vdd vss ddf3 tlong v2 v3
+             r1a r1al r1b r1bl r2u r2b r2s r2q r2e r2c r3q r3e r3c r3s r3} {
     set y [dict get $tracks $net]
     set x [lindex [lsort -real [dict get $track_x $net]] 0]
     label_box $net m2 $x $y
