@@ -755,3 +755,28 @@ stab_av2). The 1 us modes keep 80.2 and 81.5 degrees (stage 1) and 63.4 and
 the shorts of the R3 tlong section 2.5 kOhm behind the Av2 output, so their
 channel capacitance is the likely cause. A fixed section of R2 ahead of its
 switches, as R3a is for R3, has not been tried. The item is open.
+
+8.10 Floating fingers in the section shorts
+-------------------------------------------
+
+The first drawing of the tlong sections failed LVS with 51 nfet_01v8_lvt
+devices in the layout against 31 in the schematic, parallel ones merged
+(signoff extract, drawn core). Below l = 0.26 um the kit's MOS generator puts
+the gate contacts of a multi-finger device on alternate sides of the
+diffusion, and the script joined the gate on one side only. Every second
+finger of the 0.15 um nfets in the 20/40 um shorts therefore had a floating
+gate. Each such device now has a second gate strap on the far side, joined to
+the first by an m1 bar left of the diffusion, and LVS matches 226 devices
+(signoff run --only drc,lvs).
+
+8.11 Finger pitch of interleaved gates
+--------------------------------------
+
+The same devices then failed m1.2 in KLayout (15 places) and met1.2 in Magic
+at their source vias (signoff run --only drc,lvs). The script placed the vias
+at the generator's usual finger pitch of l + 0.29 um, but with interleaved
+gate contacts the generator spaces the fingers at l + 0.33 um (0.48 um at
+l = 0.15 um, read back from the written cells). The via pads of the outer
+fingers sat 0.08 um off their columns and 0.125 um from the next column. The
+script now takes the generator's pitch in both cases, and both decks are
+clean on the core (signoff run signoff/ibas_core.toml).

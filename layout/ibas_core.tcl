@@ -227,6 +227,8 @@ proc mos {type x y w l nf d g s side} {
     set xs [drop $s m2 [expr {[lindex $sx 0] - 1.2}] [lindex $sx end] $ys]
     rect m2 [expr {min($xs, [lindex $sx 0]) - 0.2}] [expr {$ys - 0.2}] \
         [expr {[lindex $sx end] + 0.2}] [expr {$ys + 0.2}]
+    # A drain may drop up to 2 um right of its last column, round a drop from
+    # the resistors above
     set xd [drop $d m2 [lindex $dx 0] [expr {[lindex $dx end] + 2.0}] $yd]
     rect m2 [expr {[lindex $dx 0] - 0.2}] [expr {$yd - 0.2}] \
         [expr {max($xd, [lindex $dx end]) + 0.2}] [expr {$yd + 0.2}]
@@ -813,7 +815,7 @@ break_pair avout avload [expr {$av_xout + 1.0}] [expr {$av_xout + 8.0}]
 # R3 and its switches
 # ------------------------------------------------------------------------------
 # R3a from avload, the tlong section R3c, R3d and R3b to v3 stand low side by
-# side between dummies of their end lengths. Every end drops to the channel,
+# side between dummies of their end lengths. Their ends drop to the channel,
 # where the switch rows left of R3, clear of its drops, join them.
 set xr0 [expr {$av_x1 + 4.0}]
 set ye [expr {$channel_top + 5.5}]
