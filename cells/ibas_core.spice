@@ -335,7 +335,7 @@ XR1b15 r1b14  r1b15 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b16 r1b15  r1b16 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b17 r1b16  r1b17 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b18 r1b17  r1b18 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b19 r1b18  r1bl  vss sky130_fd_pr__res_high_po w=0.69 l=39.17  $ 19.0 kOhm, with R2 and R3 sets both spreads in ddf3 and tlong
+XR1b19 r1b18  r1bl  vss sky130_fd_pr__res_high_po w=0.69 l=76.76  $ 36.7 kOhm, with R2 and R3 sets both spreads in ddf3 and tlong
 Xsw1bl r1b    r1bl  tlong_b tlong_d vdd vss ibas_short
 Xsw1b  r1bl   in    ddf3_d  ddf3_b  vdd vss ibas_switch
 
@@ -390,12 +390,12 @@ XRg  avneg  vref  vss sky130_fd_pr__res_high_po w=0.69 l=211.21  $ 100 kOhm, ret
 * gate cost up to 17 degrees of phase margin at ff_hot. The R3d pair closes
 * next to the C3 end only in ddf3 with tlong, and its ddf3 gate, closed alone
 * in the 500 ns ddf3 mode, sits on the R3c side, away from C3.
-XR3a   avload r3q  vss sky130_fd_pr__res_high_po w=0.69 l=4.19    $ 2.5 kOhm, R3 = 23.3, 14.8, 50.0 and 29.2 kOhm
+XR3a   avload r3q  vss sky130_fd_pr__res_high_po w=0.69 l=7.38    $ 4.0 kOhm, R3 = 23.3, 14.8, 50.0 and 29.2 kOhm
 Xsw3t  r3q    r3e  tlong_d tlong_b vdd vss ibas_short
 XR3c   r3e    r3c  vss sky130_fd_pr__res_high_po w=0.69 l=55.5    $ tlong section, 26.7 kOhm
 Xsw3l  r3q    r3c  tlong_b tlong_d vdd vss ibas_short
 Xsw3m  r3q    r3c  tlong_b tlong_d vdd vss ibas_short
-XR3d   r3c    r3   vss sky130_fd_pr__res_high_po w=0.69 l=25.1    $ 12.3 kOhm, shorted in ddf3 with tlong
+XR3d   r3c    r3   vss sky130_fd_pr__res_high_po w=0.69 l=21.91   $ 10.8 kOhm, shorted in ddf3 with tlong
 Xsw3p1 r3c    r3s  ddf3_d  ddf3_b  vdd vss ibas_short
 Xsw3p2 r3c    r3s  ddf3_d  ddf3_b  vdd vss ibas_short
 Xsw3q1 r3s    r3   tlong_d tlong_b vdd vss ibas_short

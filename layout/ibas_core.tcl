@@ -701,7 +701,7 @@ set xs [segments [expr {$xr0 + 3.0}] $ybot $lunit {
     41.42  -       r2e
     41.42  <       r2c
     59.68  v2      r2c
-    39.17  -       r1bl
+    76.76  -       r1bl
     unit   <       -
     unit   -       <
     unit   <       -
@@ -820,10 +820,10 @@ break_pair avout avload [expr {$av_xout + 1.0}] [expr {$av_xout + 8.0}]
 set xr0 [expr {$av_x1 + 4.0}]
 set ye [expr {$channel_top + 5.5}]
 set xs [segments [expr {$xr0 + 3.0}] $ye 55.5 {
-    4.19   vss     vss
-    4.19   r3q     avload
+    7.38   vss     vss
+    7.38   r3q     avload
     55.5   r3e     r3c
-    25.1   r3      <
+    21.91  r3      <
     16.9   v3      r3
     16.9   vss     vss
 } [expr {$channel_top + 1.5}] [expr {$ye + 61.5}]]
