@@ -554,9 +554,9 @@ layer give 31.3 fF. On the core that is 129 fF on C1, 97 fF on C2, 32 fF on
 Cx, 386 fF on C3 and 322 fF on the Av3 output. scripts/mim_corrected.py
 takes the overlap off a run's extracted netlist and runs the bench again;
 the core is centred on that (494.2 ns default, 494.9 ns ddf3 at tt), and the
-raw extraction, on which signoff judges the centring rows, reads 514.7 and
-513.8 ns. Both centring rows are listed in signoff/pending with a 'tool:'
-reason.
+raw extraction, on which signoff judges the centring rows, read 514.7 and
+513.8 ns. Those figures and the 'tool:' rows that listed them belong to the
+core before Av3 was rebuilt. The correction is now a make step (Section 7.15).
 
 7.9 Av3 currents from the channel bias
 --------------------------------------
@@ -645,6 +645,22 @@ the via pad and the next contact pad. The gate strap of every MOS is now as
 tall as the via pad and covers the contact pads, so its edge is straight
 wherever the drop lands, and it keeps 0.19 um from the source and drain
 columns. Both decks are clean on the core (signoff run signoff/ibas_core.toml).
+
+7.15 The corrected extraction as the signed-off netlist
+------------------------------------------------------
+
+Correcting single runs left every row judged on the raw extraction, and five
+compensation and Cbat units kept their double count. `make extraction` now
+runs `signoff extract`, draws each MIM size of the core alone
+(scripts/mim_unit.tcl) and takes the overlap that Magic gives that unit off
+the capacitance between the plates of every device of its size
+(scripts/mim_corrected.py). The overlap is 4.35% to 4.44% of the kit model
+for the five drawn sizes (18 um to 30 um), 32.12 fF on the 18.9 um unit. Both
+configurations name the result as the core's `extracted` netlist, so every
+row and the core's phase margin are judged on it. A planted fault that
+rewires the layout alone can then no longer reach a simulation, because
+`signoff extract` refuses a layout that does not match its schematic, so the
+Cx driver fault is planted in the schematic and the layout alike.
 
 8. Second peaking time
 ======================
