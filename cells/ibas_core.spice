@@ -124,7 +124,7 @@ XMop out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=1 ad=15.95 as=15.95 pd
 XMon out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58        $ sinks the R3 current, saturated at vref - 0.89 V
 XCc1 comp gaten sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF and 0.65 pF, the PMOS pair adds gm
 XCc2 comp gaten sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-XRz out comp vss sky130_fd_pr__res_high_po w=0.69 l=20                                               $ about 10 kOhm, best margin at ff_hot
+XRz out comp vss sky130_fd_pr__res_high_po w=0.69 l=16                                               $ about 8 kOhm, best margin at ff_hot with the switches on the loop
 
 .ends ibas_av2_amp
 

@@ -808,7 +808,7 @@ lassign [amplifier av [expr {$xr1 + 6.0}] v2 avneg avout [concat \
     {pfet_01v8_lvt   3 0.5 2 vcas   vcas  casb}
     {pfet_01v8_lvt   5   1 1 pref   pref  vdd}
     {pfet_01v8_lvt  11   1 5 out    gatep vdd}
-} [ppair 10 1.5 2 DABBAD]] {22.2 gatep 30 comp 18 comp} 20 {47.19 4}] av_x0 av_xn av_x1 av_xout
+} [ppair 10 1.5 2 DABBAD]] {22.2 gatep 30 comp 18 comp} 16 {47.19 4}] av_x0 av_xn av_x1 av_xout
 break_pair avout avload [expr {$av_xout + 1.0}] [expr {$av_xout + 8.0}]
 
 # ------------------------------------------------------------------------------

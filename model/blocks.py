@@ -30,7 +30,7 @@ SPREAD_TOLERANCE = 0.05
 
 CORE_PORTS = ("in", "s1out", "s1load", "avout", "avload", "a3out", "out", "ddf3", "tlong",
               "vreff", "vref", "vbn", "vbp", "vdd", "vss")
-SWITCH_CELL = "ibas_switch"
+SWITCH_CELLS = ("ibas_switch", "ibas_short", "ibas_bypass")
 FRONT_END = ("csa", "pz", "bias", "supply", "mode_inputs")
 
 
@@ -133,52 +133,54 @@ def _core_lines(netlist):
 def network_devices(netlist):
     """Instances of R1a (the resistor path from avload to in) and R2 (the path from s1load to v2).
 
-    These are the resistors that equations (2) and (11) describe. R1a joins
-    the virtual ground through a mode switch, which the path may cross as its
-    last step but which is no resistor of the network. Any other resistor of
-    the core (Rfb, Rg, R3, the amplifiers' own) is left out.
+    These are the resistors that equations (2) and (11) describe, in the
+    default mode. The paths follow the mode switches that are closed there
+    (nfet gates on ddf3_b or tlong_b, pfet gates on ddf3_d or tlong_d) and
+    take no resistor of a section that such a switch shorts. Any other
+    resistor of the core (Rfb, Rg, R3, the amplifiers' own) is left out.
     """
-    edges, switches = {}, {}
+    edges = []
     for words in _core_lines(netlist):
         model = next((word for word in words if word.startswith("sky130_fd_pr__")), "")
         name = words[0].lower()
         if model.startswith("sky130_fd_pr__res_"):
-            edges[name] = (words[1], words[2])
+            edges.append((name, words[1], words[2]))
         elif model.startswith("sky130_fd_pr__") and "fet" in model and words[2] in channel_noise.DRIVER_NETS:
-            switches[name] = (words[1], words[3])
-        elif words[-1] == SWITCH_CELL:
-            switches[name] = (words[1], words[2])
+            if words[2].endswith("_b" if "nfet" in model else "_d"):
+                edges.append((None, words[1], words[3]))
+        elif words[-1] in SWITCH_CELLS and words[3].endswith("_b"):
+            edges.append((None, words[1], words[2]))
 
     neighbours = collections.defaultdict(list)
-    for name, (a, b) in edges.items():
+    for name, a, b in edges:
         neighbours[a].append((name, b))
         neighbours[b].append((name, a))
-    into_input = {a if b == "in" else b for a, b in switches.values() if "in" in (a, b)}
 
-    r1 = _resistor_paths(neighbours, "avload", "in", into_input)
-    if len(r1) != 1:
-        raise ModelError(f"{len(r1)} resistor paths from avload to in in ibas_core, not the one of R1a")
-    # R2 is two segments in series, R2b with a bypass that is open in the default mode
-    r2 = _resistor_paths(neighbours, "s1load", "v2", set())
-    if len(r2) != 1:
-        raise ModelError(f"{len(r2)} resistor paths between s1load and v2 in ibas_core, not the one of R2")
-    return set(r1[0]) | set(r2[0])
+    found = []
+    for start, end, label in (("avload", "in", "R1a"), ("s1load", "v2", "R2")):
+        # a section shorted by a closed switch gives a second path that holds
+        # every resistor of the first and more
+        paths = set(_resistor_paths(neighbours, start, end))
+        minimal = [path for path in paths if not any(other < path for other in paths)]
+        if len(minimal) != 1:
+            raise ModelError(f"{len(minimal)} resistor paths from {start} to {end} in ibas_core, not the one of {label}")
+        found.append(minimal[0])
+    return set().union(*found)
 
 
-def _resistor_paths(neighbours, start, end, ends):
-    """Every resistor path from start to end, or to a net of ends, that passes no other port."""
-    paths, stack = [], [(start, [], {start})]
+def _resistor_paths(neighbours, start, end):
+    """The resistors of every path from start to end that passes no other port."""
+    paths, stack = [], [(start, (), {start})]
     while stack:
         net, path, seen = stack.pop()
-        if path and net in ends:
-            paths.append(path)
         for name, other in neighbours[net]:
             if other in seen:
                 continue
+            step = path + ((name,) if name else ())
             if other == end:
-                paths.append(path + [name])
+                paths.append(frozenset(step))
             elif other not in CORE_PORTS:
-                stack.append((other, path + [name], seen | {other}))
+                stack.append((other, step, seen | {other}))
     return paths
 
 

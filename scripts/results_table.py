@@ -229,7 +229,7 @@ def main():
     text = replace(text, BEGIN, END, table(LIMITS, VALUES, BEGIN, locked_only=True))
     area, wiring = core_figures()
     core = table(CORE_LIMITS, CORE_VALUES, CORE_BEGIN)
-    core += ["", f"The core takes {area:,.0f} um2, and Magic extracts {wiring:,.0f} fF of wiring capacitance in it."]
+    core += ["", f"The core takes {area:,.0f} um2, and its corrected extraction holds {wiring:,.0f} fF of wiring capacitance."]
     README.write_text(replace(text, CORE_BEGIN, CORE_END, core))
 
 

@@ -337,6 +337,17 @@ def test_network_takes_both_r2_segments():
     assert blocks.network_devices(split) == {"xr1a1", "xr1a2", "xr2a", "xr2b"}
 
 
+def test_network_skips_a_section_that_a_closed_switch_shorts():
+    long = SCHEMATIC.replace("Xsw1a r1a in ddf3_b ddf3_d vdd vss ibas_switch\n",
+                             "XR1a3 r1a r1al vss sky130_fd_pr__res_high_po w=0.69 l=76.76\n"
+                             "Xsw1al r1a r1al tlong_b tlong_d vdd vss ibas_short\n"
+                             "Xsw1a r1al in ddf3_b ddf3_d vdd vss ibas_switch\n")
+    assert blocks.network_devices(long) == {"xr1a1", "xr1a2", "xr2"}
+    # the same short driven from tlong_d is open in the default mode
+    assert blocks.network_devices(long.replace("r1al tlong_b tlong_d", "r1al tlong_d tlong_b")) == \
+        {"xr1a1", "xr1a2", "xr1a3", "xr2"}
+
+
 def test_network_without_a_path_into_in_refused():
     with pytest.raises(ModelError, match="0 resistor paths"):
         blocks.network_devices(SCHEMATIC.replace("Xsw1a r1a in", "Xsw1a r1a s1load"))

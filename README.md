@@ -9,8 +9,9 @@ resistive feedback is taken after a delay and a gain of e/2, so its own
 thermal noise stays small for the capacitance it uses. It runs as a
 second-order DDF with a passive output pole (the default mode) or, with the
 input ddf3 high, as a third-order DDF with the output pole and a small
-positive-feedback capacitor Cx inside the loop. A unity-gain buffer Av3
-drives the output in both modes.
+positive-feedback capacitor Cx inside the loop. With the input tlong high,
+either order runs at a 1 us peaking time on a resistor set of its own. A
+unity-gain buffer Av3 drives the output in every mode.
 
 ## 1. Blocks
 
@@ -47,7 +48,7 @@ The ports of the channel cell ibas are listed below.
 | in    | input     | detector anode, at vddi - Vsg(M1) (doc/levels.rst) |
 | out   | output    | shaped pulse from Av3, negative-going from its baseline (doc/levels.rst), for a 1 pF to 5 pF load |
 | ddf3  | input     | CMOS level on vdd, high selects the third-order DDF; a weak pull-down holds an open pin low |
-| tlong | input     | CMOS level on vdd, reserved for the second peaking time; held low by a weak pull-down, it selects nothing yet |
+| tlong | input     | CMOS level on vdd, high selects the 1 us peaking time in either order; a weak pull-down holds an open pin low |
 | vddi  | supply    | quiet supply of M1 and its replica, vdd - 0.1 V to vdd + 0.1 V within 1.62 V to 1.98 V |
 | vdd   | supply    | 1.62 V to 1.98 V |
 | vss   | ground    | substrate and ground |
@@ -59,8 +60,7 @@ then reaches the input as charge through Cf only (0.72 fC per mV at tt,
 supply bench), and noise on vddi adds 5.5 e- of ENC per nV/sqrt(Hz)
 (noise bench, which carries 10 nV/sqrt(Hz) on vddi).
 
-The mode inputs are static and are set before acquisition. The ports keep
-their list when the second peaking time is added.
+The mode inputs are static and are set before acquisition.
 
 ## 2. Set-up and use
 
@@ -140,11 +140,15 @@ the model's parameters are in the datasheet, doc/datasheet.rst.
 The rows that are not met are listed in signoff/pending with their reasons.
 The peaking time follows the kit's RC corners and cannot hold 500 ns +/-15%
 at ss_cold and ff_hot together without trim (doc/failures.rst, Section 1,
-and the three records under doc/attempts). The figures at tt are read on
-Magic's extraction, which counts 32.2 fF of overlap twice on every MIM unit;
-with that overlap removed (scripts/mim_corrected.py on the same runs) the
-peaking time is 494 ns in the default mode and 495 ns in ddf3. The rows of
-the third-order mode are listed in doc/characteristics.rst and the datasheet.
+and the three records under doc/attempts). Magic counts the m4-over-m3
+overlap of every MIM device beside the kit's model, which already holds it,
+so `make extraction` draws each MIM size alone, reads that overlap (32.12 fF
+on the 18.9 um unit) and takes it off every device of the extracted core.
+Every row is judged on that corrected netlist. The rows of the other three
+modes (ddf3, tlong, and ddf3 with tlong) are listed in
+doc/characteristics.rst. In the 1 us modes the tail 5 us after a full-scale
+pulse is out of reach at ss_cold, where the RC corner leaves about 4% of the
+peak (three records under doc/attempts).
 
 The drawn core (signoff/ibas_core.toml, kind analog) passes DRC in KLayout
 and Magic and LVS, and its figures are listed below.
