@@ -284,9 +284,10 @@ T3     A 10 us tail would ease the specification's   serious   The 5 us row is h
 T4     Each shorting switch at 1% of its string      serious   Sections switched in by one gate and shorted  signoff run: switches bench, rows
        takes about 1% off the ratio, with a spread             by two, so each gate takes the same share of  switch_ratio_shift,
        over corners that centring does not remove              its string in its own mode. Each shift held   switch_ratio_shift_full,
-                                                               within 0.25%, so all of them move the ratio   switch_leakage_baseline
-                                                               by at most 0.5% over corners, charge and
-                                                               order; leakage into R1 printed at ff_hot
+                                                               between -0.5% and zero, so all of them move   switch_leakage_baseline
+                                                               the ratio by at most 0.5% over corners,
+                                                               charge and order; leakage into R1 printed
+                                                               at ff_hot
 T5     With offsets of 4 mV and 8 mV the gains of    moderate  The baseline budget restated per mode and a   signoff run: baseline bench, rows
        ddf3 with tlong give 54 mV at 3 sigma                   30-sample row in every mode                   baseline, baseline_ddf3,
                                                                                                              baseline_tlong,
