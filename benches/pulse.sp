@@ -39,14 +39,14 @@ save v(out)
 
 * 40 fC
 op
-tran 2n 22u
+tran 2n 14u
 wrdata pulse40.dat v(out)
 
 * 80 fC
 alterparam charge_current = 4u
 reset
 op
-tran 2n 22u
+tran 2n 14u
 wrdata pulse80.dat v(out)
 .endc
 

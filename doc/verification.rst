@@ -304,8 +304,11 @@ measurement is checked against a signal with a known answer, each pick of a
 worst value in both orders, and missing or garbled input, which must fail.
 Inputs written for the tests are in tests/cases/.
 
-Four faults are planted by signoff in a copy of the project. Each must turn
-a passing item into a failing one.
+Five faults are planted by signoff in a copy of the project. Each must turn
+a passing item into a failing one. The two faults of the drawn core that must
+reach a simulation are planted in its schematic and its layout alike,
+because `make extraction` refuses a layout that does not match its
+schematic.
 
 ======================  ==========================================  ====================
 Fault                   Slip                                        Caught by
@@ -317,8 +320,11 @@ rx_decade               Rx drawn one decade long (20 kOhm), a       project row
 c1_unit_unstrapped      one C1 unit left off its top-plate strap    LVS of ibas_core
                         in layout/ibas_core.tcl (make layout)
 cx_driver_swapped       the Cx switches take their gates from the   project row
-                        wrong driver in layout/ibas_core.tcl, so    peaking_ratio_ddf3
-                        ddf3 leaves Cx on vss (make layout)
+                        wrong driver, so ddf3 leaves Cx on vss      pole_spread_low_ddf3
+                        (make extraction)
+tlong_short_on_r1       one gate of the R2d short wired across the  project row
+                        R1a section of the 1 us mode, so tlong      peaking_time_centre_tlong
+                        shorts that section (make extraction)
 ======================  ==========================================  ====================
 
 5. Not run
