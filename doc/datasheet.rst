@@ -48,7 +48,7 @@ Port   Direction  Description
 in     input      detector anode, resting at vddi - Vsg(M1) (0.78 V at tt)
 out    output     shaped pulse from Av3, negative-going from its baseline (1.23 V at tt)
 ddf3   input      mode input, CMOS level on vdd, weak pull-down (Section 3.1)
-tlong  input      reserved for the second peaking time, weak pull-down, selects nothing yet
+tlong  input      high selects the 1 us peaking time in either order, weak pull-down
 vddi   supply     quiet supply of M1 and of its replica in the bias
 vdd    supply     supply of every other device
 vss    ground     ground and substrate
@@ -90,8 +90,9 @@ set before acquisition and never changed during a pulse.
 Input  Default  Low                                  High
 =====  =======  ===================================  ===================================================
 ddf3   low      second-order DDF, R1a from Av2,      third-order DDF, R1b from Av3, Cx from v2 to the
-                Cx on vss, R3 = R3a + R3b            Av3 output, R2b and R3b shorted
-tlong  low      500 ns peaking time                  reserved; no switch uses it yet
+                Cx on vss                            Av3 output, R2b and R3b shorted
+tlong  low      500 ns peaking time                  1 us peaking time, tlong sections of R1a, R1b, R2
+                                                     and R3 switched in
 =====  =======  ===================================  ===================================================
 
 After a step of ddf3 in idle, the output baseline is back within 1 mV of
@@ -123,9 +124,10 @@ default mode is 283 uV rms at tt, 238 uV at ss_cold and 324 uV at ff_hot
 (noise bench, 1 Hz to 100 MHz, 10 nV/sqrt(Hz) on vddi). Av3, the mode
 switches and the Cx path add 2.5%, 2.2% and 2.7% of that power. Supply power
 is 1.73 mW at tt in both modes, of which 0.74 mW is drawn from vddi (power
-bench). The peaking time at tt reads 514.7 ns (default) and 513.8 ns (ddf3)
-on the raw extraction, and 494.2 ns and 494.9 ns with the MIM overlap that
-Magic counts twice removed (Section 7).
+bench). Every figure of this section was taken before the 1 us mode and the
+rebuilt Av3, on the extraction that still counted the MIM overlap twice. The
+figures of the present design, in all four modes and on the corrected
+extraction, are in doc/characteristics.rst (make results).
 
 5. Supply and detector requirements
 ===================================
@@ -195,9 +197,8 @@ part of the noise at the design's 6.1 pF.
 =========
 
 The shaper core is drawn by layout/ibas_core.tcl from the kit's device
-generators (make layout). It takes 195,919 um2 in a strip about 1.2 mm long,
-and Magic extracts 4,471 fF of wiring capacitance in it (signoff run
-signoff/ibas_core.toml). Left to right it holds the stage-1 amplifier, the
+generators (make layout). Its area and the wiring capacitance of its
+corrected extraction are in the README (signoff run signoff/ibas_core.toml). Left to right it holds the stage-1 amplifier, the
 C1/C2 array, the resistor bank, the Av2 amplifier, R3, the C3 array and Av3
 with its output capacitor, over and under one routing channel. C1, C2 and Cx
 are eight 18.9 um MIM units in one common-centroid array with a ring of
@@ -207,14 +208,15 @@ of one width side by side with end dummies. The switches and mode drivers
 stand in tap rings under the channel, the R1 switches beside the
 virtual-ground ends of both strings. The input pairs are interdigitated with
 end dummies inside tap rings, the Av3 PMOS pair in an n-well of its own on
-its tail, and vdd and vss run under 4.4 um m4 rails along the channel. Room
-is left beside R1a, R1b, R2 and R3 for the units and switches of the second
-peaking time.
+its tail, and vdd and vss run under 4.4 um m4 rails along the channel. The
+tlong sections of R1a and R1b sit in the resistor bank at the virtual-ground
+end of their strings, and the section switches stand in tap-ringed rows
+under the channel beside the resistors they serve.
 
-Each MIM unit carries 32.2 fF of m4-over-m3 overlap between its plates in
-Magic's extraction, beside the kit model's 0.727 pF, which already holds that
-capacitance (one unit extracted alone). The design is centred on the
-extraction with that overlap removed. The core passes DRC in KLayout and
+Magic counts the m4-over-m3 overlap above each MIM device beside the kit
+model, which already holds it (32.12 fF on an 18.9 um unit extracted alone).
+`make extraction` takes that overlap off every device by its drawn size, and
+the corrected netlist is the one signed off. The core passes DRC in KLayout and
 Magic and LVS. Antenna and density rules were not run. One extraction with
 wire resistance was simulated at tt outside the sign-off (doc/verification.rst,
 Section 6).
@@ -260,12 +262,11 @@ signoff/pending.
   may use trim. Av3 adds about 36 ns at ss_cold, where the bias currents
   halve. Three attempts are recorded in doc/attempts and doc/failures.rst,
   Section 1.
-* The centring rows of both modes (490 ns to 510 ns at tt) are judged on
-  Magic's extraction, which counts the MIM overlap twice and reads 514.7 ns
-  and 513.8 ns. With the overlap removed they are 494.2 ns and 494.9 ns.
 * The shaper carries 13.5%, 14.5% and 13.1% of the output noise power at tt,
   ss_cold and ff_hot (noise bench), above the 10% stretch goal.
 * Only the shaper core is drawn. The charge amplifier, the coupling network,
   the bias and the vref filter are schematics with estimated wire loads.
-* The second peaking time is not built. The input tlong is a pin with its
-  pull-down and driver and selects nothing yet.
+* In the 1 us modes the tail 5 us after 80 fC is about 4% of the peak at
+  ss_cold, out of reach with coincident poles (three records under
+  doc/attempts). The rows still missed in the 1 us and third-order modes are
+  listed in signoff/pending with their figures.
