@@ -796,3 +796,43 @@ l = 0.15 um, read back from the written cells). The via pads of the outer
 fingers sat 0.08 um off their columns and 0.125 um from the next column. The
 script now takes the generator's pitch in both cases, and both decks are
 clean on the core (signoff run signoff/ibas_core.toml).
+
+8.12 Av2 margin on the extracted core with the switches
+--------------------------------------------------------
+
+On the corrected extraction with the tlong sections drawn, the DDF loop
+opened at the Av2 output kept 58.5 degrees at ff_hot in the default mode,
+58.6 in ddf3, 58.8 in tlong and 59.6 in ddf3 with tlong (signoff run), under
+the 60 of av2_phase_margin. The gates of the R2 shorts load the stage-1
+output and the drawn switch rows add wiring on both amplifier outputs. The
+zero resistor Rz of the Av2 amplifier was swept on the extraction at ff_hot
+(stab_av2): 5, 9, 12, 14, 16, 20 and 28 um gave 38.2, 51.5, 57.9, 60.2, 60.9,
+58.5 and 46.6 degrees. Rz is now 16 um (about 8 kOhm), which gives 60.9
+degrees at ff_hot in the default mode and 61.8 in ddf3 with tlong (signoff
+sim on the corrected extraction). The margin is thin. Moving R2a ahead of the
+R2 shorts, so their capacitance sits behind it, is the next repair.
+
+8.13 Av3 folding source on the 80 fC edge of the extracted core
+---------------------------------------------------------------
+
+On the corrected extraction the Av3 folding source Msrc keeps only 49 mV of
+Vds - Vdsat at ss_cold on the 80 fC transient in ddf3, and 73 mV in ddf3 with
+tlong (margins bench, signoff run), against 113 mV on the schematic. The
+fold node moves further on the fast third-order edge with the drawn wiring.
+The rows least_core_vds_margin_ddf3 and least_core_vds_margin_ddf3_tlong are
+listed in signoff/pending. A larger source current or a lower cascode bias
+in Av3 is the repair, and it moves the Av3 centring.
+
+8.14 Third-order spreads over the corners
+-----------------------------------------
+
+With the rebuilt Av3 and the switch loads the spread b2^2/(3 b1 b3) of ddf3
+runs from 0.952 at ff_hot to 1.070 at ss_cold on the corrected extraction
+(ddf bench), wider than the 0.95 to 1.05 window, so re-centring at tt alone
+cannot hold both ends. In ddf3 with tlong the third-order fit at ss_cold
+misses its 1% residual (1.29%), so neither spread is printed there. Both are
+listed in signoff/pending. The ratio of ddf3 with tlong to ddf3 reaches 2.08
+at ff_hot with 1 pF, because the 500 ns third order peaks early there. The
+1 us third order was re-centred on the extraction from 960 ns to 981 ns at
+tt by moving 1.5 kOhm from R3d to R3a, which leaves R3 of the other three
+modes as it was, and by a whole-unit R1b trim.
