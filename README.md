@@ -176,7 +176,7 @@ The core takes 195,919 um2, and Magic extracts 4,471 fF of wiring capacitance in
 | doc/crossings.rst      | shortest benches at eight corner crossings (make crossings) |
 | doc/design_review.rst  | findings of the plan reviews, their fixes and coverage    |
 | doc/failures.rst       | design failures met, with cause and fix                   |
-| doc/attempts/          | the three recorded peaking-time attempts                  |
+| doc/attempts/          | the recorded attempts at the peaking time and at the 5 us tail of the 1 us modes |
 | doc/ibas_core_layout.png | picture of the drawn core (make layout-png)             |
 | doc/curve_*.png        | typical pulses and output noise at three corners (make curves) |
 | signoff/pending        | every row, part and fault not met or not built yet        |
