@@ -207,23 +207,28 @@ def deck_text(template, header, netlist, header_text, devices):
     generated = device_lines(devices)
     lines = ["* core device margins at 80 fC", f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in LEVELS]
-    found = set()
-    for line in template.splitlines():
-        words = line.lower().split()
-        if words[:1] == [".param"] and set(re.findall(r"(\w+)\s*=", line.lower())) & overridden:
-            continue
-        part = next((key for key, marker in MARKERS.items() if line.strip() == marker), None)
+    kept = [line for line in template.splitlines()
+            if not (line.lower().split()[:1] == [".param"]
+                    and set(re.findall(r"(\w+)\s*=", line.lower())) & overridden)]
+    return "\n".join(lines + filled(kept, MARKERS, generated)) + "\n"
+
+
+def filled(template_lines, markers, generated):
+    """The template lines with each marker line replaced by its generated lines, every marker once."""
+    lines, found = [], set()
+    for line in template_lines:
+        part = next((key for key, marker in markers.items() if line.strip() == marker), None)
         if part is None:
             lines.append(line)
             continue
         if part in found:
-            raise MeasureError(f"the deck template holds '{MARKERS[part]}' twice")
+            raise MeasureError(f"the deck template holds '{markers[part]}' twice")
         found.add(part)
         lines += generated[part]
-    missing = [MARKERS[part] for part in MARKERS if part not in found]
+    missing = [markers[part] for part in markers if part not in found]
     if missing:
         raise MeasureError(f"the deck template lacks {', '.join(missing)}")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def simulate(folder):

@@ -198,28 +198,19 @@ def deck_text(template, header, netlist, header_text, switches, level):
     generated = generated_lines(switches, level, header_order(header_text))
     lines = [f"* core switches, tlong {level}", f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in margins.LEVELS]
-    found = set()
+    kept = []
     for line in template.splitlines():
         names = set(re.findall(r"(\w+)\s*=", line.lower()))
         if line.lower().split()[:1] == [".param"]:
             if "switch_tlong" in names:
-                lines.append(f".param switch_tlong = {level}")
+                kept.append(f".param switch_tlong = {level}")
                 continue
             if names & overridden:
                 continue
-        part = next((key for key, marker in MARKERS.items() if line.strip() == marker), None)
-        if part is None:
-            lines.append(line)
-            continue
-        if part in found:
-            raise MeasureError(f"the deck template holds '{MARKERS[part]}' twice")
-        found.add(part)
-        lines += generated[part]
-    missing = [MARKERS[part] for part in MARKERS if part not in found]
-    if missing:
-        raise MeasureError(f"the deck template lacks {', '.join(missing)}")
+        kept.append(line)
     if "switch_tlong" in overridden:
         raise MeasureError("the corner header sets switch_tlong, which the bench sets itself")
+    lines += margins.filled(kept, MARKERS, generated)
     return "\n".join(lines) + "\n"
 
 
