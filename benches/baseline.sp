@@ -7,6 +7,10 @@
 .include cells/ibas_shaper.spice
 .include cells/ibas.spice
 
+* KLU factors this deck's matrix in about half the time of the sparse solver,
+* with the same figures (a pulse run at tt compared to 6 digits)
+.option klu
+
 .param vddi_offset = 0
 .param mode_ddf3  = 0
 .param mode_tlong = 0
@@ -33,8 +37,7 @@ Cload out 0 2p
 save v(out) v(xdut.xchannel.vref)
 
 * This sample, averaged over the last 10 us
-op
-tran 20n 20u 10u
+tran 20n 20u 10u 200n
 let last = length(time) - 1
 let sample_out = integ(v(out))[last] / (time[last] - time[0])
 let sample_drift = vecmax(v(out)) - vecmin(v(out))
@@ -44,8 +47,7 @@ set sample_drift_value = "$&sample_drift"
 * Mismatch-free reference
 alterparam MC_MM_SWITCH = 0
 reset
-op
-tran 20n 20u 10u
+tran 20n 20u 10u 200n
 let last = length(time) - 1
 let nominal_out = integ(v(out))[last] / (time[last] - time[0])
 let nominal_vref = integ(v(xdut.xchannel.vref))[last] / (time[last] - time[0])

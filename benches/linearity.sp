@@ -4,6 +4,10 @@
 .include cells/ibas_shaper.spice
 .include cells/ibas.spice
 
+* KLU factors this deck's matrix in about half the time of the sparse solver,
+* with the same figures (a pulse run at tt compared to 6 digits)
+.option klu
+
 .param vddi_offset = 0
 .param mode_ddf3  = 0
 .param mode_tlong = 0
@@ -44,8 +48,7 @@ foreach charge 2 5 10 20 30 40 60 80
   let current = $charge * step
   alterparam charge_current = $&current
   reset
-  op
-  tran 2n $&stop_time
+  tran 2n $&stop_time 0 10n
   if $charge < 10
     wrdata lin_0{$charge}.dat v(out)
   else

@@ -5,6 +5,10 @@
 * in front of this deck and writes the lines of every core device at the
 * three marked places.
 
+* KLU factors this deck's matrix in about half the time of the sparse solver,
+* with the same figures (a pulse run at tt compared to 6 digits)
+.option klu
+
 .param vddi_offset = 0
 .param mode_ddf3   = 0
 .param mode_tlong  = 0
@@ -44,7 +48,7 @@ op
 * Least margin of each device over the 80 fC transient. A device can be
 * netlisted with drain and source swapped, and ngspice then gives a negative
 * vds, so its magnitude is taken.
-tran 2n 22u
+tran 2n 22u 0 10n
 let swing = vecmax(v(out)) - vecmin(v(out))
 echo "output swing = $&swing"
 * <<device margins>>

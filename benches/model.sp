@@ -74,8 +74,7 @@ alter cdet = 5p
 
 * 40 fC through the transistors
 save v(out)
-op
-tran 2n 8u
+tran 2n 8u 0 10n
 wrdata pulse40.dat v(out)
 .endc
 

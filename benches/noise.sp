@@ -60,8 +60,7 @@ wrdata noise.dat all
 
 * 40 fC response
 save v(out)
-op
-tran 2n 8u
+tran 2n 8u 0 10n
 wrdata pulse40.dat v(out)
 .endc
 

@@ -5,6 +5,10 @@ IBAS bias start-up and channel ready time
 .include cells/ibas_shaper.spice
 .include cells/ibas.spice
 
+* KLU factors this deck's matrix in about half the time of the sparse solver,
+* with the same figures (a pulse run at tt compared to 6 digits)
+.option klu
+
 .param vddi_offset = 0
 .param mode_ddf3  = 0
 .param mode_tlong = 0

@@ -5,6 +5,10 @@ IBAS supply rejection
 .include cells/ibas_shaper.spice
 .include cells/ibas.spice
 
+* KLU factors this deck's matrix in about half the time of the sparse solver,
+* with the same figures (a pulse run at tt compared to 6 digits)
+.option klu
+
 .param vddi_offset    = 0
 .param mode_ddf3  = 0
 .param mode_tlong = 0
@@ -41,8 +45,7 @@ Idet in vddi dc 0 pulse(0 {charge_current} 2u 1n 1n 19n 1)
 save v(out)
 
 * Charge gain at 40 fC, which turns every output excursion into charge
-op
-tran 2n 10u
+tran 2n 10u 0 10n
 meas tran gain_base avg v(out) from=1.5u to=2u
 meas tran gain_peak min v(out) from=2u to=8u
 let gain_mv_fc = (gain_base - gain_peak) * 1000 / 40
@@ -57,8 +60,7 @@ set gain = "$&gain_mv_fc"
 alterparam charge_current = 0
 alterparam vdd_step = 1m
 reset
-op
-tran 2n 12u
+tran 2n 12u 0 10n
 meas tran vdd_base avg v(out) from=1.5u to=2u
 meas tran vdd_high max v(out) from=2u to=12u
 meas tran vdd_low  min v(out) from=2u to=12u
@@ -70,8 +72,7 @@ echo "step_fc_per_mv = $&step_fc_per_mv"
 alterparam vdd_step = 0
 alterparam vddi_step = 1m
 reset
-op
-tran 2n 12u
+tran 2n 12u 0 10n
 meas tran vddi_base avg v(out) from=1.5u to=2u
 meas tran vddi_high max v(out) from=2u to=12u
 meas tran vddi_low  min v(out) from=2u to=12u

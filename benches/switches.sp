@@ -5,6 +5,10 @@
 * in front of this deck, runs it once with tlong low and once with it high,
 * and writes the lines of every switch and string node at the marked places.
 
+* KLU factors this deck's matrix in about half the time of the sparse solver,
+* with the same figures (a pulse run at tt compared to 6 digits)
+.option klu
+
 .param vddi_offset  = 0
 .param mode_ddf3    = 0
 .param mode_tlong   = 0
@@ -63,19 +67,19 @@ echo "output with test current = $&output_test"
 alter @itest[dc] = 0
 
 * 8 fC, then with each closed switch bypassed by 1 Ohm
-tran 2n 12u
+tran 2n 12u 0 10n
 * <<small writes>>
 * <<small bypass>>
-tran 2n 12u
+tran 2n 12u 0 10n
 * <<small bypassed writes>>
 
 * 80 fC. The reset reads the deck again, which opens the bypasses.
 alterparam charge_current = 4u
 reset
-tran 2n 12u
+tran 2n 12u 0 10n
 * <<full writes>>
 * <<full bypass>>
-tran 2n 12u
+tran 2n 12u 0 10n
 * <<full bypassed writes>>
 .endc
 

@@ -179,7 +179,7 @@ B2     alpha_x was written Av3*Cx/C2. Driven from    serious   Cx is one of the 
        the Av3 output it is Av2*Av3*Cx/(C2 + Cx),              plate switched from vss to the Av3 output     pole_spread_low_ddf3 and
        and a Cx beside C2 gives 0.27 or 0.46 with              (alpha_x = 0.34). Av2 is never switched       pole_spread_high_ddf3; faults
        split poles                                                                                           check (cx_driver_swapped, caught on
-                                                                                                             pole_spread_low_ddf3)
+                                                                                                             peaking_time_centre_ddf3)
 B3     A 5% noise allowance for Av3 would take the   moderate  Av3, the switches and the Cx path together    signoff run: noise bench, row
        dynamic range at tt under the 1,600 goal                at most 3% of the output noise power, each    added_noise_share
                                                                printed

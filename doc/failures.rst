@@ -836,3 +836,28 @@ at ff_hot with 1 pF, because the 500 ns third order peaks early there. The
 1 us third order was re-centred on the extraction from 960 ns to 981 ns at
 tt by moving 1.5 kOhm from R3d to R3a, which leaves R3 of the other three
 modes as it was, and by a whole-unit R1b trim.
+
+8.15 A planted fault that errs instead of failing
+-------------------------------------------------
+
+The fault cx_driver_swapped was aimed at pole_spread_low_ddf3. In the copy
+with the fault the ddf bench at ss_cold refused its own third-order fit
+(1.72% residual in the fit band), so that corner gave no value and signoff
+counted an error, not a catch (CI run of f2a6535, faults check). The fault
+now aims at peaking_time_centre_ddf3, a row of the pulse bench at tt that
+reads 514.8 ns with the fault and 495.0 ns without (signoff sim of the
+pulse bench on the corrected extraction, with and without the patch).
+
+8.16 Sign-off time of the 2 ns step
+-----------------------------------
+
+A 2 ns print step in `tran 2n 14u` also capped ngspice's time step at 2 ns,
+so every transient bench stepped 2 ns through its idle stretches, and every
+`op` written before a `tran` solved the operating point twice (about 2,000
+gmin-stepping iterations each on the extracted channel). The whole CI took
+3,705 s on 8 cores. The benches now cap the step at 10 ns, the pulse
+measurement refines the peak with a parabola through the lowest sample and
+its neighbours, the transient benches use the KLU solver, and the repeated
+`op` lines are gone. The pulse bench at tt went from 142 s to 29 s for one
+mode with the same figures within 0.02% in gain and 0.7 ns in peaking time
+(the same run folder simulated both ways and read by measure.pulse).

@@ -320,7 +320,7 @@ rx_decade               Rx drawn one decade long (20 kOhm), a       project row
 c1_unit_unstrapped      one C1 unit left off its top-plate strap    LVS of ibas_core
                         in layout/ibas_core.tcl (make layout)
 cx_driver_swapped       the Cx switches take their gates from the   project row
-                        wrong driver, so ddf3 leaves Cx on vss      pole_spread_low_ddf3
+                        wrong driver, so ddf3 leaves Cx on vss      peaking_time_centre_ddf3
                         (make extraction)
 tlong_short_on_r1       one gate of the R2d short wired across the  project row
                         R1a section of the 1 us mode, so tlong      peaking_time_centre_tlong

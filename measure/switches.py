@@ -313,25 +313,8 @@ def share(time, across, string):
 
 
 def peaking_time(time, value):
-    """Peaking time of a negative-going pulse at T0, its peak refined by a parabola.
-
-    The step of the run is 2 ns, 0.4% of a 500 ns peaking time, while the
-    switches move it by a few tenths of a percent.
-    """
-    pulse = waveform.analyse(time, value, T0)
-    after = np.flatnonzero(time > T0)
-    k = int(after[np.argmin(value[after])])
-    if k + 1 >= len(time) or k - 1 < after[0]:
-        raise MeasureError("the peak lies on the first or last sample of the pulse")
-    offsets = time[k - 1:k + 2] - time[k]
-    curve = np.polyfit(offsets, value[k - 1:k + 2], 2)
-    if not curve[0] > 0:
-        raise MeasureError("the samples round the peak do not form a minimum")
-    vertex = -curve[1] / (2 * curve[0])
-    amplitude = pulse.baseline - float(np.polyval(curve, vertex))
-    start = waveform.leading_crossing(time[after], value[after],
-                                      pulse.baseline - waveform.START_FRACTION * amplitude, k - int(after[0]))
-    return float(time[k] + vertex) - start
+    """Peaking time of a negative-going pulse at T0, its peak refined by a parabola."""
+    return waveform.analyse(time, value, T0).peaking_time
 
 
 def shares(table, switches, ddf3, tlong):

@@ -11,6 +11,7 @@ from measure import wrdata
 BASELINE_WINDOW = 0.5e-6
 DRIFT_LIMIT = 0.5e-3          # 0.1% of the 480 mV full-scale peak
 START_FRACTION = 0.01
+RESOLVED = 2e-3               # largest misfit of a resolved peak to its parabola
 
 
 @dataclasses.dataclass
@@ -73,6 +74,28 @@ def leading_crossing(time, value, level, peak_index):
     return float(t1 + (level - v1) * (t2 - t1) / (v2 - v1))
 
 
+def parabola_vertex(time, value, index, depth):
+    """(time, value) of the peak, refined by the parabola through the lowest sample and its neighbours.
+
+    The benches step by at most 10 ns, 2% of a 500 ns peaking time, so the
+    lowest sample alone may place the peak up to 5 ns off. The parabola is
+    taken only where the peak is resolved: the samples two steps either side
+    lie on it within RESOLVED of the pulse depth. A shaper's peak does (a
+    part in 10^4 at 10 ns steps); a sharp corner does not, and is its own
+    lowest sample.
+    """
+    lowest = float(time[index]), float(value[index])
+    if index < 2 or index + 2 >= len(time):
+        return lowest
+    offsets = time[index - 2:index + 3] - time[index]
+    curve = np.polyfit(offsets[1:4], value[index - 1:index + 2], 2)
+    misfit = np.max(np.abs(np.polyval(curve, offsets[[0, 4]]) - value[[index - 2, index + 2]]))
+    if not curve[0] > 0 or misfit > RESOLVED * depth:
+        return lowest
+    vertex = -curve[1] / (2 * curve[0])
+    return float(time[index] + vertex), float(np.polyval(curve, vertex))
+
+
 def analyse(time, value, t0, drift_limit=DRIFT_LIMIT):
     """Measure a negative-going pulse whose charge arrives at t0."""
     time, value = np.asarray(time, float), np.asarray(value, float)
@@ -96,7 +119,9 @@ def analyse(time, value, t0, drift_limit=DRIFT_LIMIT):
     if len(pulse_time) < 3:
         raise MeasureError("the waveform ends at t0")
     peak_index = int(np.argmin(pulse_value))
-    amplitude = baseline - float(pulse_value[peak_index])
+    peak_time, peak_value = parabola_vertex(pulse_time, pulse_value, peak_index,
+                                            baseline - float(pulse_value[peak_index]))
+    amplitude = baseline - peak_value
     rise = float(np.max(pulse_value)) - baseline
     if amplitude <= 0 or rise >= amplitude:
         raise MeasureError(f"the pulse goes up by {rise * 1e3:.4g} mV and down by {amplitude * 1e3:.4g} mV: "
@@ -108,7 +133,7 @@ def analyse(time, value, t0, drift_limit=DRIFT_LIMIT):
         raise MeasureError("the waveform ends before the pulse falls back to half its peak")
 
     start_time = leading_crossing(pulse_time, pulse_value, baseline - START_FRACTION * amplitude, peak_index)
-    return Pulse(time, value, t0, baseline, drift, amplitude, float(pulse_time[peak_index]), start_time)
+    return Pulse(time, value, t0, baseline, drift, amplitude, peak_time, start_time)
 
 
 def tail(pulse, delay):

@@ -42,6 +42,28 @@ def test_shaped_pulse_peak_and_peaking_time():
     assert result.peaking_time == pytest.approx((order - start) * tau, abs=1.5e-9)
 
 
+@pytest.mark.parametrize("offset", [0.0, 2.5e-9, 5e-9, 7.5e-9])
+def test_peak_between_samples_of_10_ns(offset):
+    # a 10 ns grid shifted so that the true peak falls anywhere between samples;
+    # the lowest sample alone would be up to 5 ns and 0.04% off
+    tau, order, amplitude = 125e-9, 4, 0.24
+    time = np.concatenate((np.arange(0, T0, 1e-9), np.arange(T0, 9e-6, 10e-9) + offset))
+    result = waveform.analyse(time, shaped_pulse(time, T0, amplitude, tau, order), T0)
+    assert result.peak_time == pytest.approx(T0 + order * tau, abs=0.2e-9)
+    assert result.amplitude == pytest.approx(amplitude, rel=1e-5)
+
+
+def test_corner_is_its_own_peak():
+    # two straight edges meet off the grid: the parabola of a corner would lie
+    # 1% below it, so the corner's lowest sample stands
+    time = np.arange(0, 9e-6, 10e-9)
+    value = np.interp(time, [0, T0, T0 + 503e-9, T0 + 1503e-9, 9e-6], [1.3, 1.3, 1.06, 1.3, 1.3])
+    result = waveform.analyse(time, value, T0)
+    lowest = int(np.argmin(value))
+    assert result.peak_time == time[lowest]
+    assert result.amplitude == pytest.approx(1.3 - value[lowest], rel=1e-12)
+
+
 def test_leading_edge_not_trailing_edge():
     # 500 ns down, 100 ns back: the trailing edge would give 99 ns
     time, value = pwl(corners((500e-9, -0.24), (600e-9, 0.0)))
