@@ -141,7 +141,7 @@ let least_vds_margin_mv = vecmin(vdsmargins)
 echo "least_vds_margin_mv = $&least_vds_margin_mv"
 
 * The operating point must be a settled one
-tran 20n 20u 15u
+tran 20n 20u 15u 200n
 let last = length(time) - 1
 let settled_out = integ(v(out))[last] / (time[last] - time[0])
 let op_error = abs(settled_out - $op_out)

@@ -1,5 +1,5 @@
 * ==============================================================================
-* loops.sp  Double-injection runs of the five feedback loops
+* loops.sp  Channel with its five loops opened for double injection
 * ==============================================================================
 * Every loop pair of ibas_open is joined through a zero-volt probe, so the
 * channel is whole. Each loop in turn gets a series voltage, then a shunt
@@ -63,33 +63,27 @@ if offset > 0.05
   quit 1
 end
 
-foreach loop csa s1 av ref
+* In ddf3 the Av3 loop sits inside the DDF loop, and Cx closes a loop of its
+* own through Av2. For the Av3 runs the inductors open both at the stage-1 and
+* Av2 outputs for AC, and s1load and avload are held at AC ground, so Av3 sees
+* R1b and Cx as loads only.
+if $?isolate_av3
+  alter @ls1[inductance] = 1e6
+  alter @cs1[capacitance] = 1
+  alter @lav[inductance] = 1e6
+  alter @cav[capacitance] = 1
+end
+
+* The including deck names its loops in $loops, so each bench runs only its own
+foreach loop $loops
   alter @v{$loop}[acmag] = 1
   ac dec 40 10 1e9
   wrdata {$loop}_v.dat v({$loop}_drive) v({$loop}_load)
   alter @v{$loop}[acmag] = 0
-
   alter @i{$loop}[acmag] = 1
   ac dec 40 10 1e9
   wrdata {$loop}_i.dat i(v{$loop})
   alter @i{$loop}[acmag] = 0
 end
-
-* In ddf3 the Av3 loop sits inside the DDF loop, and Cx closes a loop of its
-* own through Av2. For the Av3 runs the inductors open both at the stage-1
-* and Av2 outputs for AC, and s1load and avload are held at AC ground, so Av3
-* sees R1b and Cx as loads only.
-alter @ls1[inductance] = 1e6
-alter @cs1[capacitance] = 1
-alter @lav[inductance] = 1e6
-alter @cav[capacitance] = 1
-alter @va3[acmag] = 1
-ac dec 40 10 1e9
-wrdata a3_v.dat v(a3_drive) v(a3_load)
-alter @va3[acmag] = 0
-alter @ia3[acmag] = 1
-ac dec 40 10 1e9
-wrdata a3_i.dat i(va3)
 .endc
 
-.end

@@ -45,11 +45,21 @@ noise        noise.sp, measure.noise      enc_e, dr, noise_uv, shaper_share_pct,
                                           added_share_pct, enc_vddi_e, enc_per_nv_vddi
 baseline     baseline.sp                  shift_mv, systematic_mv (30 samples at tt)         27.6
 power        power.sp                     mw (vdd and vddi), quiet_mw (vddi alone)           7.9
-stab_csa     loops.sp, measure.loopgain   pm_deg of the charge amplifier loop                10.1
-stab_stage1  loops.sp, measure.loopgain   pm_deg of the stage-1 loop                         10.4
-stab_av2     loops.sp, measure.loopgain   pm_deg of the Av2 loop                             9.6
-stab_vref    loops.sp, measure.loopgain   pm_deg of the vref replica loop in ibas_bias       11.0
-stab_a3      loops.sp, measure.loopgain   pm_deg of the Av3 follower loop                    --
+stab_csa     stab_csa.sp,                 pm_deg of the charge amplifier loop                10.1
+             loops.sp,
+             measure.loopgain
+stab_stage1  stab_stage1.sp,              pm_deg of the stage-1 loop                         10.4
+             loops.sp,
+             measure.loopgain
+stab_av2     stab_av2.sp,                 pm_deg of the Av2 loop                             9.6
+             loops.sp,
+             measure.loopgain
+stab_vref    stab_vref.sp,                pm_deg of the vref replica loop in ibas_bias       11.0
+             loops.sp,
+             measure.loopgain
+stab_a3      stab_a3.sp,                  pm_deg of the Av3 follower loop                    --
+             loops.sp,
+             measure.loopgain
 startup      startup.sp, measure.startup  iref_ua, settle_us, ready_us over four power-ups   17.5
 levels       levels.sp                    node levels, headroom, Vds - Vdsat of every        16.6
                                           saturated CSA and bias device, the least of them
@@ -84,8 +94,9 @@ signoff/ibas.toml, so it runs with `signoff sim` from a configuration that
 includes signoff/ibas.limits.toml and lists it. A whole `signoff run signoff/ibas.toml` took 8 min 26 s on the
 8-core machine, faults included.
 
-Each loop bench of loops.sp runs the double injection of all five loops and
-keeps the figures of its own. For the Av3 runs the stage-1 and Av2 outputs
+Each loop bench names its own loop and includes loops.sp, which holds the
+channel with its five loops opened and runs the double injection of the
+named loop only. For the Av3 runs the stage-1 and Av2 outputs
 are opened for AC (1 MH in series, 1 F to ground), because in ddf3 the Av3
 loop sits inside the DDF loop and the loop through Cx (doc/failures.rst,
 Section 4.8). Rows with vddi 0.1 V above or below vdd run
