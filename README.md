@@ -102,8 +102,9 @@ Every figure below comes from one `signoff run signoff/ibas.toml` (make
 test), at the three corners of the specification: tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
 85 C, resistors and capacitors low). In that run the shaper core is simulated
-from Magic's extraction of layout/ibas_core.tcl (capacitance only) and the
-other blocks from their schematics. signoff's table names such a run
+from the corrected extraction of layout/ibas_core.tcl (Magic, capacitance
+only, less the MIM overlap described below) and the other blocks from their
+schematics. signoff's table names such a run
 "schematic", and its notes list the cells that have no layout. model_peak
 compares the behavioural model (model/, from block runs of the same netlist
 at the same corner) with the transistors at 40 fC. The baseline row is the
@@ -116,24 +117,24 @@ the model's parameters are in the datasheet, doc/datasheet.rst.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |-----|-------|------|----|---------|--------|--------|
-| gain_tt | 5.4 to 6.6 | mV/fC | 5.915 |  |  | met |
-| gain | 4.5 to 7.5 | mV/fC | 5.915 | 5.289 | 6.683 | met |
-| enc | at most 400 | e- rms | 298.4 | 280.7 | 302.2 | met |
-| dynamic_range | at least 1248 |  | 1673 | 1779 | 1652 | met |
-| dynamic_range_stretch | at least 1600 |  | 1673 |  |  | met (stretch) |
-| shaper_noise_share | at most 10 | % | 13.52 | 14.54 | 13.07 | missed (stretch) |
-| inl | at most 1 | % FS | 0.07406 | 0.04338 | 0.05058 | met |
-| peaking_time | 425 to 575 | ns | 514.7 | 645.1 | 403.3 | missed |
-| tail | at most 1 | % of peak | 0.002529 | 0.02832 | 0.06845 | met |
-| undershoot | at most 1 | % of peak | 0.00269 | 0.04604 | 0 | met |
-| baseline | -40 to 40 | mV | -12.8 / 10.9 |  |  | met |
-| power | at most 2 | mW | 1.733 |  |  | met |
-| csa_phase_margin | at least 60 | deg | 78.56 | 75.64 | 80.43 | met |
-| stage1_phase_margin | at least 60 | deg | 78.78 | 77.73 | 79.69 | met |
-| av2_phase_margin | at least 60 | deg | 73.85 | 89.86 | 64.35 | met |
+| gain_tt | 5.4 to 6.6 | mV/fC | 6.22 |  |  | met |
+| gain | 4.5 to 7.5 | mV/fC | 6.22 | 5.545 | 7.059 | met |
+| enc | at most 400 | e- rms | 299.9 | 283.2 | 304.2 | met |
+| dynamic_range | at least 1248 |  | 1665 | 1763 | 1641 | met |
+| dynamic_range_stretch | at least 1600 |  | 1665 |  |  | met (stretch) |
+| shaper_noise_share | at most 10 | % | 13.49 | 14.66 | 12.8 | missed (stretch) |
+| inl | at most 1 | % FS | 0.4769 | 0.5302 | 0.3079 | met |
+| peaking_time | 425 to 575 | ns | 497 | 616.9 | 390.9 | missed |
+| tail | at most 1 | % of peak | 0.01141 | 0.02009 | 0.06676 | met |
+| undershoot | at most 1 | % of peak | 0 | 0.03422 | 0 | met |
+| baseline | -40 to 40 | mV | -14.01 / 11.12 |  |  | met |
+| power | at most 2 | mW | 1.805 |  |  | met |
+| csa_phase_margin | at least 60 | deg | 78.54 | 75.61 | 80.41 | met |
+| stage1_phase_margin | at least 60 | deg | 70.94 | 71.21 | 70.86 | met |
+| av2_phase_margin | at least 60 | deg | 69.63 | 81.32 | 60.86 | met |
 | startup_current | at least 1 | uA | 10.15 | 6.339 | 16.31 | met |
-| startup_time | at most 20 | us | 0.7282 | 0.8978 | 0.4017 | met |
-| model_peak | at most 3 | % | 0.786 | 0.4598 | 0.5386 | met |
+| startup_time | at most 20 | us | 0.7671 | 0.9037 | 0.4101 | met |
+| model_peak | at most 3 | % | 0.2593 | 0.7755 | 0.3207 | met |
 
 <!-- end of results -->
 
@@ -157,9 +158,9 @@ and Magic and LVS, and its figures are listed below.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |-----|-------|------|----|---------|--------|--------|
-| core_phase_margin | at least 60 | deg | 78.78 | 77.73 | 79.69 | met |
+| core_phase_margin | at least 60 | deg | 70.96 | 71.22 | 70.87 | met |
 
-The core takes 195,919 um2, and Magic extracts 4,471 fF of wiring capacitance in it.
+The core takes 234,916 um2, and its corrected extraction holds 5,181 fF of wiring capacitance.
 
 <!-- end of core -->
 
