@@ -255,15 +255,15 @@ v3       m2     inner net, C3 and the Av3 input, probed by the model bench
 The limits below stay open, each with its reason. They are listed in
 signoff/pending.
 
-* The peaking time is 515 ns at tt but 645 ns at ss_cold and 403 ns at
-  ff_hot (pulse bench, core extracted), against 425 ns to 575 ns at every
-  corner. The product of the kit's res_high_po and cap_mim_m3_1 spreads by
-  1.55:1 between those corners, against the 1.35:1 of the window, and no row
-  may use trim. Av3 adds about 36 ns at ss_cold, where the bias currents
-  halve. Three attempts are recorded in doc/attempts and doc/failures.rst,
-  Section 1.
-* The shaper carries 13.5%, 14.5% and 13.1% of the output noise power at tt,
-  ss_cold and ff_hot (noise bench), above the 10% stretch goal.
+* The peaking time is 497 ns at tt but 617 ns at ss_cold and 391 ns at
+  ff_hot (pulse bench of the sign-off run, corrected extraction of the core),
+  against 425 ns to 575 ns at every corner. The product of the kit's
+  res_high_po and cap_mim_m3_1 spreads by 1.55:1 between those corners,
+  against the 1.35:1 of the window, and no row may use trim. Three attempts
+  are recorded in doc/attempts and doc/failures.rst, Section 1.
+* The shaper carries 13.5%, 14.7% and 12.8% of the output noise power at tt,
+  ss_cold and ff_hot (noise bench of the sign-off run), above the 10% stretch
+  goal.
 * Only the shaper core is drawn. The charge amplifier, the coupling network,
   the bias and the vref filter are schematics with estimated wire loads.
 * In the 1 us modes the tail 5 us after 80 fC is about 4% of the peak at
