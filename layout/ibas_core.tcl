@@ -864,7 +864,8 @@ set xc3 [mim_array $xa {{D D D D D D D D} {D C C C C C C D} {D C C C C C C D} {D
 # sinks, the folding sinks and cascodes, and the reference. The p row holds
 # the steering mirror, the folding sources and cascodes, the reference mirror
 # and the cascode and switch bias. The small devices of both rows stand at
-# their right ends, where fewer drops from the other rows compete with theirs.
+# their right ends, where fewer drops from the other rows compete with theirs,
+# and the MOS capacitors of the cascode gates close each row.
 set av3_nrow [concat {
     {nfet_01v8    10.25   2 20 tailn  nref   vss}
     {nfet_01v8_lvt   10 1.2 14 steer  vsw    tailn}
@@ -880,6 +881,7 @@ set av3_nrow [concat {
     {nfet_01v8_lvt  4.2   2  2 pref   nref   rref}
     {nfet_01v8        3   2  2 vcp    nref   vss}
     {nfet_01v8_lvt  1.6 0.5  1 vcn    vcn    xcn}
+    {nfet_01v8       10 4.5  8 vss    vcn    vss}
 }]
 set av3_prow {
     {pfet_01v8_lvt   11   1  5 steer  steer  vdd}
@@ -895,15 +897,16 @@ set av3_prow {
     {pfet_01v8      4.5   2  1 vcn    pref   vdd}
     {pfet_01v8      4.5   2  1 vsw    pref   vdd}
     {pfet_01v8_lvt  6.4 0.5  2 vcp    vcp    xcp}
+    {pfet_01v8       10 4.5  8 vdd    vcp    vdd}
 }
 
 # Each snake is one schematic resistor. A snake of two segments of l extracts
-# as 2 l - 4.03 um at w = 0.35 um (Rcp 75, Rcn 77.5, Rsw 119 um) and as
+# as 2 l - 4.03 um at w = 0.35 um (Rcp 86.2, Rcn 84, Rsw 119 um) and as
 # 2 l + 0.99 um at w = 0.69 um (Rref 50 um).
 lassign [follower av3 [expr {$xc3 + 6.0}] v3 a3fb out $av3_nrow $av3_prow \
     [pair pfet_01v8_lvt 10 0.6 10 DABBAD {sinkp inn tailp} {sinkn inp tailp} tailp] {
-    {0p35 2 39.5   {vdd rcp1 rcp2 xcp}}
-    {0p35 2 40.75  {xcn rcn1 vss.hi}}
+    {0p35 2 45.1   {vdd rcp1 rcp2 xcp}}
+    {0p35 2 44     {xcn rcn1 vss.hi}}
     {0p35 2 61.5   {vsw rsw1 rsw2 rsw3 vss.hi}}
     {0p69 2 24.5   {rref vss.hi}}
 }] av3_xrows av3_xout
