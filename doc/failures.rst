@@ -861,3 +861,26 @@ its neighbours, the transient benches use the KLU solver, and the repeated
 `op` lines are gone. The pulse bench at tt went from 142 s to 29 s for one
 mode with the same figures within 0.02% in gain and 0.7 ns in peaking time
 (the same run folder simulated both ways and read by measure.pulse).
+
+8.17 Av3 cascodes at the handover below vsw
+-------------------------------------------
+
+The Av3 folding sources kept 48 mV (Msrc1) and 61 mV (Msrc2) of Vds - Vdsat
+at ss_cold in ddf3 on the corrected extraction, and the folding sink Msink2
+kept 99.7 mV at ff_hot in ddf3 and 89.7 mV in ddf3 with tlong (margins
+bench, signoff run of 82d9728). A probe of the same deck at ss_cold showed
+two causes. Below vsw the NMOS pair carries nothing, so each cascode takes
+the whole Msrc current, 2.5 times its resting current, and the fold nodes
+rise by about 55 mV while the mirror node and the sink currents rise with
+them. On the fast ddf3 edge tailn also collapses to 41 mV as Msw takes the
+tail, which dips nref by 8 mV, and with the fold nodes kicking the Mcasp
+gates vcp rose 70 mV at its 250 kOhm. Holding vcp with an ideal 100 pF gave
+45 mV back, holding nref 40 mV and holding vsw 27 mV.
+
+A 3 pF pfet_01v8 capacitor now holds vcp to vdd and a 3 pF nfet_01v8
+capacitor holds vcn to vss, Rcp went from 3 x 75 to 3 x 86.2 um, which lowers
+vcp by about 50 mV, and Rcn went from 2 x 77.5 to 2 x 84 um, which raises vcn
+by about 25 mV. On the corrected extraction the least Av3 margin is now
+113 mV (Msrc1) at ss_cold in ddf3 and 111 mV (Msink2) at ff_hot in ddf3 with
+tlong, while Mcasp2 keeps 140 mV and Mcasn2 122 mV (margins bench at ss_cold
+and ff_hot).
