@@ -160,7 +160,7 @@ XMsu     nref    vbp     vdd    vdd    sky130_fd_pr__pfet_01v8      w=0.42   l=8
 * corners. At tt Msrc keeps about 0.33 V and Msink 0.33 V at the baseline,
 * and vsw sits near 0.77 V. Below vsw each cascode carries the whole Msrc
 * current, 2.5 times its resting one, and Rcp and Rcn leave room for that.
-* Ccp and Ccn hold the cascode gates when the tail hands over to Msw, which
+* Mccp and Mccn hold the cascode gates when the tail hands over to Msw, which
 * dips nref and kicks vcp through the Mcasp gates.
 XRcp1    vdd     rcp1    vss    sky130_fd_pr__res_high_po w=0.35 l=86.2                                                   $ 3 x 86 kOhm
 XRcp2    rcp1    rcp2    vss    sky130_fd_pr__res_high_po w=0.35 l=86.2
@@ -169,8 +169,8 @@ XMcpb    vcp     vcp     xcp    vdd    sky130_fd_pr__pfet_01v8_lvt  w=12.8   l=0
 XMcpi    vcp     nref    vss    vss    sky130_fd_pr__nfet_01v8      w=6      l=2    ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 1.7 uA
 XMcni    vcn     pref    vdd    vdd    sky130_fd_pr__pfet_01v8      w=4.5    l=2    ad=1.305 as=1.305 pd=9.58 ps=9.58     $ 1.7 uA
 XMcnb    vcn     vcn     xcn    vss    sky130_fd_pr__nfet_01v8_lvt  w=1.6    l=0.5  ad=0.464 as=0.464 pd=3.78 ps=3.78     $ replica of Mcasn at the bottom of the swing
-XCcp     vdd     vcp     vdd    vdd    sky130_fd_pr__pfet_01v8      w=80     l=4.5  ad=23.2 as=23.2 pd=160.58 ps=160.58   $ 3 pF gate to vdd, inverted at every corner
-XCcn     vss     vcn     vss    vss    sky130_fd_pr__nfet_01v8      w=80     l=4.5  ad=23.2 as=23.2 pd=160.58 ps=160.58   $ 3 pF gate to vss
+XMccp    vdd     vcp     vdd    vdd    sky130_fd_pr__pfet_01v8      w=80     l=4.5  ad=23.2 as=23.2 pd=160.58 ps=160.58   $ 3 pF gate to vdd, inverted at every corner
+XMccn    vss     vcn     vss    vss    sky130_fd_pr__nfet_01v8      w=80     l=4.5  ad=23.2 as=23.2 pd=160.58 ps=160.58   $ 3 pF gate to vss
 XRcn1    xcn     rcn1    vss    sky130_fd_pr__res_high_po w=0.35 l=84                                                     $ 2 x 84 kOhm
 XRcn2    rcn1    vss     vss    sky130_fd_pr__res_high_po w=0.35 l=84
 XMswi    vsw     pref    vdd    vdd    sky130_fd_pr__pfet_01v8      w=4.5    l=2    ad=1.305 as=1.305 pd=9.58 ps=9.58     $ 1.7 uA
