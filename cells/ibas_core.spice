@@ -152,6 +152,7 @@ XRref    rref    vss     vss    sky130_fd_pr__res_high_po w=0.69 l=50           
 XMref3   pref    pref    vdd    vdd    sky130_fd_pr__pfet_01v8      w=9      l=2    ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMref4   nref    pref    vdd    vdd    sky130_fd_pr__pfet_01v8      w=9      l=2    ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMsu     nref    vbp     vdd    vdd    sky130_fd_pr__pfet_01v8      w=0.42   l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 0.15 uA start-up current
+XMkeep   tailp   pref    vdd    vdd    sky130_fd_pr__pfet_01v8      w=1      l=8    ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 0.1 uA, so tailp never floats
 
 * ------------------------------------------------------------------------------
 * Cascode and switch bias

@@ -863,3 +863,19 @@ its neighbours, the transient benches use the KLU solver, and the repeated
 `op` lines are gone. The pulse bench at tt went from 142 s to 29 s for one
 mode with the same figures within 0.02% in gain and 0.7 ns in peaking time
 (the same run folder simulated both ways and read by measure.pulse).
+
+8.17 Floating PMOS tail of Av3
+------------------------------
+
+At the baseline the Av3 input sits above vsw, Msw carries no current, and
+the PMOS pair's tail node tailp was held by nothing. The operating point put
+it at 1.137 V, and a pulse that took the output below vsw left it at 1.210 V
+for tens of microseconds (tran of the modes deck at tt with every node
+saved at 34.9 us, with and without an earlier pulse). The handover to the
+PMOS pair then started from a different charge, and the 40 fC pulse of ddf3
+with tlong peaked 45 ns later after an earlier pulse than from the operating
+point (1025 ns in the modes bench, 982 ns in the pulse bench, the same
+amplitude within 0.1%). The two benches disagreed on peaking_ratio_ddf3_tlong
+for that reason. Mkeep, a 0.1 uA source from pref, now holds tailp, and both
+benches read 1021 ns at tt (signoff sim of pulse and modes, corrected
+extraction).

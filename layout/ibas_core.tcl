@@ -892,6 +892,7 @@ set av3_prow {
     {pfet_01v8      4.5   2  2 pref   pref   vdd}
     {pfet_01v8      4.5   2  2 nref   pref   vdd}
     {pfet_01v8     0.42   8  1 nref   vbp    vdd}
+    {pfet_01v8        1   8  1 tailp  pref   vdd}
     {pfet_01v8      4.5   2  1 vcn    pref   vdd}
     {pfet_01v8      4.5   2  1 vsw    pref   vdd}
     {pfet_01v8_lvt  6.4 0.5  2 vcp    vcp    xcp}
