@@ -886,3 +886,19 @@ by about 25 mV. On the corrected extraction the least Av3 margin is now
 113 mV (Msrc1) at ss_cold in ddf3 and 111 mV (Msink2) at ff_hot in ddf3 with
 tlong, while Mcasp2 keeps 140 mV and Mcasn2 122 mV (margins bench at ss_cold
 and ff_hot).
+
+8.18 Floating PMOS tail of Av3
+------------------------------
+
+At the baseline the Av3 input sits above vsw, Msw carries no current, and
+the PMOS pair's tail node tailp was held by nothing. The operating point put
+it at 1.137 V, and a pulse that took the output below vsw left it at 1.210 V
+for tens of microseconds (tran of the modes deck at tt with every node
+saved at 34.9 us, with and without an earlier pulse). The handover to the
+PMOS pair then started from a different charge, and the 40 fC pulse of ddf3
+with tlong peaked 45 ns later after an earlier pulse than from the operating
+point (1025 ns in the modes bench, 982 ns in the pulse bench, the same
+amplitude within 0.1%). The two benches disagreed on peaking_ratio_ddf3_tlong
+for that reason. Mkeep, a 0.1 uA source from pref, now holds tailp, and both
+benches read 1021 ns at tt (signoff sim of pulse and modes, corrected
+extraction).
