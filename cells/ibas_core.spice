@@ -70,61 +70,78 @@ XRz out comp vss sky130_fd_pr__res_high_po w=0.69 l=6   $ about 3 kOhm, moves th
 * The stage-1 topology with a second input pair. An NMOS and a PMOS pair
 * work side by side, the PMOS pair's drains going straight into the mirror
 * nodes, so the input reaches vref - 0.65 V at every corner. Cbat and Rbat
-* make the output PMOS gate quasi-floating.
+* make the output PMOS gate quasi-floating. Every current comes from a
+* reference of its own, the one Av3 uses, so the pair gm and with it the
+* amplifier delay hold over the corners. With the global vbn and vbp the
+* current halved at ss_cold and the delay moved from 1.2 ns to 14 ns.
 
-.subckt ibas_av2_amp inp inn out vbn vbp vdd vss
+.subckt ibas_av2_amp inp inn out vbp vdd vss
+
+* ------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------
+* Msu feeds a little current from vbp, so the zero-current state cannot hold.
+XMref1  nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8      w=12    l=2    ad=3.48 as=3.48 pd=24.58 ps=24.58       $ 3.5 uA at tt
+XMref2  pbias  nbias  rref   vss  sky130_fd_pr__nfet_01v8_lvt  w=8.4   l=2    ad=2.436 as=2.436 pd=17.38 ps=17.38     $ 0.7 x Mref1, as in Av3
+XRref   rref   vss    vss         sky130_fd_pr__res_high_po w=0.69 l=50                                                $ 24 kOhm
+XMref3  pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8      w=9     l=2    ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMref4  nbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8      w=9     l=2    ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMsu    nbias  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ 0.15 uA start-up current
 
 * ------------------------------------------------------------------------------
 * NMOS input pair and tail
 * ------------------------------------------------------------------------------
-XMtailn tailn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58           $ 24 uA at 2 uA/um
-XMinn fold1 inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58    $ low density keeps the tail up at the lowest input
-XMinp fold2 inp tailn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMtailn tailn  nbias  vss    vss  sky130_fd_pr__nfet_01v8      w=84    l=2    ad=24.36 as=24.36 pd=168.58 ps=168.58   $ 7 x Mref1, 24 uA
+XMinn   fold1  inn    tailn  vss  sky130_fd_pr__nfet_01v8_lvt  w=40    l=1.5  ad=11.6 as=11.6 pd=80.58 ps=80.58       $ low density keeps the tail up at the lowest input
+XMinp   fold2  inp    tailn  vss  sky130_fd_pr__nfet_01v8_lvt  w=40    l=1.5  ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ------------------------------------------------------------------------------
 * PMOS input pair and tail
 * ------------------------------------------------------------------------------
-XMtailp tailp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58         $ 16 uA at 0.5 uA/um
-XMpinn mirror inn tailp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ body on vdd for drain headroom at ff_hot
-XMpinp gaten inp tailp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* At the baseline the pair has little headroom, so its share of the gm falls
+* from about a quarter at ff_hot to nothing at ss_cold.
+XMtailp tailp  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8      w=42    l=2    ad=12.18 as=12.18 pd=84.58 ps=84.58     $ 16 uA
+XMpinn  mirror inn    tailp  vdd  sky130_fd_pr__pfet_01v8_lvt  w=40    l=1.5  ad=11.6 as=11.6 pd=80.58 ps=80.58       $ body on vdd for drain headroom at ff_hot
+XMpinp  gaten  inp    tailp  vdd  sky130_fd_pr__pfet_01v8_lvt  w=40    l=1.5  ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ------------------------------------------------------------------------------
 * Folded cascode
 * ------------------------------------------------------------------------------
-XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58        $ 24 uA at 0.5 uA/um, 12 uA folds
-XMsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMcas1 mirror vcas fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ carries the 12 uA fold, near the Mcasb density
-XMcas2 gaten vcas fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMmir1 mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ fold plus PMOS half tail, low Vt for the PMOS pair
-XMmir2 gaten mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMsrc1  fold1  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8      w=63    l=2    ad=18.27 as=18.27 pd=126.58 ps=126.58   $ 7 x Mref3, 24 uA, 12 uA folds
+XMsrc2  fold2  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8      w=63    l=2    ad=18.27 as=18.27 pd=126.58 ps=126.58
+XMcas1  mirror vcas   fold1  vdd  sky130_fd_pr__pfet_01v8_lvt  w=20    l=0.5  ad=5.8 as=5.8 pd=40.58 ps=40.58         $ carries the 12 uA fold, near the Mcasb density
+XMcas2  gaten  vcas   fold2  vdd  sky130_fd_pr__pfet_01v8_lvt  w=20    l=0.5  ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMmir1  mirror mirror vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=12    l=6    ad=3.48 as=3.48 pd=24.58 ps=24.58       $ fold plus PMOS half tail, low Vt for the PMOS pair
+XMmir2  gaten  mirror vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=12    l=6    ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * ------------------------------------------------------------------------------
 * Cascode bias
 * ------------------------------------------------------------------------------
-* Rcasb is sized at ss_cold, where the bias current is near half of typical.
-XRcasb vdd casb vss sky130_fd_pr__res_high_po w=0.35 l=185                                           $ 185 kOhm, Msrc margin at ss_cold
-XMcasb vcas vcas casb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ replica of Mcas1
-XMcasi vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58          $ 3 uA
+* The drop across Rcasb is a reference current times a res_high_po, so it
+* holds over the corners.
+XRcasb  vdd    casb   vss         sky130_fd_pr__res_high_po w=0.35 l=185                                               $ 185 kOhm
+XMcasb  vcas   vcas   casb   vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58       $ replica of Mcas1
+XMcasi  vcas   nbias  vss    vss  sky130_fd_pr__nfet_01v8      w=10.5  l=2    ad=3.045 as=3.045 pd=21.58 ps=21.58     $ 3 uA
 
 * ------------------------------------------------------------------------------
 * Output PMOS bias
 * ------------------------------------------------------------------------------
-XMref pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ wide enough to track Mop over corners
-XMrefi pref vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58          $ 3 uA
-XRbat1 pref rbat1 vss sky130_fd_pr__res_high_po w=0.35 l=501.6                                      $ 4 x 500 kOhm, corner below the signal band
-XRbat2 rbat1 rbat2 vss sky130_fd_pr__res_high_po w=0.35 l=501.6
-XRbat3 rbat2 rbat3 vss sky130_fd_pr__res_high_po w=0.35 l=501.6
-XRbat4 rbat3 gatep vss sky130_fd_pr__res_high_po w=0.35 l=501.6
-XCbat gatep gaten sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                           $ 1 pF, large against the Mop gate
+XMref   pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=5     l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58       $ wide enough to track Mop over corners
+XMrefi  pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8      w=10.5  l=2    ad=3.045 as=3.045 pd=21.58 ps=21.58     $ 3 uA
+XRbat1  pref   rbat1  vss         sky130_fd_pr__res_high_po w=0.35 l=501.6                                             $ 4 x 500 kOhm, corner below the signal band
+XRbat2  rbat1  rbat2  vss         sky130_fd_pr__res_high_po w=0.35 l=501.6
+XRbat3  rbat2  rbat3  vss         sky130_fd_pr__res_high_po w=0.35 l=501.6
+XRbat4  rbat3  gatep  vss         sky130_fd_pr__res_high_po w=0.35 l=501.6
+XCbat   gatep  gaten              sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                              $ 1 pF, large against the Mop gate
 
 * ------------------------------------------------------------------------------
 * Output stage and compensation
 * ------------------------------------------------------------------------------
-XMop out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=1 ad=15.95 as=15.95 pd=110.58 ps=110.58    $ 11 x Mref
-XMon out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58        $ sinks the R3 current, saturated at vref - 0.89 V
-XCc1 comp gaten sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF and 0.65 pF, the PMOS pair adds gm
-XCc2 comp gaten sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-XRz out comp vss sky130_fd_pr__res_high_po w=0.69 l=16                                               $ about 8 kOhm, best margin at ff_hot with the switches on the loop
+XMop    out    gatep  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=55    l=1    ad=15.95 as=15.95 pd=110.58 ps=110.58   $ 11 x Mref
+XMon    out    gaten  vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=15    l=1    ad=4.35 as=4.35 pd=30.58 ps=30.58       $ sinks the R3 current, saturated at vref - 0.89 V
+XCc1    comp   gaten              sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                  $ 1.8 pF and 0.65 pF, the PMOS pair adds gm
+XCc2    comp   gaten              sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XRz     out    comp   vss         sky130_fd_pr__res_high_po w=0.69 l=16                                                $ about 8 kOhm, best margin at ff_hot with the switches on the loop
 
 .ends ibas_av2_amp
 
@@ -376,7 +393,7 @@ Xswxg cxb vss ddf3_b ddf3_d vdd vss ibas_switch
 Xswxo cxb out ddf3_d ddf3_b vdd vss ibas_switch
 
 * Av2 stage, gain 1 + Rfb/Rg
-Xav2 v2 avneg avout vbn vbp vdd vss ibas_av2_amp
+Xav2 v2 avneg avout vbp vdd vss ibas_av2_amp
 
 XRfb avload avneg vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ one R1 unit, 36.7 kOhm, Av2 = 1.37 puts the extracted poles together
 XRg  avneg  vref  vss sky130_fd_pr__res_high_po w=0.69 l=211.21  $ 100 kOhm, returns to the unfiltered vref

@@ -485,7 +485,7 @@ proc ppair {w l nf pattern} {
 # right of the p row, all ending just over the channel. caps holds the
 # width and top plate of each MIM over gaten, and rcasb the segment length
 # and count of its snake.
-proc amplifier {name x inp inn out nrow prow caps lz rcasb} {
+proc amplifier {name x inp inn out nrow prow caps lz rcasb {extra {}}} {
     set ::amp $name
     set ::map [dict create inp $inp inn $inn out $out]
     set top $::channel_top
@@ -529,7 +529,17 @@ proc amplifier {name x inp inn out nrow prow caps lz rcasb} {
     set xr [expr {$xr - 1.5 + ($ncasb - 2) * 0.415}]
     res 0p35 $xr [expr {$ye + $lcasb / 2.0 - 1.08}] $lcasb $ncasb $name.casb vdd
     set xg1 [expr {$xr + ($ncasb - 1) * 0.415 + 2.6}]
-    ring p $xg0 [expr {$top + 1.5}] $xg1 [expr {max($ybat + 44.0, $ye + $lcasb + 2.0)}]
+    set ytop [expr {max($ybat + 44.0, $ye + $lcasb + 2.0)}]
+
+    # Further snakes of 0p69, each as nx, segment length and its two nets
+    foreach item $extra {
+        lassign $item nx l first second
+        set xr [expr {$xg1 + 1.0 + ($nx - 1) * 0.585}]
+        res 0p69 $xr [expr {$ye + $l / 2.0 + 0.26}] $l $nx [net $first] [net $second]
+        set xg1 [expr {$xr + ($nx - 1) * 0.585 + 2.6}]
+        set ytop [expr {max($ytop, $ye + $l + 3.0)}]
+    }
+    ring p $xg0 [expr {$top + 1.5}] $xg1 $ytop
     drop vss.hi m1 [expr {$xg0 + 1.0}] [expr {$xg0 + 3.0}] [expr {$top + 1.5}]
 
     # Rows last, so their drops move round the fixed drops of the passives
@@ -791,24 +801,34 @@ foreach {list y h type} [list $mode_n -7.5 5.0 n $mode_p -7.5 5.0 p $bank_n -9.5
 # ------------------------------------------------------------------------------
 # Av2 amplifier
 # ------------------------------------------------------------------------------
+# The reference nets take band tracks that only Av3 uses elsewhere
+foreach {alias key} {nbias xcn pbias vsw} {
+    dict set tracks av.$alias [dict get $tracks av.$key]
+}
 lassign [amplifier av [expr {$xr1 + 6.0}] v2 avneg avout [concat \
     [npair 10 1.5 2 DABBAD] {
-    {nfet_01v8       6 4 2 tail   vbn    vss}
-    {nfet_01v8_lvt   6 6 2 mirror mirror vss}
-    {nfet_01v8_lvt   6 6 2 gaten  mirror vss}
-    {nfet_01v8     1.5 4 1 vcas   vbn    vss}
-    {nfet_01v8     1.5 4 1 pref   vbn    vss}
-    {nfet_01v8_lvt 7.5 1 2 out    gaten  vss}
+    {nfet_01v8       7 2 12 tail   nbias  vss}
+    {nfet_01v8       6 2 2  nbias  nbias  vss}
+    {nfet_01v8_lvt 4.2 2 2  pbias  nbias  rref}
+    {nfet_01v8_lvt   6 6 2  mirror mirror vss}
+    {nfet_01v8_lvt   6 6 2  gaten  mirror vss}
+    {nfet_01v8    5.25 2 2  vcas   nbias  vss}
+    {nfet_01v8    5.25 2 2  pref   nbias  vss}
+    {nfet_01v8_lvt 7.5 1 2  out    gaten  vss}
 }] [concat {
-    {pfet_01v8       8   2 4 tailp  vbp   vdd}
-    {pfet_01v8       8   2 6 fold1  vbp   vdd}
-    {pfet_01v8       8   2 6 fold2  vbp   vdd}
+    {pfet_01v8    10.5   2 4 tailp  pbias vdd}
+    {pfet_01v8    10.5   2 6 fold1  pbias vdd}
+    {pfet_01v8    10.5   2 6 fold2  pbias vdd}
     {pfet_01v8_lvt  10 0.5 2 mirror vcas  fold1}
     {pfet_01v8_lvt  10 0.5 2 gaten  vcas  fold2}
     {pfet_01v8_lvt   3 0.5 2 vcas   vcas  casb}
     {pfet_01v8_lvt   5   1 1 pref   pref  vdd}
     {pfet_01v8_lvt  11   1 5 out    gatep vdd}
-} [ppair 10 1.5 2 DABBAD]] {22.2 gatep 30 comp 18 comp} 16 {47.19 4}] av_x0 av_xn av_x1 av_xout
+    {pfet_01v8     4.5   2 2 pbias  pbias vdd}
+    {pfet_01v8     4.5   2 2 nbias  pbias vdd}
+    {pfet_01v8    0.42   8 1 nbias  vbp   vdd}
+} [ppair 10 1.5 2 DABBAD]] {22.2 gatep 30 comp 18 comp} 16 {47.19 4} {{2 24.5 rref vss.hi}}] av_x0 av_xn av_x1 av_xout
+puts "av rows: x0 $av_x0 n-row end $av_xn group end $av_x1"
 break_pair avout avload [expr {$av_xout + 1.0}] [expr {$av_xout + 8.0}]
 
 # ------------------------------------------------------------------------------
@@ -846,6 +866,7 @@ set r3_p {
     {pfet_01v8_lvt   10 0.35 4 v3      ddf3_b  r3}
 }
 set xp [expr {$xr0 - 2.0 - [row_end 0 $r3_n] - 7.0 - [row_end 0 $r3_p]}]
+puts "r3 switch rows from $xp"
 set xp1 [mos_group $xp -9.5 7.0 p $r3_p]
 mos_group [expr {$xp1 + 7.0}] -9.5 7.0 n $r3_n
 
