@@ -861,3 +861,33 @@ its neighbours, the transient benches use the KLU solver, and the repeated
 `op` lines are gone. The pulse bench at tt went from 142 s to 29 s for one
 mode with the same figures within 0.02% in gain and 0.7 ns in peaking time
 (the same run folder simulated both ways and read by measure.pulse).
+
+8.17 Av2 delay over the corners
+-------------------------------
+
+The third-order spread b2^2/(3 b1 b3) read 0.952 at ff_hot, 1.010 at tt and
+1.070 at ss_cold (ddf bench, corrected extraction), and the Av2 stage moved
+most with the corner. Its group delay from v2 to the Av2 output at 100 kHz
+was 1.2 ns at ff_hot, 3.9 ns at tt and 14.1 ns at ss_cold in ddf3, taken from
+the ddf.dat of the same runs. The tails hung on the global vbn and vbp,
+whose current falls to about half at ss_cold, and at the baseline the PMOS
+pair has so little headroom that its tail carries almost nothing there.
+
+The amplifier now takes every current from a reference of its own, a copy
+of the Av3 reference (Mref1 to Mref4, Rref of 24 kOhm, Msu), with the NMOS
+tail, the PMOS tail, the folding sources and the two bias sinks resized to
+it. The NMOS pair gm then holds within 5% over the three corners (block
+operating point in the ddf deck, schematic core). The delay reads 3.9 ns at
+ff_hot, 3.9 ns at tt and 7.7 ns at ss_cold, and the spread 0.956, 1.011 and
+1.043 (ddf bench, corrected extraction), so no resistor was re-centred. The
+fit of ddf3 with tlong now meets its 1% residual at ss_cold (0.99%) and
+gives 1.026 there. The rest of the ss_cold delay is the PMOS pair, which is
+off at the baseline at that corner only.
+
+A faster Av2 does not close the spread further. On the corrected extraction
+with the schematic Av2 in place of its extracted devices, tails 1.5 times
+larger brought the ss_cold delay to 3.5 ns and the spread to 1.030, but moved
+ff_hot by less than 0.003 and put b1^2/(3 b2) at ss_cold to 1.054, outside
+its window. The Av2 delay at ff_hot is no longer what holds that corner low.
+The Av2 loop keeps 63.2 degrees at ff_hot in the default mode (stab_av2,
+corrected extraction), against 60.9 degrees before.

@@ -481,10 +481,11 @@ proc ppair {w l nf pattern} {
 }
 
 # n row under the channel and p row over it, each in its own tap ring; then
-# Cbat and the Cc units, and a ringed group of Rz, Rbat4 to Rbat1 and Rcasb
-# right of the p row, all ending just over the channel. caps holds the
-# width and top plate of each MIM over gaten, and rcasb the segment length
-# and count of its snake.
+# Cbat and the Cc units, and a ringed group of Rz, Rbat4 to Rbat1, Rcasb and
+# any extra 0p69 snakes right of the p row, all ending just over the
+# channel. caps holds the width and top plate of each MIM over gaten, rcasb
+# the segment length and count of its snake, and extra the nx, segment
+# length and end nets of each further snake.
 proc amplifier {name x inp inn out nrow prow caps lz rcasb {extra {}}} {
     set ::amp $name
     set ::map [dict create inp $inp inn $inn out $out]
@@ -801,7 +802,10 @@ foreach {list y h type} [list $mode_n -7.5 5.0 n $mode_p -7.5 5.0 p $bank_n -9.5
 # ------------------------------------------------------------------------------
 # Av2 amplifier
 # ------------------------------------------------------------------------------
-# The reference nets take band tracks that only Av3 uses elsewhere
+# The Av2 reference sits in its rows beside the devices it feeds, and Rref,
+# a snake of two segments (2 l + 0.99 um extracted, as for the Av3 Rref),
+# ends the resistor group. Its nets take band tracks that only Av3 uses
+# elsewhere.
 foreach {alias key} {nbias xcn pbias vsw} {
     dict set tracks av.$alias [dict get $tracks av.$key]
 }
@@ -828,7 +832,6 @@ lassign [amplifier av [expr {$xr1 + 6.0}] v2 avneg avout [concat \
     {pfet_01v8     4.5   2 2 nbias  pbias vdd}
     {pfet_01v8    0.42   8 1 nbias  vbp   vdd}
 } [ppair 10 1.5 2 DABBAD]] {22.2 gatep 30 comp 18 comp} 16 {47.19 4} {{2 24.5 rref vss.hi}}] av_x0 av_xn av_x1 av_xout
-puts "av rows: x0 $av_x0 n-row end $av_xn group end $av_x1"
 break_pair avout avload [expr {$av_xout + 1.0}] [expr {$av_xout + 8.0}]
 
 # ------------------------------------------------------------------------------
@@ -866,7 +869,6 @@ set r3_p {
     {pfet_01v8_lvt   10 0.35 4 v3      ddf3_b  r3}
 }
 set xp [expr {$xr0 - 2.0 - [row_end 0 $r3_n] - 7.0 - [row_end 0 $r3_p]}]
-puts "r3 switch rows from $xp"
 set xp1 [mos_group $xp -9.5 7.0 p $r3_p]
 mos_group [expr {$xp1 + 7.0}] -9.5 7.0 n $r3_n
 
