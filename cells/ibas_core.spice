@@ -81,17 +81,17 @@ XRz out comp vss sky130_fd_pr__res_high_po w=0.69 l=6   $ about 3 kOhm, moves th
 * Reference
 * ------------------------------------------------------------------------------
 * Msu feeds a little current from vbp, so the zero-current state cannot hold.
-XMref1  nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8      w=24    l=2    ad=6.96 as=6.96 pd=48.58 ps=48.58       $ 7 uA at tt, twice Av3's, so the tails mirror less of its noise
-XMref2  pbias  nbias  rref   vss  sky130_fd_pr__nfet_01v8_lvt  w=16.8  l=2    ad=4.872 as=4.872 pd=34.18 ps=34.18     $ 0.7 x Mref1, as in Av3
-XRref   rref   vss    vss         sky130_fd_pr__res_high_po w=0.69 l=23.5                                              $ 11.3 kOhm
-XMref3  pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8      w=18    l=2    ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMref4  nbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8      w=18    l=2    ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMref1  nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8      w=12    l=2    ad=3.48 as=3.48 pd=24.58 ps=24.58       $ 3.5 uA at tt
+XMref2  pbias  nbias  rref   vss  sky130_fd_pr__nfet_01v8_lvt  w=8.4   l=2    ad=2.436 as=2.436 pd=17.38 ps=17.38     $ 0.7 x Mref1, as in Av3
+XRref   rref   vss    vss         sky130_fd_pr__res_high_po w=0.69 l=50                                                $ 24 kOhm
+XMref3  pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8      w=9     l=2    ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMref4  nbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8      w=9     l=2    ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMsu    nbias  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ 0.15 uA start-up current
 
 * ------------------------------------------------------------------------------
 * NMOS input pair and tail
 * ------------------------------------------------------------------------------
-XMtailn tailn  nbias  vss    vss  sky130_fd_pr__nfet_01v8      w=84    l=2    ad=24.36 as=24.36 pd=168.58 ps=168.58   $ 3.5 x Mref1, 24 uA
+XMtailn tailn  nbias  vss    vss  sky130_fd_pr__nfet_01v8      w=84    l=2    ad=24.36 as=24.36 pd=168.58 ps=168.58   $ 7 x Mref1, 24 uA
 XMinn   fold1  inn    tailn  vss  sky130_fd_pr__nfet_01v8_lvt  w=40    l=1.5  ad=11.6 as=11.6 pd=80.58 ps=80.58       $ low density keeps the tail up at the lowest input
 XMinp   fold2  inp    tailn  vss  sky130_fd_pr__nfet_01v8_lvt  w=40    l=1.5  ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -107,7 +107,7 @@ XMpinp  gaten  inp    tailp  vdd  sky130_fd_pr__pfet_01v8_lvt  w=40    l=1.5  ad
 * ------------------------------------------------------------------------------
 * Folded cascode
 * ------------------------------------------------------------------------------
-XMsrc1  fold1  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8      w=63    l=2    ad=18.27 as=18.27 pd=126.58 ps=126.58   $ 3.5 x Mref3, 24 uA, 12 uA folds
+XMsrc1  fold1  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8      w=63    l=2    ad=18.27 as=18.27 pd=126.58 ps=126.58   $ 7 x Mref3, 24 uA, 12 uA folds
 XMsrc2  fold2  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8      w=63    l=2    ad=18.27 as=18.27 pd=126.58 ps=126.58
 XMcas1  mirror vcas   fold1  vdd  sky130_fd_pr__pfet_01v8_lvt  w=20    l=0.5  ad=5.8 as=5.8 pd=40.58 ps=40.58         $ carries the 12 uA fold, near the Mcasb density
 XMcas2  gaten  vcas   fold2  vdd  sky130_fd_pr__pfet_01v8_lvt  w=20    l=0.5  ad=5.8 as=5.8 pd=40.58 ps=40.58

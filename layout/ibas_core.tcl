@@ -812,8 +812,8 @@ foreach {alias key} {nbias xcn pbias vsw} {
 lassign [amplifier av [expr {$xr1 + 6.0}] v2 avneg avout [concat \
     [npair 10 1.5 2 DABBAD] {
     {nfet_01v8       7 2 12 tail   nbias  vss}
-    {nfet_01v8       6 2 4  nbias  nbias  vss}
-    {nfet_01v8_lvt 4.2 2 4  pbias  nbias  rref}
+    {nfet_01v8       6 2 2  nbias  nbias  vss}
+    {nfet_01v8_lvt 4.2 2 2  pbias  nbias  rref}
     {nfet_01v8_lvt   6 6 2  mirror mirror vss}
     {nfet_01v8_lvt   6 6 2  gaten  mirror vss}
     {nfet_01v8    5.25 2 2  vcas   nbias  vss}
@@ -828,10 +828,10 @@ lassign [amplifier av [expr {$xr1 + 6.0}] v2 avneg avout [concat \
     {pfet_01v8_lvt   3 0.5 2 vcas   vcas  casb}
     {pfet_01v8_lvt   5   1 1 pref   pref  vdd}
     {pfet_01v8_lvt  11   1 5 out    gatep vdd}
-    {pfet_01v8     4.5   2 4 pbias  pbias vdd}
-    {pfet_01v8     4.5   2 4 nbias  pbias vdd}
+    {pfet_01v8     4.5   2 2 pbias  pbias vdd}
+    {pfet_01v8     4.5   2 2 nbias  pbias vdd}
     {pfet_01v8    0.42   8 1 nbias  vbp   vdd}
-} [ppair 10 1.5 2 DABBAD]] {22.2 gatep 30 comp 18 comp} 16 {47.19 4} {{2 11.255 rref vss.hi}}] av_x0 av_xn av_x1 av_xout
+} [ppair 10 1.5 2 DABBAD]] {22.2 gatep 30 comp 18 comp} 16 {47.19 4} {{2 24.5 rref vss.hi}}] av_x0 av_xn av_x1 av_xout
 break_pair avout avload [expr {$av_xout + 1.0}] [expr {$av_xout + 8.0}]
 
 # ------------------------------------------------------------------------------
