@@ -891,3 +891,17 @@ ff_hot by less than 0.003 and put b1^2/(3 b2) at ss_cold to 1.054, outside
 its window. The Av2 delay at ff_hot is no longer what holds that corner low.
 The Av2 loop keeps 63.2 degrees at ff_hot in the default mode (stab_av2,
 corrected extraction), against 60.9 degrees before.
+
+8.18 Av2 noise share with its own reference
+-------------------------------------------
+
+With the reference of Section 8.17 the Av2 share of the output noise rose
+from 0.610% to 0.628% at tt in the default mode and from 0.587% to 0.604% in
+ddf3 (noise bench on the schematic core), while enc_e fell from 302.13 to
+301.99 e- rms. The 3% rise comes mostly from the folding sources, now
+63 um wide at the same current (0.080% against 0.078% each), and from
+Mref1 (0.016%), whose noise the NMOS tail mirrors seven times. A reference
+of twice the current (Mref1 24 um, Rref 23.5 um) cut Mref1 to 0.009% but
+raised the folding sources to 0.083% and 0.086%, for 0.633% in all, so it
+was not kept. A lower folding-source current or a longer Msrc is the next
+repair. The item is open.
