@@ -902,3 +902,47 @@ amplitude within 0.1%). The two benches disagreed on peaking_ratio_ddf3_tlong
 for that reason. Mkeep, a 0.1 uA source from pref, now holds tailp, and both
 benches read 1021 ns at tt (signoff sim of pulse and modes, corrected
 extraction).
+
+8.19 Av2 delay over the corners
+-------------------------------
+
+The third-order spread b2^2/(3 b1 b3) read 0.952 at ff_hot, 1.010 at tt and
+1.070 at ss_cold (ddf bench, corrected extraction), and the Av2 stage moved
+most with the corner. Its group delay from v2 to the Av2 output at 100 kHz
+was 1.2 ns at ff_hot, 3.9 ns at tt and 14.1 ns at ss_cold in ddf3, taken from
+the ddf.dat of the same runs. The tails hung on the global vbn and vbp,
+whose current falls to about half at ss_cold, and at the baseline the PMOS
+pair has so little headroom that its tail carries almost nothing there.
+
+The amplifier now takes every current from a reference of its own, a copy
+of the Av3 reference (Mref1 to Mref4, Rref of 24 kOhm, Msu), with the NMOS
+tail, the PMOS tail, the folding sources and the two bias sinks resized to
+it. The NMOS pair gm then holds within 5% over the three corners (block
+operating point in the ddf deck, schematic core). The delay reads 3.9 ns at
+ff_hot, 3.9 ns at tt and 7.7 ns at ss_cold, and the spread 0.956, 1.011 and
+1.043 (ddf bench, corrected extraction), so no resistor was re-centred. The
+fit of ddf3 with tlong now meets its 1% residual at ss_cold (0.99%) and
+gives 1.026 there. The rest of the ss_cold delay is the PMOS pair, which is
+off at the baseline at that corner only.
+
+A faster Av2 does not close the spread further. On the corrected extraction
+with the schematic Av2 in place of its extracted devices, tails 1.5 times
+larger brought the ss_cold delay to 3.5 ns and the spread to 1.030, but moved
+ff_hot by less than 0.003 and put b1^2/(3 b2) at ss_cold to 1.054, outside
+its window. The Av2 delay at ff_hot is no longer what holds that corner low.
+The Av2 loop keeps 63.2 degrees at ff_hot in the default mode (stab_av2,
+corrected extraction), against 60.9 degrees before.
+
+8.20 Av2 noise share with its own reference
+-------------------------------------------
+
+With the reference of Section 8.19 the Av2 share of the output noise rose
+from 0.610% to 0.628% at tt in the default mode and from 0.587% to 0.604% in
+ddf3 (noise bench on the schematic core), while enc_e fell from 302.13 to
+301.99 e- rms. The 3% rise comes mostly from the folding sources, now
+63 um wide at the same current (0.080% against 0.078% each), and from
+Mref1 (0.016%), whose noise the NMOS tail mirrors seven times. A reference
+of twice the current (Mref1 24 um, Rref 23.5 um) cut Mref1 to 0.009% but
+raised the folding sources to 0.083% and 0.086%, for 0.633% in all, so it
+was not kept. A lower folding-source current or a longer Msrc is the next
+repair. The item is open.
