@@ -349,7 +349,7 @@ XR1b6  r1b5   r1b6  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b7  r1b6   r1b7  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b8  r1b7   r1b8  vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b9  r1b8   r1b   vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b10 r1b    r1b10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 9 units and a trim, R1b = 679.2 kOhm
+XR1b10 r1b    r1b10 vss sky130_fd_pr__res_high_po w=0.69 l=76.76   $ tlong section, 9 units and a trim, R1b = 677 kOhm
 XR1b11 r1b10  r1b11 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b12 r1b11  r1b12 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b13 r1b12  r1b13 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
@@ -358,7 +358,7 @@ XR1b15 r1b14  r1b15 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b16 r1b15  r1b16 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b17 r1b16  r1b17 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
 XR1b18 r1b17  r1b18 vss sky130_fd_pr__res_high_po w=0.69 l=76.76
-XR1b19 r1b18  r1bl  vss sky130_fd_pr__res_high_po w=0.69 l=76.76  $ 36.7 kOhm, with R2 and R3 sets both spreads in ddf3 and tlong
+XR1b19 r1b18  r1bl  vss sky130_fd_pr__res_high_po w=0.69 l=33.5    $ 16.3 kOhm, with R2a and R3a sets the 1 us third order
 Xsw1bl r1b    r1bl  tlong_b tlong_d vdd vss ibas_short
 Xsw1b  r1bl   in    ddf3_d  ddf3_b  vdd vss ibas_switch
 
@@ -379,7 +379,7 @@ Xsw2b1 s1load r2u  tlong_b tlong_d vdd vss ibas_short
 Xsw2b2 s1load r2u  tlong_b tlong_d vdd vss ibas_short
 Xsw2b3 r2u    r2b  ddf3_d  ddf3_b  vdd vss ibas_short
 Xsw2b4 r2u    r2b  ddf3_d  ddf3_b  vdd vss ibas_short
-XR2d   r2b    r2q  vss sky130_fd_pr__res_high_po w=0.69 l=1.3     $ 1.1 kOhm, shorted in ddf3 with tlong
+XR2d   r2b    r2q  vss sky130_fd_pr__res_high_po w=0.69 l=6.0     $ 3.3 kOhm, shorted in ddf3 with tlong
 Xsw2d1 r2b    r2s  ddf3_d  ddf3_b  vdd vss ibas_short
 Xsw2d2 r2b    r2s  ddf3_d  ddf3_b  vdd vss ibas_short
 Xsw2d3 r2s    r2q  tlong_d tlong_b vdd vss ibas_short
@@ -389,7 +389,7 @@ XR2c1  r2e    r2c1 vss sky130_fd_pr__res_high_po w=0.69 l=41.42   $ tlong sectio
 XR2c2  r2c1   r2c  vss sky130_fd_pr__res_high_po w=0.69 l=41.42
 Xsw2l  r2q    r2c  tlong_b tlong_d vdd vss ibas_short
 Xsw2m  r2q    r2c  tlong_b tlong_d vdd vss ibas_short
-XR2a   r2c    v2   vss sky130_fd_pr__res_high_po w=0.69 l=59.68   $ 28.6 kOhm, R2 = 35.0, 29.8, 75.0 and 73.9 kOhm
+XR2a   r2c    v2   vss sky130_fd_pr__res_high_po w=0.69 l=55.0    $ 26.4 kOhm, R2 = 34.9, 29.7, 74.9 and 71.6 kOhm
 
 XC2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 4 units, same as C1
 XC2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
@@ -413,16 +413,16 @@ XRg  avneg  vref  vss sky130_fd_pr__res_high_po w=0.69 l=211.21  $ 100 kOhm, ret
 * gate cost up to 17 degrees of phase margin at ff_hot. The R3d pair closes
 * next to the C3 end only in ddf3 with tlong, and its ddf3 gate, closed alone
 * in the 500 ns ddf3 mode, sits on the R3c side, away from C3.
-XR3a   avload r3q  vss sky130_fd_pr__res_high_po w=0.69 l=7.38    $ 4.0 kOhm, R3 = 23.3, 14.8, 50.0 and 29.2 kOhm
+XR3a   avload r3q  vss sky130_fd_pr__res_high_po w=0.69 l=5.5     $ 3.1 kOhm, R3 = 23.3, 15.3, 50.0 and 29.8 kOhm
 Xsw3t  r3q    r3e  tlong_d tlong_b vdd vss ibas_short
 XR3c   r3e    r3c  vss sky130_fd_pr__res_high_po w=0.69 l=55.5    $ tlong section, 26.7 kOhm
 Xsw3l  r3q    r3c  tlong_b tlong_d vdd vss ibas_short
 Xsw3m  r3q    r3c  tlong_b tlong_d vdd vss ibas_short
-XR3d   r3c    r3   vss sky130_fd_pr__res_high_po w=0.69 l=21.91   $ 10.8 kOhm, shorted in ddf3 with tlong
+XR3d   r3c    r3   vss sky130_fd_pr__res_high_po w=0.69 l=24.85   $ 12.2 kOhm, shorted in ddf3 with tlong
 Xsw3p1 r3c    r3s  ddf3_d  ddf3_b  vdd vss ibas_short
 Xsw3p2 r3c    r3s  ddf3_d  ddf3_b  vdd vss ibas_short
 Xsw3q1 r3s    r3   tlong_d tlong_b vdd vss ibas_short
-XR3b   r3     v3   vss sky130_fd_pr__res_high_po w=0.69 l=16.9    $ 8.5 kOhm, shorted in ddf3
+XR3b   r3     v3   vss sky130_fd_pr__res_high_po w=0.69 l=15.86   $ 8.0 kOhm, shorted in ddf3
 Xsw3   r3     v3   ddf3_d  ddf3_b  vdd vss ibas_short
 
 XC3a v3 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9   $ 12 x 0.726 pF = 8.71 pF, the C1 unit, sets the pole alone behind Av3

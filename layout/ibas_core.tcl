@@ -708,11 +708,11 @@ set xs [segments [expr {$xr0 + 3.0}] $ybot $lunit {
     unit   <       -
     35.85  r1al    <
     9.87   s1load  r2b
-    1.3    r2q     <
+    6.0    r2q     <
     41.42  -       r2e
     41.42  <       r2c
-    59.68  v2      r2c
-    76.76  -       r1bl
+    55.0   v2      r2c
+    33.5   -       r1bl
     unit   <       -
     unit   -       <
     unit   <       -
@@ -843,12 +843,12 @@ break_pair avout avload [expr {$av_xout + 1.0}] [expr {$av_xout + 8.0}]
 set xr0 [expr {$av_x1 + 4.0}]
 set ye [expr {$channel_top + 5.5}]
 set xs [segments [expr {$xr0 + 3.0}] $ye 55.5 {
-    7.38   vss     vss
-    7.38   r3q     avload
+    5.5    vss     vss
+    5.5    r3q     avload
     55.5   r3e     r3c
-    21.91  r3      <
-    16.9   v3      r3
-    16.9   vss     vss
+    24.85  r3      <
+    15.86  v3      r3
+    15.86  vss     vss
 } [expr {$channel_top + 1.5}] [expr {$ye + 61.5}]]
 set xr1 [expr {[lindex $xs end] + 3.0}]
 ring p $xr0 [expr {$channel_top + 1.5}] $xr1 [expr {$ye + 61.5}]
