@@ -258,6 +258,17 @@ and 201 over the corners (the same follower deck), under the 200 that the
 plan asks, because R1b loads the single high-impedance node. Its error is
 linear and sits inside the DDF loop, whose centring absorbs it.
 
+Three faults of the repaired core were found later on its corrected
+extraction. The Av3 folding sources kept under 100 mV on the fast ddf3 edge
+at ss_cold, the PMOS tail of Av3 floated at the baseline and kept a memory
+of the last pulse, and the Av2 delay moved 12:1 over the corners, which
+spread the ddf3 poles past the window. doc/failures.rst, Sections 8.17 to
+8.21, gives each with its fix (cascode gate capacitors and lower cascode
+bias, a 0.1 uA keeper, an Av2 reference of its own, and the re-centring).
+The margins bench (least_core_vds_margin_ddf3 and
+least_core_vds_margin_ddf3_tlong), the ddf bench (pole_spread_high_ddf3)
+and the modes bench (peaking_ratio_ddf3_tlong) cover them.
+
 10. Findings of the review of the 1 us plan
 ===========================================
 

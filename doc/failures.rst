@@ -945,4 +945,23 @@ Mref1 (0.016%), whose noise the NMOS tail mirrors seven times. A reference
 of twice the current (Mref1 24 um, Rref 23.5 um) cut Mref1 to 0.009% but
 raised the folding sources to 0.083% and 0.086%, for 0.633% in all, so it
 was not kept. A lower folding-source current or a longer Msrc is the next
-repair. The item is open.
+repair. No row limits the Av2 share alone, and the ENC is unchanged.
+
+8.21 Re-centring of both third orders
+-------------------------------------
+
+With the keeper of Section 8.18 and the Av2 reference of Section 8.19 the
+ddf3 spread b2^2/(3 b1 b3) read 0.945, 0.986 and 1.025 at ff_hot, tt and
+ss_cold, and ddf3 with tlong peaked at 1021 ns at tt, a ratio of 2.055 to
+the 500 ns third order (ddf bench at three corners, pulse and modes benches
+at tt, corrected extraction). 1 kOhm moved from R3b to R3d raised the ddf3
+spread by 0.029 at every corner and lowered b1^2/(3 b2) by 0.04, so half of
+it was kept (R3d 22.95 um, R3b 15.86 um), which gave 0.960, 1.000 and 1.040.
+The 1 us third order was then shortened by 3% in all three time constants
+of its own. R1b19 went to 33.5 um, and 2.2 kOhm of R2a and 0.9 kOhm of R3a
+moved into R2d and R3d, which the other three modes carry beside R2a and
+R3a. That gave 992 ns at tt, ratios of 1.995 (1 pF) and 1.976 (5 pF), and
+spreads between 0.990 and 1.017 at the three corners, while the default
+mode moved from 496.5 ns to 497.2 ns and ddf3 read 499.9 ns (the same
+benches).
+
