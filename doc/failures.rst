@@ -965,3 +965,18 @@ spreads between 0.990 and 1.017 at the three corners, while the default
 mode moved from 496.5 ns to 497.2 ns and ddf3 read 499.9 ns (the same
 benches).
 
+
+8.22 Operating point of ddf3 at ss_cold with KLU
+------------------------------------------------
+
+After the Av2 reference was added, the operating point of the modes deck in
+ddf3 at ss_cold failed with KLU through dynamic gmin, true gmin and source
+stepping, and ngspice fell back to a transient operating point. That left
+the 4 MOhm filtered cascode biases of the charge amplifier 0.21 V off their
+sources (vcpf 0.845 V against vcp 0.635 V), and the output started 0.26 V
+below its baseline and still drifted at 80 us, which measure.modes refused
+(signoff run of the re-centred core, peaking_ratio_ddf3_tlong). The sparse
+solver, or KLU with 1 TOhm from every node to ground (rshunt), finishes in
+gmin stepping with the filters settled. The transient benches now use the
+second, which moved the figures of the tt pulse bench by 0.7 ns and 0.004%
+at most.
