@@ -33,10 +33,10 @@ Rsupi vsupi vsupil 0.1
 Lsupi vsupil vddi 1n
 
 * Mode inputs from a driver through 1 kOhm. The stepped input goes high at
-* 20 us and low again at 50 us, 10 ns edges, between the pulses. Numparam
+* 15 us and low again at 35 us, 10 ns edges, between the pulses. Numparam
 * pastes a brace into a B-source as bare text, without parentheses, so each
 * one is put inside its own.
-Vstep  step 0 pwl(0 0 20u 0 20.01u 1 50u 1 50.01u 0)
+Vstep  step 0 pwl(0 0 15u 0 15.01u 1 35u 1 35.01u 0)
 Bddf3  ddf3_drive  0 v = ({vdd}) * (({1 - toggle}) * v(step) + ({toggle * mode_ddf3}))
 Rddf3  ddf3_drive  ddf3  1k
 Btlong tlong_drive 0 v = ({vdd}) * (({toggle}) * v(step) + ({(1 - toggle) * mode_tlong}))
@@ -46,15 +46,15 @@ Xdut  in out ddf3 tlong vddi vdd 0 ibas
 Cdet  in vddi 5p
 Cload out 0 {cload}
 
-* 40 fC at 5 us (base mode), 35 us (stepped mode) and 65 us (base mode).
-* The 15 us stretches let a 1 us pulse and its tail die out before each step.
-Idet in vddi dc 0 pulse(0 {charge_current} 5u 1n 1n 19n 30u)
+* 40 fC at 5 us (base mode), 25 us (stepped mode) and 45 us (base mode).
+* The 10 us stretches leave 0.1% of a 1 us pulse at the next step.
+Idet in vddi dc 0 pulse(0 {charge_current} 5u 1n 1n 19n 20u)
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(ddf3) v(tlong)
-tran 2n 80u 0 10n
+tran 2n 55u 0 10n
 wrdata modes.dat v(out) v(ddf3) v(tlong)
 .endc
 

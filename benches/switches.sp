@@ -70,19 +70,19 @@ echo "output with test current = $&output_test"
 alter @itest[dc] = 0
 
 * 8 fC, then with each closed switch bypassed by 1 Ohm
-tran 2n 12u 0 10n
+tran 2n 8u 0 10n
 * <<small writes>>
 * <<small bypass>>
-tran 2n 12u 0 10n
+tran 2n 8u 0 10n
 * <<small bypassed writes>>
 
 * 80 fC. The reset reads the deck again, which opens the bypasses.
 alterparam charge_current = 4u
 reset
-tran 2n 12u 0 10n
+tran 2n 8u 0 10n
 * <<full writes>>
 * <<full bypass>>
-tran 2n 12u 0 10n
+tran 2n 8u 0 10n
 * <<full bypassed writes>>
 .endc
 

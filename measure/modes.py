@@ -10,7 +10,7 @@ from measure import waveform, wrdata
 from measure.startup import last_outside
 
 BAND = 1e-3
-PULSES = (5e-6, 35e-6, 65e-6)
+PULSES = (5e-6, 25e-6, 45e-6)
 INPUTS = ("ddf3", "tlong")
 VECTORS = ("v(out)", "v(ddf3)", "v(tlong)")
 

@@ -10,7 +10,7 @@ from conftest import shaped_pulse, write_pairs
 from measure import MeasureError, main_guard, modes, waveform
 
 VDD = 1.8
-RISE, FALL = 20e-6, 50e-6
+RISE, FALL = 15e-6, 35e-6
 
 
 def record(tau_default=120e-9, tau_ddf3=125e-9, kick_rise=20e-3, kick_fall=-8e-3,
@@ -19,7 +19,7 @@ def record(tau_default=120e-9, tau_ddf3=125e-9, kick_rise=20e-3, kick_fall=-8e-3
 
     One input steps between the pulses and the other holds the level given.
     """
-    time = np.arange(0, 80e-6, step)
+    time = np.arange(0, 55e-6, step)
     output = np.full_like(time, 1.3)
     for t0, tau in zip(modes.PULSES, (tau_default, tau_ddf3, tau_default)):
         output += shaped_pulse(time, t0, 0.24, tau, baseline=0.0)
@@ -105,7 +105,7 @@ def test_both_inputs_stepping_fails(tmp_path):
 
 def test_step_after_the_pulse_fails(tmp_path):
     time, output, pin, tlong = record()
-    late = np.where((time >= 40e-6) & (time < FALL), VDD, 0.0)
+    late = np.where((time >= 30e-6) & (time < FALL), VDD, 0.0)
     with pytest.raises(MeasureError, match="expected ddf3 to rise once"):
         run(tmp_path, time, output, late, tlong)
 
@@ -152,14 +152,14 @@ def test_tlong_step_gives_twice_the_peaking_time(tmp_path):
 @pytest.mark.parametrize("held", [0.0, VDD])
 def test_tlong_step_with_ddf3_held(tmp_path, held):
     figures = run(tmp_path, *record(tau_default=120e-9, tau_ddf3=246e-9, stepped="tlong", held=held,
-                                    settle_rise=1.5e-6, settle_fall=4e-6))
+                                    settle_rise=1.5e-6, settle_fall=2.5e-6))
     assert figures["peaking_ratio"] == pytest.approx(2.05, rel=2e-3)
     assert figures["settle_rise_us"] == pytest.approx(1.5, abs=0.01)
-    assert figures["settle_fall_us"] == pytest.approx(4.0, abs=0.01)
+    assert figures["settle_fall_us"] == pytest.approx(2.5, abs=0.01)
 
 
 def test_tlong_step_after_the_pulse_fails(tmp_path):
     time, output, ddf3, _ = record()
-    late = np.where((time >= 40e-6) & (time < FALL), VDD, 0.0)
+    late = np.where((time >= 30e-6) & (time < FALL), VDD, 0.0)
     with pytest.raises(MeasureError, match="expected tlong to rise once"):
         run(tmp_path, time, output, np.zeros_like(time), late)
