@@ -255,13 +255,13 @@ v3       m2     inner net, C3 and the Av3 input, probed by the model bench
 The limits below stay open, each with its reason. They are listed in
 signoff/pending.
 
-* The peaking time is 497 ns at tt but 617 ns at ss_cold and 391 ns at
+* The peaking time is 497 ns at tt but 615 ns at ss_cold and 390 ns at
   ff_hot (pulse bench of the sign-off run, corrected extraction of the core),
   against 425 ns to 575 ns at every corner. The product of the kit's
   res_high_po and cap_mim_m3_1 spreads by 1.55:1 between those corners,
   against the 1.35:1 of the window, and no row may use trim. Three attempts
   are recorded in doc/attempts and doc/failures.rst, Section 1.
-* The shaper carries 13.5%, 14.7% and 12.8% of the output noise power at tt,
+* The shaper carries 13.5%, 14.4% and 12.9% of the output noise power at tt,
   ss_cold and ff_hot (noise bench of the sign-off run), above the 10% stretch
   goal.
 * Only the shaper core is drawn. The charge amplifier, the coupling network,

@@ -40,8 +40,8 @@ miss of the three. The present core, with Av3 and centred on the extraction
 less the doubled MIM overlap (Section 7.8), gave 515, 645 and 403 ns on the
 raw extraction (signoff run before the corrected extraction), because
 Av3 added about 36 ns of delay at ss_cold, where the bias currents halve. On
-the corrected extraction with the rebuilt Av3 it gives 497, 617 and 391 ns
-(signoff run with the 10 ns step, Section 8.16). It replaces the first
+the corrected extraction with the rebuilt Av3 and the Av2 reference it gives
+497, 615 and 390 ns (signoff run with the 10 ns step, Section 8.16). It replaces the first
 cut as designed (output pole 250 ns, 540, 662 and 428 ns), which missed by
 87 ns at ss_cold. The row stays on signoff/pending. The typical corner is
 held by the project rows peaking_time_tt and peaking_time_centre.

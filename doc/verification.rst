@@ -91,9 +91,10 @@ model        command python3 -m           peak_err_pct, and the model's gain_mv_
 The times of the benches added with the modes (marked --) were not measured
 one by one, and the times in the table were taken with the 2 ns step that
 doc/failures.rst, Section 8.16, replaced, so they are longer than today's.
-A whole `signoff run signoff/ibas.toml` with the 10 ns step took 1,167 s on
-the 8-core machine, faults included, before each loop bench ran its own loop
-alone (the run of 5ee44b8).
+A whole `signoff run signoff/ibas.toml` with the 10 ns step took 819 s on
+the 8-core machine (733 s of benches and 83 s of faults), and
+`signoff run signoff/ibas_core.toml` 39 s, in the runs that made the tables
+of the README.
 
 Each loop bench names its own loop and includes loops.sp, which holds the
 channel with its five loops opened and runs the double injection of the

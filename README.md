@@ -117,24 +117,24 @@ the model's parameters are in the datasheet, doc/datasheet.rst.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |-----|-------|------|----|---------|--------|--------|
-| gain_tt | 5.4 to 6.6 | mV/fC | 6.22 |  |  | met |
-| gain | 4.5 to 7.5 | mV/fC | 6.22 | 5.545 | 7.059 | met |
-| enc | at most 400 | e- rms | 299.9 | 283.2 | 304.2 | met |
-| dynamic_range | at least 1248 |  | 1665 | 1763 | 1641 | met |
-| dynamic_range_stretch | at least 1600 |  | 1665 |  |  | met (stretch) |
-| shaper_noise_share | at most 10 | % | 13.49 | 14.66 | 12.8 | missed (stretch) |
-| inl | at most 1 | % FS | 0.4769 | 0.5302 | 0.3079 | met |
-| peaking_time | 425 to 575 | ns | 497 | 616.9 | 390.9 | missed |
-| tail | at most 1 | % of peak | 0.01141 | 0.02009 | 0.06676 | met |
-| undershoot | at most 1 | % of peak | 0 | 0.03422 | 0 | met |
-| baseline | -40 to 40 | mV | -14.01 / 11.12 |  |  | met |
+| gain_tt | 5.4 to 6.6 | mV/fC | 6.254 |  |  | met |
+| gain | 4.5 to 7.5 | mV/fC | 6.254 | 5.528 | 7.114 | met |
+| enc | at most 400 | e- rms | 299.4 | 282.4 | 304.5 | met |
+| dynamic_range | at least 1248 |  | 1668 | 1768 | 1640 | met |
+| dynamic_range_stretch | at least 1600 |  | 1668 |  |  | met (stretch) |
+| shaper_noise_share | at most 10 | % | 13.46 | 14.4 | 12.9 | missed (stretch) |
+| inl | at most 1 | % FS | 0.3098 | 0.2924 | 0.2915 | met |
+| peaking_time | 425 to 575 | ns | 497.2 | 615.3 | 390.2 | missed |
+| tail | at most 1 | % of peak | 0.001042 | 0.03088 | 0.06538 | met |
+| undershoot | at most 1 | % of peak | 0.001405 | 0.04419 | 0 | met |
+| baseline | -40 to 40 | mV | -14.8 / 11.73 |  |  | met |
 | power | at most 2 | mW | 1.805 |  |  | met |
-| csa_phase_margin | at least 60 | deg | 78.54 | 75.61 | 80.41 | met |
-| stage1_phase_margin | at least 60 | deg | 70.94 | 71.21 | 70.86 | met |
-| av2_phase_margin | at least 60 | deg | 69.63 | 81.32 | 60.86 | met |
+| csa_phase_margin | at least 60 | deg | 78.54 | 75.62 | 80.41 | met |
+| stage1_phase_margin | at least 60 | deg | 71.25 | 71.56 | 71.15 | met |
+| av2_phase_margin | at least 60 | deg | 65.85 | 75.7 | 62.82 | met |
 | startup_current | at least 1 | uA | 10.15 | 6.339 | 16.31 | met |
-| startup_time | at most 20 | us | 0.7671 | 0.9037 | 0.4101 | met |
-| model_peak | at most 3 | % | 0.2593 | 0.7755 | 0.3207 | met |
+| startup_time | at most 20 | us | 0.6999 | 0.9459 | 0.4181 | met |
+| model_peak | at most 3 | % | 0.4677 | 0.2318 | 0.9817 | met |
 
 <!-- end of results -->
 
@@ -158,9 +158,9 @@ and Magic and LVS, and its figures are listed below.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |-----|-------|------|----|---------|--------|--------|
-| core_phase_margin | at least 60 | deg | 70.96 | 71.22 | 70.87 | met |
+| core_phase_margin | at least 60 | deg | 71.25 | 71.56 | 71.15 | met |
 
-The core takes 234,916 um2, and its corrected extraction holds 5,181 fF of wiring capacitance.
+The core takes 250,040 um2, and its corrected extraction holds 5,582 fF of wiring capacitance.
 
 <!-- end of core -->
 
