@@ -253,10 +253,12 @@ D3     The signed-off netlist kept the doubled MIM   serious   make extraction d
                                                                are gone
 =====  ============================================  ========  ============================================  ====================================
 
-The open-loop gain of Av3 with R1b on its output in ddf3 stays between 127
-and 201 over the corners (the same follower deck), under the 200 that the
-plan asks, because R1b loads the single high-impedance node. Its error is
-linear and sits inside the DDF loop, whose centring absorbs it.
+The open-loop gain of Av3 with R1b on its output in ddf3 stayed between 127
+and 201 over the corners in the follower deck of the first repair, under
+the 200 that the plan asks. After the repairs below, the loop gain that the
+stab_a3 bench reads at 10 Hz on the corrected extraction (double injection,
+sign-off run of the re-centred core) is 305 to 341 in ddf3, 400 to 438 in
+ddf3 with tlong, and 1,052 to 1,151 in the two second-order modes.
 
 Three faults of the repaired core were found later on its corrected
 extraction. The Av3 folding sources kept under 100 mV on the fast ddf3 edge
