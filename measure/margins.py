@@ -16,6 +16,7 @@ from measure import MeasureError, format_figures
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "margins.sp"
 LEVELS = [ROOT / "cells" / "ibas_shaper.spice", ROOT / "cells" / "ibas.spice"]
+SOLVER = ROOT / "benches" / "solver.spice"
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
 DECK_NAME = "margins.sp"
 LOG_NAME = "margins.log"
@@ -206,7 +207,7 @@ def deck_text(template, header, netlist, header_text, devices):
     overridden = header_parameters(header_text)
     generated = device_lines(devices)
     lines = ["* core device margins at 80 fC", f".include {header}", f".include {netlist}"]
-    lines += [f".include {path}" for path in LEVELS]
+    lines += [f".include {path}" for path in LEVELS + [SOLVER]]
     kept = [line for line in template.splitlines()
             if not (line.lower().split()[:1] == [".param"]
                     and set(re.findall(r"(\w+)\s*=", line.lower())) & overridden)]

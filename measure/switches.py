@@ -197,7 +197,7 @@ def deck_text(template, header, netlist, header_text, switches, level):
     overridden = margins.header_parameters(header_text)
     generated = generated_lines(switches, level, header_order(header_text))
     lines = [f"* core switches, tlong {level}", f".include {header}", f".include {netlist}"]
-    lines += [f".include {path}" for path in margins.LEVELS]
+    lines += [f".include {path}" for path in margins.LEVELS + [margins.SOLVER]]
     kept = []
     for line in template.splitlines():
         names = set(re.findall(r"(\w+)\s*=", line.lower()))
