@@ -55,7 +55,7 @@ def test_peak_between_samples_of_10_ns(offset):
 
 def test_corner_is_its_own_peak():
     # two straight edges meet off the grid: the parabola of a corner would lie
-    # 1% below it, so the corner's lowest sample stands
+    # 0.2% of the depth below it, so the corner's lowest sample stands
     time = np.arange(0, 9e-6, 10e-9)
     value = np.interp(time, [0, T0, T0 + 503e-9, T0 + 1503e-9, 9e-6], [1.3, 1.3, 1.06, 1.3, 1.3])
     result = waveform.analyse(time, value, T0)
