@@ -30,7 +30,7 @@ Xdut  in out ddf3 tlong vddi vdd 0 ibas
 Cdet  in vddi 5p
 Cload out 0 2p
 
-* Electrons leave the input: 4 uA for 20 ns (1 ns edges) is 80 fC
+* Electrons flow into the input: 4 uA for 20 ns (1 ns edges) is 80 fC
 Idet in vddi dc 0 pulse(0 4u 2u 1n 1n 19n 1)
 
 .control

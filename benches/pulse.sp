@@ -33,7 +33,7 @@ Xdut  in out ddf3 tlong vddi vdd 0 ibas
 Cdet  in vddi 5p
 Cload out 0 2p
 
-* Electrons leave the input: 20 ns of current, 1 ns edges, area = current * 20 ns
+* Electrons flow into the input: 20 ns of current, 1 ns edges, area = current * 20 ns
 Idet in vddi dc 0 pulse(0 {charge_current} 2u 1n 1n 19n 1)
 
 .control

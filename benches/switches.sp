@@ -37,7 +37,7 @@ Cload out 0 2p
 * Test current into the virtual ground of stage 1
 Itest 0 xdut.xchannel.shin dc 0
 
-* Electrons leave the input: 0.4 uA for 20 ns is 8 fC, 4 uA is 80 fC
+* Electrons flow into the input: 0.4 uA for 20 ns is 8 fC, 4 uA is 80 fC
 Idet in vddi dc 0 pulse(0 {charge_current} 2u 1n 1n 19n 1)
 
 * A resistor across each switch on a string, open until the bypassed runs

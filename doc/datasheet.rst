@@ -68,15 +68,18 @@ Condition                            Range
 vdd                                  1.62 V to 1.98 V
 vddi                                 vdd - 0.1 V to vdd + 0.1 V, within 1.62 V to 1.98 V
 Temperature                          -40 C to 85 C
-Detector                             5 pF, negative charge (electrons leave in), 2 fC to 80 fC
+Detector                             5 pF, negative charge (electrons flow into in), 2 fC to 80 fC
 Output load                          1 pF to 5 pF, the input of the next stage (2 pF in the benches)
 Supply impedance in the benches      0.1 Ohm and 1 nH on each of vdd and vddi
 ===================================  ====================================================
 
-After power-up the bias settles within 0.9 us. The output baseline is then
-valid after 1.1 ms to 1.6 ms (startup bench, ready_us, ff_hot to ss_cold),
+After power-up the bias settles within 0.9 us. In the default mode (ddf3
+and tlong low) the output baseline is then valid, within 1 mV of its final
+level, after 1.1 ms to 1.6 ms (startup bench, ready_us, ff_hot to ss_cold),
 which the 200 us filter on the gate of the folding sink (4 MOhm, 50 pF) sets.
-No pulse should be taken before then.
+No pulse should be taken before then. With the mode inputs held high from
+power-up the baseline takes longer than 1.6 ms to settle; the startup bench
+runs the default mode only.
 
 3.1 Modes
 ---------
@@ -147,7 +150,7 @@ Noise on vddi in the shaper band            10 nV/sqrt(Hz), as included in every
                                             5.6 e- of ENC in quadrature
 vddi step                                   0.64 fC to 0.81 fC at the input per mV
 vddi sine of 10 mV at 1 MHz                 4.8 fC to 6.8 fC at the input
-vdd step (20 ns edge)                       0.014 fC to 0.027 fC per mV
+vdd step (20 ns edge)                       0.019 fC to 0.033 fC per mV
 vdd sine of 10 mV at 1 MHz                  0.23 fC to 0.32 fC at the input
 Detector return                             vddi, decoupled to the detector's return
 Detector capacitance                        5 pF, on which every transistor figure is taken

@@ -13,7 +13,7 @@ shaper core ibas_core is simulated from Magic's extraction of
 layout/ibas_core.tcl (capacitance only), and the charge amplifier, the
 coupling network, the bias and the rest of the shaper from their schematics.
 The detector is a 20 ns current pulse (1 ns edges) into 5 pF, electrons
-leaving the input, and both return to vddi, as a detector's bias network
+entering the input, and both return to vddi, as a detector's bias network
 returns to the front end's quiet supply. The output carries the 2 pF input
 of the next stage. The mode inputs ddf3 and tlong are deck parameters
 (mode_ddf3, mode_tlong, 0 or 1), each driven as that fraction of vdd through
